@@ -1,0 +1,105 @@
+# Torva
+
+Torva is a 1.5 V low-dropout regulator hard macro for the always-on domain of a microcontroller on
+SKY130. It runs from a 1.7 to 1.95 V battery rail between 0 and 85 C, supplies 9 uA to 1.1 mA into
+an external 1 uF capacitor (ESR 10 to 300 mOhm), and draws about 5 uA in eco bias. A symmetrical
+three-current-mirror OTA compares a tap of the output divider with the 1.2 V platform reference and
+drives the gate of a PMOS pass device through a PMOS source follower, which keeps the OTA's high
+output resistance away from the pass gate's capacitance. A static RANGE pin selects eco or fast
+bias, and a static 4-bit trim bus moves the output in steps of about 0.5 %.
+
+```
+ VIN ──┬──────────────┬──────────────────┬───────────────────┐
+       │              │                  │                   │
+  ┌────┴─────┐  ┌─────┴──────┐   ┌───────┴──────┐   ┌────────┴──────┐
+  │torva_bias│  │ torva_ota  │   │ torva_buffer │   │  torva_pass   │
+  │ IBIAS    │  │ INN ◄ VREF │OUT│ IN       OUT │GATE│ 50 fingers   │
+  │ RANGE    ├──► IOTA   INP ├──►│ IBUF         ├──►│ pfet_01v8_lvt ├──┬── VOUT ── 1 uF + ESR (off chip)
+  │          ├─────────────────► │              │   └───────────────┘  │
+  └──────────┘  └─────▲──────┘   └──────────────┘                      │
+                      │ FB     ┌─────────────────────────────┐         │
+                      └────────┤ torva_trim  divider, 16 taps├─────────┘
+                               │ 4-level TG tree  TRIM[3:0]  │
+                               └─────────────────────────────┘
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VIN | supply | 1.7 to 1.95 V | battery rail, source of the pass device |
+| GND | ground | 0 V | |
+| VOUT | output | 1.5 V | regulated output, 9 uA to 1.1 mA, 1 uF to GND off chip |
+| VREF | input | 1.2 V | platform reference, gate load only |
+| IBIAS | input | 500 nA | bias current sunk into the macro |
+| RANGE | input | 0 or 1.5 V | static, high selects fast bias |
+| TRIM[3:0] | input | 0 or 1.5 V | static, code 8 is nominal, one code is about 0.5 % of VOUT |
+
+The static pins come from the domain that VOUT supplies, so their high level is 1.5 V.
+
+## Results
+
+Figures from `signoff run signoff/torva.toml` on the schematic netlists (the blocks are not drawn
+yet), at the tt, ss_cold and ff_hot corners of signoff/corners.toml. The worst figure of every
+corner and condition is given.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| function_typical | at most 22.5 mV | 4.97 mV | tt, eco | met |
+| function_corners | at most 22.5 mV | 15.3 mV | ff_hot, eco | met |
+| accuracy_trimmed | at most 1.5 % | 0.97 % | ff_hot, mismatch sample 13 | met |
+| untrimmed_spread (reported) | none | 3 sigma from -1.11 to +1.31 % | | measured |
+| iq_eco | at most 10 uA | 5.18 uA | tt | met |
+| iq_eco_stretch | at most 6 uA | 5.18 uA | tt | met |
+| iq_fast | at most 40 uA | 27.2 uA | tt | met |
+| dropout | at least 1.47 V | 1.497 V | ss_cold, fast, 0 C | met |
+| phase_margin | at least 45 deg | 70.8 deg | ss_cold, eco, 1.1 mA, 10 mOhm | met |
+| undershoot_fast | at most 10 mV | 6.05 mV | ff_hot, 10 mOhm | met |
+| undershoot_eco (stretch) | at most 25 mV | 9.00 mV | ff_hot, 10 mOhm | met |
+| line_step | at most 6 mV | 2.49 mV | ss_cold, eco, 10 mOhm | met |
+| model_agreement | at most 20 % | | | unmet, the model is not built |
+| trim_step_max | at most 0.8 % | 0.518 % | tt | met |
+| trim_step_min | at least 0.25 % | 0.482 % | ff_hot | met |
+| trim_ratio | at most 0.15 % | 0.0061 % | ff_hot | met |
+
+The last three rows are the project's own. They step all 16 trim codes on the whole regulator and
+hold each code's output to the divider's nominal ratio, which is the ratio that the trim procedure
+uses. Everything not built yet is listed in signoff/pending, which CI prints.
+
+The regulator needs its 9 uA minimum load. With no load at ff_hot the pass device leaks more than
+the divider draws, and the output rises to 1.90 V (iq testbench at ff_hot, printed only).
+
+## Trim
+
+The trim code is set once, in production, from one reading of the untrimmed output at code 8, 27 C,
+VIN = 1.8 V, 100 uA and eco bias.
+
+```
+python3 -m torva.trim 1.4912
+```
+
+prints the code (here 9) or, for a missing, garbled, non-finite or implausible reading (outside
+1.3 to 1.7 V), or a part that code 0 or 15 cannot bring within 1.5 %, an error with a non-zero
+exit and no code. Code k sets VOUT to VREF x 250 / (208 - k).
+
+## Running
+
+The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, python3 with numpy, scipy, pytest
+and matplotlib, and `signoff`, the project's sign-off tool. Only the last line SIGNOFF PASS of
+`signoff run` is a sign-off. SIGNOFF OPEN means that every failure is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make sim` | the regulator's testbenches at tt, printing every figure |
+| `make test` | the unit tests, then `signoff run` on every configuration in signoff/ |
+
+`make test` is what CI runs (`.ci/run`).
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block, and torva.spice, the top level |
+| benches/ | ngspice testbenches, one a figure group |
+| torva/ | the trim procedure, the trim testbench and the loop-gain reader |
+| signoff/ | the sign-off configuration, the locked limits and corners, and the pending list |
+| tests/ | unit tests, with their own inputs in tests/cases/ |
+| doc/ | the design review table and the design failures |
