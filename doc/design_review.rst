@@ -137,3 +137,10 @@ Block findings
      - minor
      - None. The sink still delivers its current within 1.6 % there (bias testbench).
      - iq and powerup at ff_hot.
+   * - At ff_hot in eco and 9 uA the pass gate must sit within 66 mV of VIN, so the OTA output
+       rises to 1.80 V (VIN - 0.15 V). Its PMOS source keeps only 45 mV above its saturation
+       voltage there, the loop gain falls, and FB settles 13 mV above VREF.
+     - minor
+     - None yet. The output is 16 mV high, within the 22.5 mV of the function rows, and the trim
+       testbench holds this point in every sample.
+     - powerup, function_corners: 15.3 mV at ff_hot, eco. trim, accuracy_trimmed: 0.97 %.
