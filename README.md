@@ -93,7 +93,8 @@ and matplotlib, and `signoff`, the project's sign-off tool. Only the last line S
 | `make sim` | the regulator's testbenches at tt, printing every figure |
 | `make test` | the unit tests, then `signoff run` on every configuration in signoff/ |
 
-`make test` is what CI runs (`.ci/run`).
+`make test` is what CI runs (`.ci/run`). On 8 cores a whole `.ci/run` in a fresh clone took 2 minutes
+6 seconds, almost all of it in `signoff run` (123 s for the specification rows).
 
 | Folder | Contents |
 |---|---|
