@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := signoff/torva.toml
-BENCHES := powerup iq dropout loop loadstep linestep codes
+BENCHES := powerup iq dropout loop loadstep linestep codes trim
 
 .PHONY: sim test unit signoff
 

@@ -12,6 +12,7 @@ xinn3 drain_n INN tail GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16
 xinn4 drain_n INN tail GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tail, four units of the iota diode
+* w/l of 1.5/3 puts iota at 0.74 V at ss_cold in fast, inside the range of the bias copy
 xbias IOTA IOTA GND GND sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xtail1 tail IOTA GND GND sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xtail2 tail IOTA GND GND sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
