@@ -1,6 +1,10 @@
 import itertools
+import shutil
+
+import pytest
 
 from torva import trimbench
+from torva.spiceout import OutputError, read_values
 
 
 def test_held_points_cover_line_load_temperature_and_both_speeds():
@@ -24,3 +28,16 @@ def test_deck_sets_every_condition_before_its_operating_point():
     for line in ("alterparam vdd=1.95", "alterparam iload=9e-06", "alterparam fast=1", "alterparam code=3", "option temp=85"):
         assert block.index(line) < block.index("op\n")
     assert 'echo "a = $&a"' in block
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_simulation_error_voids_the_run(tmp_path):
+    deck = 'missing node\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nlet x = v(b)\necho "x = $&x"\n.endc\n.end\n'
+    with pytest.raises(OutputError, match="reported"):
+        trimbench.simulate(str(tmp_path), "bad", deck)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_clean_simulation_gives_its_values(tmp_path):
+    deck = 'divider\nr1 a b 1k\nr2 b 0 3k\nv1 a 0 2\n.control\nop\nlet x = v(b)\necho "x = $&x"\n.endc\n.end\n'
+    assert read_values(trimbench.simulate(str(tmp_path), "good", deck), ["x"])["x"] == pytest.approx(1.5)

@@ -47,9 +47,7 @@ def predicted_output(reading, code):
 
 def choose_code(reading):
     """Code whose nominal ratio brings a part that reads `reading` at code 8 closest to 1.5 V."""
-    value = parse_reading(reading) if isinstance(reading, str) or reading is None else float(reading)
-    if not math.isfinite(value):
-        raise TrimError(f"non-finite reading {value!r}")
+    value = parse_reading(reading)
     low, high = PLAUSIBLE
     if not low <= value <= high:
         raise TrimError(f"implausible reading {value:.4f} V, outside {low} to {high} V")
@@ -66,7 +64,7 @@ def main(argv=None):
     parser.add_argument("reading", nargs="?", help="output in volts at code 8, 27 C, VIN 1.8 V, 100 uA, eco")
     args = parser.parse_args(argv)
     try:
-        code = choose_code(parse_reading(args.reading))
+        code = choose_code(args.reading)
     except TrimError as error:
         print(f"trim: {error}; no code written", file=sys.stderr)
         return 1

@@ -2,6 +2,7 @@
 
 import itertools
 import os
+import re
 import subprocess
 import sys
 
@@ -14,6 +15,7 @@ SUPPLIES = (1.7, 1.95)
 LOADS = (9e-6, 1.1e-3)
 SPEEDS = (0, 1)
 SAME_SAMPLE_V = 1e-6
+ERROR = re.compile(r"\berror\b|aborted", re.IGNORECASE)
 
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -73,8 +75,9 @@ def simulate(folder, name, text):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise OutputError(f"ngspice failed on {name}.sp (exit {result.returncode})")
+    # a failed op leaves v(vout) of the previous point in place, so any error voids the run
     for line in (result.stdout + result.stderr).splitlines():
-        if "rror" in line and "simulation" not in line.lower():
+        if ERROR.search(line):
             raise OutputError(f"ngspice reported on {name}.sp: {line.strip()}")
     return result.stdout
 
