@@ -54,7 +54,8 @@ xref_switch pref RANGE ref_fast GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as
 xpref pref pref VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xiota IOTA pref VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* buffer sink, 5 units eco plus 35 fast
+* buffer sink, 5 units eco plus 15 fast
+* fast stops at 4 ua in the follower, because more vsg at ss_cold pushed the ota output into its sink's triode
 xbuf1 IBUF IBIAS GND torva_bias_unit
 xbuf2 IBUF IBIAS GND torva_bias_unit
 xbuf3 IBUF IBIAS GND torva_bias_unit
@@ -75,26 +76,6 @@ xbuf17 buf_fast IBIAS GND torva_bias_unit
 xbuf18 buf_fast IBIAS GND torva_bias_unit
 xbuf19 buf_fast IBIAS GND torva_bias_unit
 xbuf20 buf_fast IBIAS GND torva_bias_unit
-xbuf21 buf_fast IBIAS GND torva_bias_unit
-xbuf22 buf_fast IBIAS GND torva_bias_unit
-xbuf23 buf_fast IBIAS GND torva_bias_unit
-xbuf24 buf_fast IBIAS GND torva_bias_unit
-xbuf25 buf_fast IBIAS GND torva_bias_unit
-xbuf26 buf_fast IBIAS GND torva_bias_unit
-xbuf27 buf_fast IBIAS GND torva_bias_unit
-xbuf28 buf_fast IBIAS GND torva_bias_unit
-xbuf29 buf_fast IBIAS GND torva_bias_unit
-xbuf30 buf_fast IBIAS GND torva_bias_unit
-xbuf31 buf_fast IBIAS GND torva_bias_unit
-xbuf32 buf_fast IBIAS GND torva_bias_unit
-xbuf33 buf_fast IBIAS GND torva_bias_unit
-xbuf34 buf_fast IBIAS GND torva_bias_unit
-xbuf35 buf_fast IBIAS GND torva_bias_unit
-xbuf36 buf_fast IBIAS GND torva_bias_unit
-xbuf37 buf_fast IBIAS GND torva_bias_unit
-xbuf38 buf_fast IBIAS GND torva_bias_unit
-xbuf39 buf_fast IBIAS GND torva_bias_unit
-xbuf40 buf_fast IBIAS GND torva_bias_unit
 xbuf_switch IBUF RANGE buf_fast GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire estimates

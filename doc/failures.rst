@@ -54,3 +54,33 @@ gone after the second one. The figures are gathered in vectors created before th
 which stay in the constants plot, and reduced with ``vecmax``. The quiescent-current testbench
 printed inner nodes that its ``save`` line had left out, which voided the run. The ``save`` line
 names them.
+
+Light-load regime at ff_hot
+---------------------------
+
+At ff_hot in eco and 9 uA the pass device leaks 2.9 uA, so its gate must sit 66 mV below VIN. The
+l = 0.5 um follower had only 84 mV of VSG there, which put the OTA output at VIN - 0.15 V. The
+OTA's lvt PMOS output source loses most of its output resistance below about 0.3 V of VSD (a
+single-device sweep at ff and 85 C gives 1.8 MOhm at 0.2 V against 15 MOhm at 0.5 V), so the loop
+gain at 9 uA fell to 41 dB and FB settled 12.9 mV above VREF. The OTA output must span about
+1.45 V between this point and ss_cold at 1.1 mA, because the follower's VSG moves by about 0.5 V
+between the two corners. Four attempts were run with the loop, op and transient testbenches at
+tt, ss_cold and ff_hot on the schematic:
+
+1. A w = 20 um, l = 0.8 um follower. Its VSG rose by 64 mV at ff_hot and by 30 mV at ss_cold.
+   The loop gain at ff_hot, eco, 9 uA rose only to 48.7 dB and the output still sat 12.4 mV high.
+2. A w = 10 um, l = 1 um follower. The loop gain reached 54.9 dB and the light-load error 10.2 mV,
+   but at ss_cold in fast the OTA output fell to 0.19 V, into the triode region of its NMOS sink.
+   The line step there grew from about 2.3 to 3.66 mV and the dropout output to 1.4948 V.
+3. The same follower with the OTA sink and its fold diode widened from 6 to 12 um. The dropout
+   output recovered to 1.4963 V, but the eco phase margin fell by 2 degrees and the light-load
+   error grew back to 11.2 mV, because the fold node moved.
+4. The follower at w = 10 um and l = 1.2 um, with its fast current cut from 8 to 4 uA (15 fast
+   units in the bias block's buffer sink in place of 35). The smaller fast current lowers the
+   follower's VSG at ss_cold, which keeps the OTA output at 0.23 V or more there. This is the
+   design.
+
+With the fourth attempt the loop gain at ff_hot, eco, 9 uA is 55.9 dB against 63.6 dB at tt, and
+`signoff run signoff/torva.toml` on the schematic gives function_corners 9.83 mV, undershoot_fast
+3.08 mV, dropout 1.4962 V, line_step 2.57 mV and phase_margin 69.1 deg. The fast quiescent current
+fell from 27.2 to 23.0 uA.
