@@ -71,7 +71,8 @@ tt, ss_cold and ff_hot on the schematic:
    The loop gain at ff_hot, eco, 9 uA rose only to 48.7 dB and the output still sat 12.4 mV high.
 2. A w = 10 um, l = 1 um follower. The loop gain reached 54.9 dB and the light-load error 10.2 mV,
    but at ss_cold in fast the OTA output fell to 0.19 V, into the triode region of its NMOS sink.
-   The line step there grew from about 2.3 to 3.66 mV and the dropout output to 1.4948 V.
+   The line step there reached 3.66 mV, against a worst of 2.49 mV before, and the dropout output
+   fell to 1.4948 V.
 3. The same follower with the OTA sink and its fold diode widened from 6 to 12 um. The dropout
    output recovered to 1.4963 V, but the eco phase margin fell by 2 degrees and the light-load
    error grew back to 11.2 mV, because the fold node moved.
