@@ -16,11 +16,23 @@ meas tran before find v(vout) at=20u
 meas tran lowest min v(vout) from=20u to=420u
 meas tran loaded find v(vout) at=420u
 meas tran highest max v(vout) from=420u to=600u
+
+* the light-load level is the output at 20 us, which the transient holds from its operating point
+* until the step
 let undershoot_mv = 1000 * (before - lowest)
-let overshoot_mv = 1000 * (highest - loaded)
+let overshoot_mv = 1000 * (highest - before)
 let regulation_mv = 1000 * (before - loaded)
+
+* recovery to within 1 mV of the light-load level
+* The band test is forced open up to the release edge, so an output already inside the band
+* recovers at once, and one that never comes back fails the measure and voids the run.
+let outside = abs(v(vout) - before) + (time le 420u)
+meas tran back when outside=1m fall=last from=419u
+let recovery_us = 1e6 * (back - 420u)
+
 echo "undershoot_mv = $&undershoot_mv"
 echo "overshoot_mv = $&overshoot_mv"
+echo "recovery_us = $&recovery_us"
 echo "regulation_mv = $&regulation_mv"
 .endc
 .end
