@@ -12,6 +12,13 @@ from torva.spiceout import OutputError
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
+def ngspice():
+    path = shutil.which("ngspice")
+    if path is None:
+        pytest.fail("ngspice is not on PATH, so this test cannot run", pytrace=False)
+    return path
+
+
 def two_pole(frequency, gain=900.0, first=1e3, second=1e5):
     s = 1j * numpy.asarray(frequency)
     return gain / ((1 + s / first) * (1 + s / second))
@@ -76,12 +83,11 @@ def test_bad_files_fail(name, capsys):
     assert "loopgain:" in capsys.readouterr().err
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_ngspice_two_injections_on_a_known_loop(tmp_path):
     deck = os.path.join(CASES, "two_pole_loop.sp")
     output = tmp_path / "loop.txt"
     completed = subprocess.run(
-        ["ngspice", "-b", "-D", f"outfile={output}", deck], cwd=tmp_path, capture_output=True, text=True
+        [ngspice(), "-b", "-D", f"outfile={output}", deck], cwd=tmp_path, capture_output=True, text=True
     )
     assert completed.returncode == 0, completed.stdout + completed.stderr
     result = loopgain.from_file(str(output))
