@@ -20,6 +20,19 @@ def return_ratio(driver_voltage, sense_voltage, driver_current):
     return (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
 
 
+def unity_crossings(frequency, magnitude, phase):
+    """Every crossing of |T| = 1, falling or rising, as (frequency, phase margin in degrees)."""
+    level = numpy.log(magnitude)
+    above = level > 0
+    found = []
+    for index in numpy.nonzero(above[:-1] != above[1:])[0]:
+        share = level[index] / (level[index] - level[index + 1])
+        log_frequency = math.log(frequency[index]) + share * (math.log(frequency[index + 1]) - math.log(frequency[index]))
+        crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
+        found.append((math.exp(log_frequency), 180 + crossing_phase))
+    return found
+
+
 def margins(frequency, loop):
     frequency = numpy.asarray(frequency, dtype=float)
     loop = numpy.asarray(loop, dtype=complex)
@@ -27,25 +40,26 @@ def margins(frequency, loop):
         raise OutputError("frequencies must rise through at least three points")
 
     magnitude = numpy.abs(loop)
+    if not numpy.all(numpy.isfinite(loop)) or numpy.any(magnitude == 0):
+        raise OutputError("loop gain is not finite and non-zero at every frequency")
     phase = numpy.degrees(numpy.unwrap(numpy.angle(loop)))
     if magnitude[0] <= 1:
         raise OutputError(f"loop gain {magnitude[0]:.3g} at the first frequency is not above one")
     if abs(phase[0]) > 90:
         raise OutputError(f"loop phase {phase[0]:.0f} deg at the first frequency: positive feedback")
 
-    below = numpy.nonzero(magnitude < 1)[0]
-    if len(below) == 0:
+    found = unity_crossings(frequency, magnitude, phase)
+    if not found:
         raise OutputError("loop gain never falls below one")
-    index = below[0]
-    span = math.log(magnitude[index - 1]) - math.log(magnitude[index])
-    share = math.log(magnitude[index - 1]) / span
-    log_crossing = math.log(frequency[index - 1]) + share * (math.log(frequency[index]) - math.log(frequency[index - 1]))
-    crossing = math.exp(log_crossing)
-    crossing_phase = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    # refuse a sweep that ends above one, because it misses the last crossing, which may be the worst
+    if magnitude[-1] >= 1:
+        raise OutputError(f"loop gain {magnitude[-1]:.3g} at the last frequency is not below one")
 
+    worst_frequency, worst_margin = min(found, key=lambda crossing: crossing[1])
     result = {
-        "pm_deg": 180 + crossing_phase,
-        "ugf_hz": crossing,
+        "pm_deg": worst_margin,
+        "ugf_hz": worst_frequency,
+        "crossings": len(found),
         "dc_gain_db": 20 * math.log10(magnitude[0]),
     }
     past = numpy.nonzero(phase <= -180)[0]
