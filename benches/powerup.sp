@@ -1,4 +1,4 @@
-torva power-up: 1.1 mA then 9 uA, normal start and start with FB charged to VIN
+torva power-up: 1.1 mA then 9 uA, normal start, FB charged to VIN, and FB charged with the static pins on VOUT
 
 .param fast=0 code=8 esr=0.1 fbforce=0
 .include cells/torva.spice
@@ -17,8 +17,8 @@ bload vout 0 i = v(load) * tanh(max(v(vout), 0) / 0.05)
 .control
 set num_threads=1
 save v(vout) v(xdut.xcore.fb)
-let errors = vector(4)
-let peaks = vector(2)
+let errors = vector(6)
+let peaks = vector(3)
 
 tran 1u 2m
 meas tran heavy find v(vout) at=0.9m
@@ -35,13 +35,35 @@ meas tran heavy_fb find v(vout) at=0.9m
 meas tran light_fb find v(vout) at=1.9m
 meas tran peak_fb max v(vout)
 meas tran fb_start find v(xdut.xcore.fb) at=0
+meas tran fb_100n_fb find v(xdut.xcore.fb) at=100n
 
 let errors[2] = abs(heavy_fb - 1.5)
 let errors[3] = abs(light_fb - 1.5)
 let peaks[1] = peak_fb
+
+* FB charged to VIN again, with the static pins on VOUT and GND so that they rise with the output
+alterparam pins_from_vout=1
+reset
+tran 1u 2m
+meas tran heavy_tied find v(vout) at=0.9m
+meas tran light_tied find v(vout) at=1.9m
+meas tran peak_tied max v(vout)
+meas tran fb_100n_tied find v(xdut.xcore.fb) at=100n
+meas tran fb_1u_tied find v(xdut.xcore.fb) at=1u
+meas tran fb_10u_tied find v(xdut.xcore.fb) at=10u
+meas tran fb_100u_tied find v(xdut.xcore.fb) at=100u
+meas tran fb_min_tied min v(xdut.xcore.fb) from=0 to=100u
+meas tran fb_max_tied max v(xdut.xcore.fb) from=0 to=100u
+meas tran vout_100u_tied find v(vout) at=100u
+
+let errors[4] = abs(heavy_tied - 1.5)
+let errors[5] = abs(light_tied - 1.5)
+let peaks[2] = peak_tied
 let error_mv = 1000 * vecmax(errors)
 let peak_v = vecmax(peaks)
+let error_tied_mv = 1000 * vecmax(errors[4,5])
 echo "error_mv = $&error_mv"
 echo "peak_v = $&peak_v"
+echo "error_tied_mv = $&error_tied_mv"
 .endc
 .end
