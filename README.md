@@ -84,14 +84,15 @@ exit and no code. Code k sets VOUT to VREF x 250 / (208 - k).
 
 ## Running
 
-The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, python3 with numpy, scipy, pytest
-and matplotlib, and `signoff`, the project's sign-off tool. Only the last line SIGNOFF PASS of
-`signoff run` is a sign-off. SIGNOFF OPEN means that every failure is on the pending list.
+The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, python3 with pip, and `signoff`,
+the project's sign-off tool. Both commands below install the Python packages that they use from
+PyPI with pip before they run. Only the last line SIGNOFF PASS of `signoff run` is a sign-off.
+SIGNOFF OPEN means that every failure is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the regulator's testbenches at tt, printing every figure |
-| `make test` | the unit tests, then `signoff run` on every configuration in signoff/ |
+| `make sim` | installs numpy, then runs the regulator's testbenches at tt, printing every figure |
+| `make test` | installs numpy, scipy, pytest and matplotlib, then runs the unit tests and `signoff run` on every configuration in signoff/ |
 
 `make test` is what CI runs (`.ci/run`). On 8 cores a whole `.ci/run` in a fresh clone took 2 minutes
 6 seconds, almost all of it in `signoff run` (123 s for the specification rows).
