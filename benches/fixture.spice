@@ -9,8 +9,8 @@ vreference reference 0 {vref}
 rreference reference vref 10k
 
 * static pins from the always-on domain
-* With pins_from_vout=1 every high pin is pulled up from VOUT through 1 kOhm and rises with the
-* output, as in the product, while a low pin keeps its 1 kOhm to GND. The unused path is 1 TOhm.
+* with pins_from_vout=1 every high pin is pulled up from vout through 1 kohm and rises with the
+* output, as in the product, while a low pin keeps its 1 kohm to gnd. the unused path is 1 tohm.
 .param pins_from_vout=0
 vrange range_drive 0 {vlogic*fast}
 vtrim0 trim0_drive 0 {vlogic*(floor(code/1)-2*floor(code/2))}

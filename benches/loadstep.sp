@@ -24,8 +24,8 @@ let overshoot_mv = 1000 * (highest - before)
 let regulation_mv = 1000 * (before - loaded)
 
 * recovery to within 1 mV of the light-load level
-* The band test is forced open up to the release edge, so an output already inside the band
-* recovers at once, and one that never comes back fails the measure and voids the run.
+* the band test is forced open up to the release edge, so an output already inside the band
+* recovers at once, and one that never comes back fails the measure and voids the run
 let outside = abs(v(vout) - before) + (time le 420u)
 meas tran back when outside=1m fall=last from=419u
 let recovery_us = 1e6 * (back - 420u)
