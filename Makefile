@@ -1,8 +1,9 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := signoff/torva.toml
 BENCHES := powerup iq dropout loop loadstep linestep codes trim
 
-.PHONY: sim test unit signoff
+.PHONY: sim test unit signoff layout figures
 
 sim:
 	@for bench in $(BENCHES); do signoff sim signoff/torva.toml $$bench --corner tt || exit 1; done
@@ -12,5 +13,12 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+layout:
+	$(KLAYOUT_PYTHON) layout/torva_layout.py
+
+# the committed layout pictures in doc/
+figures:
+	$(KLAYOUT_PYTHON) layout/torva_layout.py --png doc
+
+signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -13,8 +13,7 @@ xsource1 OUT IBUF VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd
 xsource2 OUT IBUF VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsource3 OUT IBUF VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wiring and follower well
-cw_in IN GND 3f
-cw_ibuf IBUF GND 3f
-cw_out OUT GND 10f
+* dummies
+xdummy1 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdummy2 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends torva_buffer

@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import pathlib
+
+import klayout.db as db
+
+GRID = 0.005
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
+    "met2": (69, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "met1_label": (68, 5), "met2_label": (69, 5),
+}
+
+# unit rules in um
+SD = 0.29
+DIFF_SPACE = 0.27
+TRACK = 0.6
+RING = 0.41
+RING_MARGIN = 0.6
+GROUP_SPACE = 1.5
+TRUNK_PITCH = 0.7
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Sheet:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.buses = []
+        self.groups = []
+
+    def box(self, layer, x1, y1, x2, y2):
+        shape = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(shape)
+
+    def cut(self, layer, x, y):
+        half = 0.075 if layer == "via" else 0.085
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def label(self, layer, net, x, y):
+        text = db.DText(net, db.DTrans(db.DVector(snap(x), snap(y))))
+        self.cell.shapes(self.layout.layer(*LAYERS[layer + "_label"])).insert(text)
+
+
+def contact_column(y, width):
+    count = int((width - 0.25) / 0.36 + 1e-6) + 1
+    first = y + width / 2 - (count - 1) * 0.18
+    return [snap(first + 0.36 * i) for i in range(count)]
+
+
+def mos(sheet, x, y, width, length, unit, below, above):
+    source, gate, drain, strap = unit
+    sheet.box("diff", x, y, x + 2 * SD + length, y + width)
+    sheet.box("poly", x + SD, y - 0.13, x + SD + length, y + width + 0.55)
+
+    # gate contact above the diffusion
+    gate_x = snap(x + SD + length / 2)
+    pad = y + width + 0.385
+    sheet.cut("licon", gate_x, pad)
+    sheet.box("npc", gate_x - 0.185, pad - 0.185, gate_x + 0.185, pad + 0.185)
+    sheet.box("li", gate_x - 0.165, pad - 0.165, gate_x + 0.165, pad + 0.165)
+    sheet.cut("mcon", gate_x, pad)
+
+    # source and drain columns, each down to its own bus
+    contacts = contact_column(y, width)
+    for net, column_x, side in ((source, x + 0.145, "s"), (drain, x + SD + length + 0.145, "d")):
+        for contact_y in contacts:
+            sheet.cut("licon", column_x, contact_y)
+            sheet.cut("mcon", column_x, contact_y)
+        sheet.box("li", column_x - 0.085, contacts[0] - 0.165, column_x + 0.085, contacts[-1] + 0.165)
+        top = pad + 0.145 if strap == side else contacts[-1] + 0.145
+        sheet.box("met1", column_x - 0.13, below[net] - 0.165, column_x + 0.13, top)
+        sheet.cut("via", column_x, below[net])
+        if strap == side:
+            sheet.box("met1", min(gate_x, column_x) - 0.13, pad - 0.145, max(gate_x, column_x) + 0.13, pad + 0.145)
+
+    if strap is None:
+        sheet.box("met1", gate_x - 0.13, pad - 0.145, gate_x + 0.13, above[gate] + 0.165)
+        sheet.cut("via", gate_x, above[gate])
+    return x + 2 * SD + length
+
+
+def row(sheet, x, y, units, width, length, below, above):
+    """Place single-finger units left to right with met2 buses under and over them.
+
+    Each unit is (source, gate, drain, strap), where strap "d" ties the gate to the drain
+    (a diode) and "s" ties it to the source (a dummy). A strapped gate reaches no bus.
+    """
+    below_tracks = {net: y - 0.5 - TRACK * k for k, net in enumerate(below)}
+    above_tracks = {net: y + width + 1.0 + TRACK * k for k, net in enumerate(above)}
+    right = x
+    for unit in units:
+        right = mos(sheet, right, y, width, length, unit, below_tracks, above_tracks) + DIFF_SPACE
+    right -= DIFF_SPACE
+    for net, track_y in list(below_tracks.items()) + list(above_tracks.items()):
+        sheet.buses.append([net, track_y, x - 0.1, right + 0.1, []])
+    return right
+
+
+def stack(sheet, x, floor, rows, kind, ring_net):
+    """Rows (units, width, length, below, above, lvt) bottom to top inside one guard ring."""
+    implant = "nsdm" if kind == "n" else "psdm"
+    y = floor + RING_MARGIN + RING + (0.3 if kind == "p" else 0)
+    first_bus = len(sheet.buses)
+    left, bottom, right, top = x, y, x, y
+    level = y
+    for units, width, length, below, above, lvt in rows:
+        row_y = level + 0.35 + TRACK * len(below)
+        row_right = row(sheet, x, row_y, units, width, length, below, above)
+        sheet.box(implant, x - 0.125, row_y - 0.125, row_right + 0.125, row_y + width + 0.125)
+        if lvt:
+            sheet.box("lvtn", x - 0.2, row_y - 0.2, row_right + 0.2, row_y + width + 0.2)
+        level = row_y + width + 0.6 + TRACK * len(above) + 0.4
+        right = max(right, row_right)
+    top = level - 0.4
+
+    # guard ring, n-well for pmos
+    inner = (left - RING_MARGIN, bottom - RING_MARGIN, right + RING_MARGIN, top + RING_MARGIN)
+    ring(sheet, *inner, "p" if kind == "n" else "n")
+    outer = (inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING)
+    if kind == "p":
+        outer = (outer[0] - 0.3, outer[1] - 0.3, outer[2] + 0.3, outer[3] + 0.3)
+        sheet.box("nwell", *outer)
+    ring_x = inner[2] + RING / 2
+    for bus in sheet.buses[first_bus:]:
+        if bus[0] == ring_net:
+            bus[4].append(ring_x)
+    sheet.groups.append((ring_net, ring_x, inner))
+    return outer
+
+
+def ring(sheet, x1, y1, x2, y2, tap_type):
+    implant = "psdm" if tap_type == "p" else "nsdm"
+    sides = [(x1 - RING, y1 - RING, x2 + RING, y1), (x1 - RING, y2, x2 + RING, y2 + RING),
+             (x1 - RING, y1, x1, y2), (x2, y1, x2 + RING, y2)]
+    for side in sides:
+        for layer in ("tap", "li", "met1"):
+            sheet.box(layer, *side)
+        sheet.box(implant, side[0] - 0.125, side[1] - 0.125, side[2] + 0.125, side[3] + 0.125)
+    for start, end, fixed, horizontal in ((x1, x2, y1 - RING / 2, True), (x1, x2, y2 + RING / 2, True),
+                                          (y1, y2, x1 - RING / 2, False), (y1, y2, x2 + RING / 2, False)):
+        for along in contact_column(start, end - start):
+            point = (along, fixed) if horizontal else (fixed, along)
+            sheet.cut("licon", *point)
+            sheet.cut("mcon", *point)
+
+
+def finish(sheet, trunk_nets, ports):
+    """Trunks right of the groups, the outer substrate ring, bus ends and port labels."""
+    right = max(group[2][2] for group in sheet.groups) + RING + 0.3
+    trunk_x = {net: snap(right + 0.8 + TRUNK_PITCH * k) for k, net in enumerate(trunk_nets)}
+    for net, x in trunk_x.items():
+        ys = [bus[1] for bus in sheet.buses if bus[0] == net]
+        sheet.box("met1", x - 0.15, min(ys) - 0.16, x + 0.15, max(ys) + 0.16)
+
+    # outer substrate ring on GND
+    shapes = sheet.cell.bbox()
+    dbu = sheet.layout.dbu
+    x1, y1 = shapes.left * dbu - 1.0, shapes.bottom * dbu - 1.0
+    x2 = max(shapes.right * dbu, max(trunk_x.values(), default=right) + 0.15) + 1.0
+    y2 = shapes.top * dbu + 1.0
+    ring(sheet, x1, y1, x2, y2, "p")
+    ground_x = x2 + RING / 2
+
+    for net, track_y, start, end, vias in sheet.buses:
+        if net in trunk_x:
+            vias.append(trunk_x[net])
+        if net == "GND":
+            vias.append(ground_x)
+        for via_x in vias:
+            sheet.cut("via", via_x, track_y)
+        end = max([end] + [via_x + 0.16 for via_x in vias])
+        sheet.box("met2", start, track_y - 0.15, end, track_y + 0.15)
+
+    for net in ports:
+        if net == "GND":
+            sheet.label("met1", net, ground_x, (y1 + y2) / 2)
+        elif net in trunk_x:
+            sheet.label("met1", net, trunk_x[net], next(bus[1] for bus in sheet.buses if bus[0] == net))
+        elif any(group[0] == net for group in sheet.groups):
+            group = next(group for group in sheet.groups if group[0] == net)
+            sheet.label("met1", net, group[1], (group[2][1] + group[2][3]) / 2)
+        else:
+            bus = next(bus for bus in sheet.buses if bus[0] == net)
+            sheet.label("met2", net, (bus[2] + bus[3]) / 2, bus[1])
+
+
+def buffer(layout):
+    sheet = Sheet(layout, "torva_buffer")
+    dummy = ("VIN", "VIN", "VIN", "s")
+    source = ("VIN", "IBUF", "OUT", None)
+    mirror = [dummy, source, source, ("VIN", "IBUF", "IBUF", "d"), source, source, dummy]
+    top = stack(sheet, 0, 0, [(mirror, 4, 1, ["VIN", "OUT", "IBUF"], ["IBUF"], True)], "p", "VIN")
+    stack(sheet, 0, top[3] + GROUP_SPACE,
+          [([("OUT", "IN", "GND", None)], 10, 1.2, ["OUT", "GND"], ["IN"], True)], "p", "OUT")
+    finish(sheet, ["OUT", "IBUF"], ["VIN", "GND", "IN", "OUT", "IBUF"])
+    return sheet.cell
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/gds")
+    # doc/layout_*.png come from here, with --png doc
+    parser.add_argument("--png", help="also write a picture of each cell into this folder")
+    parser.add_argument("cells", nargs="*", default=["torva_buffer", "torva_bias", "torva_ota"])
+    arguments = parser.parse_args()
+
+    pathlib.Path(arguments.out).mkdir(parents=True, exist_ok=True)
+    for name in arguments.cells:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = {"torva_buffer": buffer}[name](layout)
+        gds = os.path.join(arguments.out, name + ".gds")
+        layout.write(gds)
+        if arguments.png:
+            picture(gds, os.path.join(arguments.png, "layout_" + name + ".png"))
+
+
+def picture(gds, png):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(gds)
+    view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 900, 700)
+
+
+if __name__ == "__main__":
+    main()
