@@ -78,9 +78,28 @@ xbuf19 buf_fast IBIAS GND torva_bias_unit
 xbuf20 buf_fast IBIAS GND torva_bias_unit
 xbuf_switch IBUF RANGE buf_fast GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire estimates
-cw_ibias IBIAS GND 20f
-cw_pref pref GND 5f
-cw_ref_fast ref_fast GND 3f
-cw_buf_fast buf_fast GND 3f
+* dummies
+xdummy1 GND GND GND torva_bias_unit
+xdummy2 GND GND GND torva_bias_unit
+xdummy3 GND GND GND torva_bias_unit
+xdummy4 GND GND GND torva_bias_unit
+xdummy5 GND GND GND torva_bias_unit
+xdummy6 GND GND GND torva_bias_unit
+xdummy7 GND GND GND torva_bias_unit
+xdummy8 GND GND GND torva_bias_unit
+xdummy9 GND GND GND torva_bias_unit
+xdummy10 GND GND GND torva_bias_unit
+xdummy11 GND GND GND torva_bias_unit
+xdummy12 GND GND GND torva_bias_unit
+xdummy13 GND GND GND torva_bias_unit
+xdummy14 GND GND GND torva_bias_unit
+xdummy15 GND GND GND torva_bias_unit
+xdummy16 GND GND GND torva_bias_unit
+xdummy17 GND GND GND torva_bias_unit
+xdummy18 GND GND GND torva_bias_unit
+xdummy19 GND GND GND torva_bias_unit
+xdummy20 GND GND GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdummy21 GND GND GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdummy22 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdummy23 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends torva_bias

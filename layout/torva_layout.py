@@ -49,7 +49,7 @@ class Sheet:
 
 def contact_column(y, width):
     count = int((width - 0.25) / 0.36 + 1e-6) + 1
-    first = y + width / 2 - (count - 1) * 0.18
+    first = snap(y + width / 2 - (count - 1) * 0.18)
     return [snap(first + 0.36 * i) for i in range(count)]
 
 
@@ -85,12 +85,22 @@ def mos(sheet, x, y, width, length, unit, below, above):
     return x + 2 * SD + length
 
 
-def row(sheet, x, y, units, width, length, below, above):
+def bus_nets(units):
+    below, above = [], []
+    for source, gate, drain, strap in units:
+        below += [net for net in (source, drain) if net not in below]
+        if strap is None and gate not in above:
+            above.append(gate)
+    return below, above
+
+
+def row(sheet, x, y, units, width, length):
     """Place single-finger units left to right with met2 buses under and over them.
 
     Each unit is (source, gate, drain, strap), where strap "d" ties the gate to the drain
     (a diode) and "s" ties it to the source (a dummy). A strapped gate reaches no bus.
     """
+    below, above = bus_nets(units)
     below_tracks = {net: y - 0.5 - TRACK * k for k, net in enumerate(below)}
     above_tracks = {net: y + width + 1.0 + TRACK * k for k, net in enumerate(above)}
     right = x
@@ -103,25 +113,33 @@ def row(sheet, x, y, units, width, length, below, above):
 
 
 def stack(sheet, x, floor, rows, kind, ring_net):
-    """Rows (units, width, length, below, above, lvt) bottom to top inside one guard ring."""
+    """Rows (units, width, length, lvt) bottom to top inside one guard ring."""
     implant = "nsdm" if kind == "n" else "psdm"
     y = floor + RING_MARGIN + RING + (0.3 if kind == "p" else 0)
     first_bus = len(sheet.buses)
     left, bottom, right, top = x, y, x, y
     level = y
-    for units, width, length, below, above, lvt in rows:
+    stripes = []
+    for units, width, length, lvt in rows:
+        below, above = bus_nets(units)
         row_y = level + 0.35 + TRACK * len(below)
-        row_right = row(sheet, x, row_y, units, width, length, below, above)
+        row_right = row(sheet, x, row_y, units, width, length)
         sheet.box(implant, x - 0.125, row_y - 0.125, row_right + 0.125, row_y + width + 0.125)
         if lvt:
             sheet.box("lvtn", x - 0.2, row_y - 0.2, row_right + 0.2, row_y + width + 0.2)
         level = row_y + width + 0.6 + TRACK * len(above) + 0.4
         right = max(right, row_right)
-    top = level - 0.4
+        stripes.append(level)
+        level += RING + 0.4
+    top = stripes.pop() - 0.4
 
     # guard ring, n-well for pmos
     inner = (left - RING_MARGIN, bottom - RING_MARGIN, right + RING_MARGIN, top + RING_MARGIN)
     ring(sheet, *inner, "p" if kind == "n" else "n")
+
+    # tap stripes between rows hold every diffusion within the 15 um latch-up reach
+    for stripe_y in stripes:
+        tap(sheet, inner[0], stripe_y, inner[2], stripe_y + RING, "p" if kind == "n" else "n")
     outer = (inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING)
     if kind == "p":
         outer = (outer[0] - 0.3, outer[1] - 0.3, outer[2] + 0.3, outer[3] + 0.3)
@@ -132,6 +150,14 @@ def stack(sheet, x, floor, rows, kind, ring_net):
             bus[4].append(ring_x)
     sheet.groups.append((ring_net, ring_x, inner))
     return outer
+
+
+def tap(sheet, x1, y1, x2, y2, tap_type):
+    sheet.box("tap", x1, y1, x2, y2)
+    sheet.box("li", x1, y1, x2, y2)
+    sheet.box("psdm" if tap_type == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    for x in contact_column(x1 + 0.1, x2 - x1 - 0.2):
+        sheet.cut("licon", x, (y1 + y2) / 2)
 
 
 def ring(sheet, x1, y1, x2, y2, tap_type):
@@ -195,10 +221,31 @@ def buffer(layout):
     dummy = ("VIN", "VIN", "VIN", "s")
     source = ("VIN", "IBUF", "OUT", None)
     mirror = [dummy, source, source, ("VIN", "IBUF", "IBUF", "d"), source, source, dummy]
-    top = stack(sheet, 0, 0, [(mirror, 4, 1, ["VIN", "OUT", "IBUF"], ["IBUF"], True)], "p", "VIN")
-    stack(sheet, 0, top[3] + GROUP_SPACE,
-          [([("OUT", "IN", "GND", None)], 10, 1.2, ["OUT", "GND"], ["IN"], True)], "p", "OUT")
+    top = stack(sheet, 0, 0, [(mirror, 4, 1, True)], "p", "VIN")
+    stack(sheet, 0, top[3] + GROUP_SPACE, [([("OUT", "IN", "GND", None)], 10, 1.2, True)], "p", "OUT")
     finish(sheet, ["OUT", "IBUF"], ["VIN", "GND", "IN", "OUT", "IBUF"])
+    return sheet.cell
+
+
+# point-symmetric about the middle B: D diode, R and F the eco and fast reference legs,
+# B and G the eco and fast buffer sinks, x a dummy
+BIAS_ARRAY = ["xFFFRBDBx", "FRGGFFFFG", "DDFFxDGGF", "GFDGBGDFG", "FGGDGFFDD", "GFFFFGGRF", "xBDBRFFFx"]
+
+
+def bias(layout):
+    sheet = Sheet(layout, "torva_bias")
+    units = {"D": ("GND", "IBIAS", "IBIAS", "d"), "R": ("GND", "IBIAS", "pref", None),
+             "F": ("GND", "IBIAS", "ref_fast", None), "B": ("GND", "IBIAS", "IBUF", None),
+             "G": ("GND", "IBIAS", "buf_fast", None), "x": ("GND", "GND", "GND", "s")}
+    switches = [units["x"], ("ref_fast", "RANGE", "pref", None), ("buf_fast", "RANGE", "IBUF", None), units["x"]]
+    rows = [(switches, 1, 0.5, False)]
+    rows += [([units[letter] for letter in "x" + line + "x"], 0.42, 16, False) for line in BIAS_ARRAY]
+    top = stack(sheet, 0, 0, rows, "n", "GND")
+
+    dummy = ("VIN", "VIN", "VIN", "s")
+    mirror = [dummy, ("VIN", "pref", "pref", "d"), ("VIN", "pref", "IOTA", None), dummy]
+    stack(sheet, 0, top[3] + GROUP_SPACE, [(mirror, 4, 8, True)], "p", "VIN")
+    finish(sheet, ["IBIAS", "pref", "ref_fast", "IBUF", "buf_fast"], ["VIN", "GND", "IBIAS", "RANGE", "IOTA", "IBUF"])
     return sheet.cell
 
 
@@ -214,7 +261,7 @@ def main():
     for name in arguments.cells:
         layout = db.Layout()
         layout.dbu = 0.001
-        cell = {"torva_buffer": buffer}[name](layout)
+        cell = {"torva_buffer": buffer, "torva_bias": bias}[name](layout)
         gds = os.path.join(arguments.out, name + ".gds")
         layout.write(gds)
         if arguments.png:
