@@ -40,11 +40,27 @@ xfold3 fold drain_n VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.6 ad=0.87 as=0.8
 xfolddiode fold fold GND GND sky130_fd_pr__nfet_01v8 w=6 l=8.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsink OUT fold GND GND sky130_fd_pr__nfet_01v8 w=6 l=8.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* wiring estimates
-cw_tail tail GND 2f
-cw_drain_p drain_p GND 3f
-cw_drain_n drain_n GND 3f
-cw_fold fold GND 2f
-cw_iota IOTA GND 2f
-cw_out OUT GND 3f
+* dummies
+xdummy1 GND GND GND GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdummy2 GND GND GND GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdummy3 GND GND GND GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdummy4 GND GND GND GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdummy5 GND GND GND GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdummy6 GND GND GND GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdummy7 GND GND GND GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdummy8 GND GND GND GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdummy9 GND GND GND GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdummy10 GND GND GND GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdummy11 GND GND GND GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdummy12 GND GND GND GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdummy13 GND GND GND GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdummy14 GND GND GND GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdummy15 GND GND GND GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdummy16 GND GND GND GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdummy17 GND GND GND GND sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdummy18 GND GND GND GND sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdummy19 GND GND GND GND sky130_fd_pr__nfet_01v8 w=6 l=8.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy20 GND GND GND GND sky130_fd_pr__nfet_01v8 w=6 l=8.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy21 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdummy22 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends torva_ota

@@ -249,6 +249,32 @@ def bias(layout):
     return sheet.cell
 
 
+def ota(layout):
+    sheet = Sheet(layout, "torva_ota")
+    ground = ("GND", "GND", "GND", "s")
+
+    # tail and iota diode, fold diode and sink
+    tail = ("GND", "IOTA", "tail", None)
+    tail_row = [ground, tail, tail, ("GND", "IOTA", "IOTA", "d"), tail, tail, ground]
+    fold_row = [ground, ("GND", "fold", "fold", "d"), ("GND", "fold", "OUT", None), ground]
+    top = stack(sheet, 0, 0, [(tail_row, 1.5, 3, False), (fold_row, 6, 8.5, False)], "n", "GND")
+
+    # input pair, common centroid inside a ring of dummies
+    pair = {"A": ("tail", "INP", "drain_p", None), "B": ("tail", "INN", "drain_n", None), "x": ground}
+    pair_rows = [[pair[letter] for letter in line] for line in ("xxxxxx", "xABBAx", "xBAABx", "xxxxxx")]
+    top = stack(sheet, 0, top[3] + GROUP_SPACE, [(units, 4, 1.5, True) for units in pair_rows], "n", "GND")
+
+    # P and N the diode loads, S the output source, F the fold
+    loads = {"P": ("VIN", "drain_p", "drain_p", "d"), "N": ("VIN", "drain_n", "drain_n", "d"),
+             "S": ("VIN", "drain_p", "OUT", None), "F": ("VIN", "drain_n", "fold", None), "x": ("VIN", "VIN", "VIN", "s")}
+    load_row = [loads[letter] for letter in "xFSPNSFNPSFx"]
+    stack(sheet, 0, top[3] + GROUP_SPACE, [(load_row, 3, 1.6, True)], "p", "VIN")
+
+    finish(sheet, ["tail", "drain_p", "drain_n", "fold", "OUT", "IOTA", "INP", "INN"],
+           ["VIN", "GND", "INP", "INN", "OUT", "IOTA"])
+    return sheet.cell
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/gds")
@@ -261,7 +287,7 @@ def main():
     for name in arguments.cells:
         layout = db.Layout()
         layout.dbu = 0.001
-        cell = {"torva_buffer": buffer, "torva_bias": bias}[name](layout)
+        cell = {"torva_buffer": buffer, "torva_bias": bias, "torva_ota": ota}[name](layout)
         gds = os.path.join(arguments.out, name + ".gds")
         layout.write(gds)
         if arguments.png:
