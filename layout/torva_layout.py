@@ -20,7 +20,8 @@ TRACK = 0.6
 RING = 0.41
 RING_MARGIN = 0.6
 GROUP_SPACE = 1.5
-TRUNK_PITCH = 0.7
+TRUNK_PITCH = 1.2
+RAILS = ("VIN", "GND")
 
 
 def snap(value):
@@ -53,7 +54,7 @@ def contact_column(y, width):
     return [snap(first + 0.36 * i) for i in range(count)]
 
 
-def mos(sheet, x, y, width, length, unit, below, above):
+def mos(sheet, x, y, width, length, unit, below, above, reach):
     source, gate, drain, strap = unit
     sheet.box("diff", x, y, x + 2 * SD + length, y + width)
     sheet.box("poly", x + SD, y - 0.13, x + SD + length, y + width + 0.55)
@@ -76,65 +77,87 @@ def mos(sheet, x, y, width, length, unit, below, above):
         top = pad + 0.145 if strap == side else contacts[-1] + 0.145
         sheet.box("met1", column_x - 0.13, below[net] - 0.165, column_x + 0.13, top)
         sheet.cut("via", column_x, below[net])
+        reach.setdefault(net, column_x)
         if strap == side:
             sheet.box("met1", min(gate_x, column_x) - 0.13, pad - 0.145, max(gate_x, column_x) + 0.13, pad + 0.145)
 
     if strap is None:
         sheet.box("met1", gate_x - 0.13, pad - 0.145, gate_x + 0.13, above[gate] + 0.165)
         sheet.cut("via", gate_x, above[gate])
+        reach.setdefault(("gate", gate), gate_x)
     return x + 2 * SD + length
 
 
-def bus_nets(units):
+def bus_nets(units, spread):
     below, above = [], []
     for source, gate, drain, strap in units:
         below += [net for net in (source, drain) if net not in below]
         if strap is None and gate not in above:
             above.append(gate)
+    if spread:
+        below, above = separated(below), separated(above)
     return below, above
 
 
-def row(sheet, x, y, units, width, length):
+def separated(nets):
+    """Keep a rail or an empty track (None) between every two signal buses."""
+    signals = [net for net in nets if net not in RAILS]
+    rails = [net for net in nets if net in RAILS]
+    tracks = []
+    for net in signals:
+        if tracks:
+            tracks.append(rails.pop(0) if rails else None)
+        tracks.append(net)
+    return rails + tracks
+
+
+def row(sheet, x, y, units, width, length, spread):
     """Place single-finger units left to right with met2 buses under and over them.
 
     Each unit is (source, gate, drain, strap), where strap "d" ties the gate to the drain
     (a diode) and "s" ties it to the source (a dummy). A strapped gate reaches no bus.
     """
-    below, above = bus_nets(units)
-    below_tracks = {net: y - 0.5 - TRACK * k for k, net in enumerate(below)}
-    above_tracks = {net: y + width + 1.0 + TRACK * k for k, net in enumerate(above)}
+    below, above = bus_nets(units, spread)
+    below_tracks = {net: y - 0.5 - TRACK * k for k, net in enumerate(below) if net}
+    above_tracks = {net: y + width + 1.0 + TRACK * k for k, net in enumerate(above) if net}
     right = x
+    reach = {}
     for unit in units:
-        right = mos(sheet, right, y, width, length, unit, below_tracks, above_tracks) + DIFF_SPACE
+        right = mos(sheet, right, y, width, length, unit, below_tracks, above_tracks, reach) + DIFF_SPACE
     right -= DIFF_SPACE
-    for net, track_y in list(below_tracks.items()) + list(above_tracks.items()):
-        sheet.buses.append([net, track_y, x - 0.1, right + 0.1, []])
+
+    # each bus starts at its leftmost via
+    for net, track_y in below_tracks.items():
+        sheet.buses.append([net, track_y, reach[net] - 0.16, right + 0.1, []])
+    for net, track_y in above_tracks.items():
+        sheet.buses.append([net, track_y, reach[("gate", net)] - 0.16, right + 0.1, []])
     return right
 
 
-def stack(sheet, x, floor, rows, kind, ring_net):
-    """Rows (units, width, length, lvt) bottom to top inside one guard ring."""
+def stack(sheet, right, floor, rows, kind, ring_net, spread=False):
+    """Rows (units, width, length, lvt) bottom to top inside one guard ring, right-aligned."""
     implant = "nsdm" if kind == "n" else "psdm"
     y = floor + RING_MARGIN + RING + (0.3 if kind == "p" else 0)
     first_bus = len(sheet.buses)
-    left, bottom, right, top = x, y, x, y
+    left = right
     level = y
     stripes = []
     for units, width, length, lvt in rows:
-        below, above = bus_nets(units)
+        below, above = bus_nets(units, spread)
+        x = right - len(units) * (2 * SD + length + DIFF_SPACE) + DIFF_SPACE
         row_y = level + 0.35 + TRACK * len(below)
-        row_right = row(sheet, x, row_y, units, width, length)
-        sheet.box(implant, x - 0.125, row_y - 0.125, row_right + 0.125, row_y + width + 0.125)
+        row(sheet, x, row_y, units, width, length, spread)
+        sheet.box(implant, x - 0.125, row_y - 0.125, right + 0.125, row_y + width + 0.125)
         if lvt:
-            sheet.box("lvtn", x - 0.2, row_y - 0.2, row_right + 0.2, row_y + width + 0.2)
+            sheet.box("lvtn", x - 0.2, row_y - 0.2, right + 0.2, row_y + width + 0.2)
         level = row_y + width + 0.6 + TRACK * len(above) + 0.4
-        right = max(right, row_right)
+        left = min(left, x)
         stripes.append(level)
         level += RING + 0.4
     top = stripes.pop() - 0.4
 
     # guard ring, n-well for pmos
-    inner = (left - RING_MARGIN, bottom - RING_MARGIN, right + RING_MARGIN, top + RING_MARGIN)
+    inner = (left - RING_MARGIN, y - RING_MARGIN, right + RING_MARGIN, top + RING_MARGIN)
     ring(sheet, *inner, "p" if kind == "n" else "n")
 
     # tap stripes between rows hold every diffusion within the 15 um latch-up reach
@@ -253,24 +276,28 @@ def ota(layout):
     sheet = Sheet(layout, "torva_ota")
     ground = ("GND", "GND", "GND", "s")
 
-    # tail and iota diode, fold diode and sink
+    # tail and iota diode
     tail = ("GND", "IOTA", "tail", None)
     tail_row = [ground, tail, tail, ("GND", "IOTA", "IOTA", "d"), tail, tail, ground]
-    fold_row = [ground, ("GND", "fold", "fold", "d"), ("GND", "fold", "OUT", None), ground]
-    top = stack(sheet, 0, 0, [(tail_row, 1.5, 3, False), (fold_row, 6, 8.5, False)], "n", "GND")
+    top = stack(sheet, 0, 0, [(tail_row, 1.5, 3, False)], "n", "GND", True)
 
     # input pair, common centroid inside a ring of dummies
     pair = {"A": ("tail", "INP", "drain_p", None), "B": ("tail", "INN", "drain_n", None), "x": ground}
     pair_rows = [[pair[letter] for letter in line] for line in ("xxxxxx", "xABBAx", "xBAABx", "xxxxxx")]
-    top = stack(sheet, 0, top[3] + GROUP_SPACE, [(units, 4, 1.5, True) for units in pair_rows], "n", "GND")
+    top = stack(sheet, 0, top[3] + GROUP_SPACE, [(units, 4, 1.5, True) for units in pair_rows], "n", "GND", True)
 
     # P and N the diode loads, S the output source, F the fold
     loads = {"P": ("VIN", "drain_p", "drain_p", "d"), "N": ("VIN", "drain_n", "drain_n", "d"),
              "S": ("VIN", "drain_p", "OUT", None), "F": ("VIN", "drain_n", "fold", None), "x": ("VIN", "VIN", "VIN", "s")}
     load_row = [loads[letter] for letter in "xFSPNSFNPSFx"]
-    stack(sheet, 0, top[3] + GROUP_SPACE, [(load_row, 3, 1.6, True)], "p", "VIN")
+    top = stack(sheet, 0, top[3] + GROUP_SPACE, [(load_row, 3, 1.6, True)], "p", "VIN", True)
 
-    finish(sheet, ["tail", "drain_p", "drain_n", "fold", "OUT", "IOTA", "INP", "INN"],
+    # fold diode and sink
+    fold_row = [ground, ("GND", "fold", "fold", "d"), ("GND", "fold", "OUT", None), ground]
+    stack(sheet, 0, top[3] + GROUP_SPACE, [(fold_row, 6, 8.5, False)], "n", "GND", True)
+
+    # neighbours in this order never run side by side over the same height
+    finish(sheet, ["drain_p", "tail", "drain_n", "INP", "OUT", "INN", "fold", "IOTA"],
            ["VIN", "GND", "INP", "INN", "OUT", "IOTA"])
     return sheet.cell
 
