@@ -66,6 +66,7 @@ def mos(sheet, x, y, width, length, unit, below, above, reach):
     sheet.box("npc", gate_x - 0.185, pad - 0.185, gate_x + 0.185, pad + 0.185)
     sheet.box("li", gate_x - 0.165, pad - 0.165, gate_x + 0.165, pad + 0.165)
     sheet.cut("mcon", gate_x, pad)
+    sheet.box("met1", gate_x - 0.145, pad - 0.145, gate_x + 0.145, pad + 0.145)
 
     # source and drain columns, each down to its own bus
     contacts = contact_column(y, width)
