@@ -54,38 +54,40 @@ def contact_column(y, width):
     return [snap(first + 0.36 * i) for i in range(count)]
 
 
-def mos(sheet, x, y, width, length, unit, below, above, reach):
+def mos(sheet, x, y, width, length, unit, sign, below, above, reach):
+    """One unit whose diffusion edge at y faces its source and drain buses, away from sign."""
     source, gate, drain, strap = unit
-    sheet.box("diff", x, y, x + 2 * SD + length, y + width)
-    sheet.box("poly", x + SD, y - 0.13, x + SD + length, y + width + 0.55)
+    sheet.box("diff", x, y, x + 2 * SD + length, y + sign * width)
+    sheet.box("poly", x + SD, y - sign * 0.13, x + SD + length, y + sign * (width + 0.55))
 
-    # gate contact above the diffusion
+    # gate contact beyond the diffusion
     gate_x = snap(x + SD + length / 2)
-    pad = y + width + 0.385
+    pad = y + sign * (width + 0.385)
     sheet.cut("licon", gate_x, pad)
     sheet.box("npc", gate_x - 0.185, pad - 0.185, gate_x + 0.185, pad + 0.185)
     sheet.box("li", gate_x - 0.165, pad - 0.165, gate_x + 0.165, pad + 0.165)
     sheet.cut("mcon", gate_x, pad)
     sheet.box("met1", gate_x - 0.145, pad - 0.145, gate_x + 0.145, pad + 0.145)
 
-    # source and drain columns, each down to its own bus
-    contacts = contact_column(y, width)
+    # source and drain columns, each to its own bus
+    contacts = contact_column(min(y, y + sign * width), width)
+    far = max(contacts) if sign > 0 else min(contacts)
     for net, column_x, side in ((source, x + 0.145, "s"), (drain, x + SD + length + 0.145, "d")):
         for contact_y in contacts:
             sheet.cut("licon", column_x, contact_y)
             sheet.cut("mcon", column_x, contact_y)
         sheet.box("li", column_x - 0.085, contacts[0] - 0.165, column_x + 0.085, contacts[-1] + 0.165)
-        top = pad + 0.145 if strap == side else contacts[-1] + 0.145
-        sheet.box("met1", column_x - 0.13, below[net] - 0.165, column_x + 0.13, top)
+        end = pad + sign * 0.145 if strap == side else far + sign * 0.145
+        sheet.box("met1", column_x - 0.13, below[net] - sign * 0.165, column_x + 0.13, end)
         sheet.cut("via", column_x, below[net])
-        reach.setdefault(net, column_x)
+        reach[net] = min(reach.get(net, column_x), column_x)
         if strap == side:
             sheet.box("met1", min(gate_x, column_x) - 0.13, pad - 0.145, max(gate_x, column_x) + 0.13, pad + 0.145)
 
     if strap is None:
-        sheet.box("met1", gate_x - 0.13, pad - 0.145, gate_x + 0.13, above[gate] + 0.165)
+        sheet.box("met1", gate_x - 0.13, pad - sign * 0.145, gate_x + 0.13, above[gate] + sign * 0.165)
         sheet.cut("via", gate_x, above[gate])
-        reach.setdefault(("gate", gate), gate_x)
+        reach[("gate", gate)] = min(reach.get(("gate", gate), gate_x), gate_x)
     return x + 2 * SD + length
 
 
@@ -112,47 +114,64 @@ def separated(nets):
     return rails + tracks
 
 
-def row(sheet, x, y, units, width, length, spread):
-    """Place single-finger units left to right with met2 buses under and over them.
+def row(sheet, x, y, units, width, length, sign, below, above, reach):
+    """Place single-finger units left to right on the given bus tracks.
 
     Each unit is (source, gate, drain, strap), where strap "d" ties the gate to the drain
     (a diode) and "s" ties it to the source (a dummy). A strapped gate reaches no bus.
     """
-    below, above = bus_nets(units, spread)
-    below_tracks = {net: y - 0.5 - TRACK * k for k, net in enumerate(below) if net}
-    above_tracks = {net: y + width + 1.0 + TRACK * k for k, net in enumerate(above) if net}
-    right = x
-    reach = {}
+    above_tracks = {net: y + sign * (width + 1.0 + TRACK * k) for k, net in enumerate(above) if net}
     for unit in units:
-        right = mos(sheet, right, y, width, length, unit, below_tracks, above_tracks, reach) + DIFF_SPACE
-    right -= DIFF_SPACE
-
-    # each bus starts at its leftmost via
-    for net, track_y in below_tracks.items():
-        sheet.buses.append([net, track_y, reach[net] - 0.16, right + 0.1, []])
-    for net, track_y in above_tracks.items():
-        sheet.buses.append([net, track_y, reach[("gate", net)] - 0.16, right + 0.1, []])
-    return right
+        x = mos(sheet, x, y, width, length, unit, sign, below, above_tracks, reach) + DIFF_SPACE
+    return above_tracks
 
 
-def stack(sheet, right, floor, rows, kind, ring_net, spread=False):
-    """Rows (units, width, length, lvt) bottom to top inside one guard ring, right-aligned."""
+def stack(sheet, right, floor, rows, kind, ring_net, spread=False, paired=False, shifts=None):
+    """Rows (units, width, length, lvt) bottom to top inside one guard ring, right-aligned.
+
+    Paired rows share their source and drain buses: the lower row of each pair is flipped,
+    and the two rows need shifts that keep their columns at least 0.4 um apart.
+    """
+    shifts = list(shifts or [0] * len(rows))
     implant = "nsdm" if kind == "n" else "psdm"
     y = floor + RING_MARGIN + RING + (0.3 if kind == "p" else 0)
     first_bus = len(sheet.buses)
     left = right
     level = y
     stripes = []
-    for units, width, length, lvt in rows:
-        below, above = bus_nets(units, spread)
-        x = right - len(units) * (2 * SD + length + DIFF_SPACE) + DIFF_SPACE
-        row_y = level + 0.35 + TRACK * len(below)
-        row(sheet, x, row_y, units, width, length, spread)
-        sheet.box(implant, x - 0.125, row_y - 0.125, right + 0.125, row_y + width + 0.125)
-        if lvt:
-            sheet.box("lvtn", x - 0.2, row_y - 0.2, right + 0.2, row_y + width + 0.2)
+    bands = [rows[k:k + 2] for k in range(0, len(rows), 2)] if paired else [[entry] for entry in rows]
+    for band in bands:
+        nets = [bus_nets(units, spread) for units, width, length, lvt in band]
+        below = bus_nets([unit for units, *_ in band for unit in units], spread)[0]
+        if len(band) == 2:
+            lower_width = band[0][1]
+            base = level + lower_width + 0.6 + TRACK * len(nets[0][1]) + 0.5
+            tracks = {net: base + TRACK * k for k, net in enumerate(below) if net}
+            bases = [(base - 0.5, -1), (base + TRACK * (len(below) - 1) + 0.5, 1)]
+        else:
+            base = level + 0.35 + TRACK * len(below)
+            tracks = {net: base - 0.5 - TRACK * k for k, net in enumerate(below) if net}
+            bases = [(base, 1)]
+
+        reach = {}
+        above_tracks = {}
+        starts = [right - len(units) * (2 * SD + length + DIFF_SPACE) + DIFF_SPACE + shifts.pop(0)
+                  for units, width, length, lvt in band]
+        for (units, width, length, lvt), (row_y, sign), (_, above), x in zip(band, bases, nets, starts):
+            gates = row(sheet, x, row_y, units, width, length, sign, tracks, above, reach)
+            above_tracks.update({(net, sign): track_y for net, track_y in gates.items()})
+            low, high = sorted((row_y, row_y + sign * width))
+            sheet.box(implant, x - 0.125, low - 0.125, right + 0.125, high + 0.125)
+            if lvt:
+                sheet.box("lvtn", x - 0.2, low - 0.2, right + 0.2, high + 0.2)
+            left = min(left, x)
+        for net, track_y in tracks.items():
+            sheet.buses.append([net, track_y, reach[net] - 0.16, right + 0.1, []])
+        for (net, sign), track_y in above_tracks.items():
+            sheet.buses.append([net, track_y, reach[("gate", net)] - 0.16, right + 0.1, []])
+
+        (units, width, length, lvt), (row_y, sign), (_, above) = band[-1], bases[-1], nets[-1]
         level = row_y + width + 0.6 + TRACK * len(above) + 0.4
-        left = min(left, x)
         stripes.append(level)
         level += RING + 0.4
     top = stripes.pop() - 0.4
@@ -262,9 +281,12 @@ def bias(layout):
              "F": ("GND", "IBIAS", "ref_fast", None), "B": ("GND", "IBIAS", "IBUF", None),
              "G": ("GND", "IBIAS", "buf_fast", None), "x": ("GND", "GND", "GND", "s")}
     switches = [units["x"], ("ref_fast", "RANGE", "pref", None), ("buf_fast", "RANGE", "IBUF", None), units["x"]]
-    rows = [(switches, 1, 0.5, False)]
-    rows += [([units[letter] for letter in "x" + line + "x"], 0.42, 16, False) for line in BIAS_ARRAY]
-    top = stack(sheet, 0, 0, rows, "n", "GND")
+    rows = [([units[letter] for letter in "x" + line + "x"], 0.42, 16, False) for line in BIAS_ARRAY]
+    rows.append((switches, 1, 0.5, False))
+
+    # rows in pairs share their buses, and shifts that are antisymmetric about the middle row
+    # keep the array point-symmetric
+    top = stack(sheet, 0, 0, rows, "n", "GND", paired=True, shifts=[0, -1, 0, -1, -2, -1, -2, -3])
 
     dummy = ("VIN", "VIN", "VIN", "s")
     mirror = [dummy, ("VIN", "pref", "pref", "d"), ("VIN", "pref", "IOTA", None), dummy]
