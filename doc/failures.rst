@@ -85,3 +85,43 @@ With the fourth attempt the loop gain at ff_hot, eco, 9 uA is 55.9 dB against 63
 `signoff run signoff/torva.toml` on the schematic gives function_corners 9.83 mV, undershoot_fast
 3.08 mV, dropout 1.4962 V, line_step 2.57 mV and phase_margin 69.1 deg. The fast quiescent current
 fell from 27.2 to 23.0 uA.
+
+Bias array out of latch-up reach
+--------------------------------
+
+The first bias array was tapped only by its guard ring, and Magic's full rules found 60 places of
+N-diffusion more than 15 um from a P-tap contact (LU.2) in the middle of its 185 um rows. A
+contacted stripe of tap and local interconnect now runs between the rows inside every guard ring.
+The met1 columns of the units cross it without a contact.
+
+Contact spacing lost to rounding
+--------------------------------
+
+The contacts along a guard ring were each rounded to the 5 nm grid from a start on the half grid,
+and some neighbours came out 0.185 um apart against the 0.19 um minimum for mcon (ct.2 in the
+KLayout deck, mcon.2 in Magic). The first contact of a column is rounded and the others follow at
+exactly 0.36 um.
+
+OTA output coupled to the fold node
+-----------------------------------
+
+In the first OTA layout the trunks ran side by side at 0.7 um pitch over the whole height of the
+cell, and the buses of a row lay in neighbouring tracks. The extracted layout had 26 fF of wiring
+on OUT against the 3 fF estimate, 11 fF of it to fold, where the sink multiplies it as a Miller
+capacitance, and 17 fF between drain_p and drain_n. The groups are now stacked in the order of
+their connections (tail, input pair, loads, fold mirror) and right-aligned, a rail or an empty
+track lies between every two signal buses, two trunks that overlap in height are never neighbours
+at the 1.2 um pitch, and each bus starts at its first via. The extracted layout
+(`signoff extract signoff/torva_ota.toml torva_ota`) has 13.2 fF on OUT, 2.3 fF of it to fold,
+and 3.8 fF between drain_p and drain_n.
+
+Paired bias rows shorted in their shared channel
+------------------------------------------------
+
+The rows of the bias array are paired so that two rows share one channel of source and drain
+buses, the lower row flipped. With both rows of a pair at the same x their met1 columns met in the
+channel, and LVS found IBIAS and IBUF shorted to GND. The first cure searched for the smallest
+shift that cleared the columns, but it moved the grid row paired with the switch row so far that
+the IBUF group's centroid lay 1.3 um from the diode group's. The shifts are now fixed per row, 1 um
+between the rows of a pair and antisymmetric about the middle row, which keeps the array
+point-symmetric. The switch row pairs with the last grid row.
