@@ -1,5 +1,5 @@
 PYTHON ?= python3
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := signoff/torva.toml
 BENCHES := powerup iq dropout loop loadstep linestep codes trim
 

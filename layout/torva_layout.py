@@ -13,7 +13,7 @@ LAYERS = {
     "met1_label": (68, 5), "met2_label": (69, 5),
 }
 
-# unit rules in um
+# dimensions in um
 SD = 0.29
 DIFF_SPACE = 0.27
 TRACK = 0.6
@@ -55,7 +55,10 @@ def contact_column(y, width):
 
 
 def mos(sheet, x, y, width, length, unit, sign, below, above, reach):
-    """One unit whose diffusion edge at y faces its source and drain buses, away from sign."""
+    """A single-finger unit with a diffusion edge at y.
+
+    The diffusion and the gate contact lie towards sign (1 up, -1 down), the buses the other way.
+    """
     source, gate, drain, strap = unit
     sheet.box("diff", x, y, x + 2 * SD + length, y + sign * width)
     sheet.box("poly", x + SD, y - sign * 0.13, x + SD + length, y + sign * (width + 0.55))
@@ -170,8 +173,8 @@ def stack(sheet, right, floor, rows, kind, ring_net, spread=False, paired=False,
         for (net, sign), track_y in above_tracks.items():
             sheet.buses.append([net, track_y, reach[("gate", net)] - 0.16, right + 0.1, []])
 
-        (units, width, length, lvt), (row_y, sign), (_, above) = band[-1], bases[-1], nets[-1]
-        level = row_y + width + 0.6 + TRACK * len(above) + 0.4
+        top_y, top_width, top_above = bases[-1][0], band[-1][1], nets[-1][1]
+        level = top_y + top_width + 0.6 + TRACK * len(top_above) + 0.4
         stripes.append(level)
         level += RING + 0.4
     top = stripes.pop() - 0.4
@@ -337,9 +340,11 @@ def main():
     for name in arguments.cells:
         layout = db.Layout()
         layout.dbu = 0.001
-        cell = {"torva_buffer": buffer, "torva_bias": bias, "torva_ota": ota}[name](layout)
+        {"torva_buffer": buffer, "torva_bias": bias, "torva_ota": ota}[name](layout)
         gds = os.path.join(arguments.out, name + ".gds")
-        layout.write(gds)
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        layout.write(gds, options)
         if arguments.png:
             picture(gds, os.path.join(arguments.png, "layout_" + name + ".png"))
 
