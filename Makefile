@@ -1,11 +1,12 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 INSTALL := $(PYTHON) -m pip install --quiet --disable-pip-version-check
-CONFIGS := signoff/torva.toml
+CONFIGS := signoff/torva.toml signoff/torva_ota.toml signoff/torva_buffer.toml signoff/torva_bias.toml
 BENCHES := powerup iq dropout loop loadstep linestep codes trim
 
-.PHONY: sim test unit signoff sim-packages test-packages
+.PHONY: sim test unit signoff layout figures sim-packages test-packages
 
-sim: sim-packages
+sim: sim-packages layout
 	@for bench in $(BENCHES); do signoff sim signoff/torva.toml $$bench --corner tt || exit 1; done
 
 test: unit signoff
@@ -15,7 +16,14 @@ unit signoff: test-packages
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+layout:
+	$(KLAYOUT_PYTHON) layout/torva_layout.py
+
+# the committed layout pictures in doc/
+figures:
+	$(KLAYOUT_PYTHON) layout/torva_layout.py --png doc
+
+signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # the loop testbench's reader needs numpy
