@@ -1,6 +1,6 @@
 torva OTA: open-loop gain, offset and poles into the follower and pass gate
 
-.param fast=0 input=1.2
+.param fast=0 input=1.2 level={vdd/2}
 .include cells/torva.spice
 
 vsupply supply 0 {vdd}
@@ -28,13 +28,13 @@ cw_gate gate 0 20f
 voutput output 0 1.5
 routput output pass_out 0.1
 
-* mid output level, used only by the measurements
-vmid mid 0 {vdd/2}
+* output level of the offset and the ac runs, mid-supply unless set
+vmid mid 0 {level}
 
 .control
 set num_threads=1
 
-* input that puts the output at mid level
+* input that puts the output at its level
 dc vpositive 1.17 1.23 0.5m
 meas dc input_mid find v(inp) when v(ota_out)=v(mid)
 let offset_mv = 1000 * (input_mid - v(inn)[0])
