@@ -10,7 +10,7 @@ vrange range_drive 0 {vlogic*fast}
 rrange range_drive range 1k
 xdut vin 0 ibias range iota ibuf torva_bias
 
-* nominal node voltages, mid-range of the sweeps below
+* nominal node voltages, near tt
 viota iota 0 0.625
 vibuf ibuf 0 1.375
 
@@ -18,8 +18,8 @@ vibuf ibuf 0 1.375
 set num_threads=1
 
 * iota is sourced into the node, so its source conducts from plus to minus
-* compliance 0.50 to 0.75 V: the OTA's iota node sits at 0.53 to 0.74 V over tt, ss_cold and ff_hot
-dc viota 0.5 0.75 5m
+* compliance 0.50 to 0.80 V: the ota's iota node sits at 0.52 to 0.75 V over tt, ss_cold, ff_hot and the crossings
+dc viota 0.5 0.8 5m
 let iota = i(viota)
 meas dc iota_nominal find iota at=0.625
 let iota_ua = 1e6 * iota_nominal
@@ -28,8 +28,8 @@ echo "iota_ua = $&iota_ua"
 echo "iota_spread_pct = $&iota_spread_pct"
 
 * ibuf is sunk from the node
-* compliance 1.00 to 1.75 V: the buffer's ibuf node sits at 1.05 to 1.72 V over tt, ss_cold and ff_hot
-dc vibuf 1.0 1.75 5m
+* compliance 0.95 to 1.80 V: the buffer's ibuf node sits at 1.00 to 1.78 V over tt, ss_cold, ff_hot and the crossings
+dc vibuf 0.95 1.8 5m
 let ibuf = -i(vibuf)
 meas dc ibuf_nominal find ibuf at=1.375
 let ibuf_ua = 1e6 * ibuf_nominal

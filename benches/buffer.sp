@@ -9,7 +9,7 @@ ibias supply ibias {ibias}
 vrange range_drive 0 {vlogic*fast}
 rrange range_drive range 1k
 
-* one volt below vin is near the ota output at full load at tt
+* one volt below vin, inside the ota output range at tt
 vinput drive 0 {vdd-1} ac 1
 rinput drive in 10k
 

@@ -21,6 +21,12 @@ alterparam iload = 1.1m
 reset
 op
 let outputs[1] = v(vout)
+let ota_full = v(xdut.xcore.ota_out)
+let iota_v = v(xdut.xcore.iota)
+let ibuf_v = v(xdut.xcore.ibuf)
+echo "ota_full = $&ota_full"
+echo "iota_v = $&iota_v"
+echo "ibuf_v = $&ibuf_v"
 
 let vout_light = outputs[0]
 let vout_full = outputs[1]
