@@ -1,19 +1,19 @@
 Crossings
 =========
 
-The sign-off corners move process, supply, temperature and the passives together, so that ss_cold
-is slow, cold, at 1.7 V and with high resistance, and ff_hot is fast, hot, at 1.95 V and with low
-resistance. A crossing takes the end of one range against an end of another that those corners
-never combine, such as slow transistors at the high supply or fast transistors at the low one. Each
-block testbench and each whole-regulator testbench that a block can break is run once at every
-crossing. The runs are made by hand and are kept out of CI, because the Makefile's CONFIGS names
-only signoff/torva.toml.
+The sign-off corners move process, supply, temperature and the passives together, so that ss_cold is
+slow, cold, at 1.7 V and with high resistance, and ff_hot is fast, hot, at 1.95 V and with low
+resistance. A crossing takes the end of one range against an end of another that those corners never
+combine, such as slow transistors at the high supply or fast transistors at the low one. Each block
+testbench and each whole-regulator testbench that a block can break is run once at every crossing.
+The runs are made by hand and are kept out of CI, because the Makefile's CONFIGS names only
+signoff/torva.toml.
 
 signoff/crossings.toml includes signoff/torva.toml, so the cells, the testbenches and the
-specification's rows are those of sign-off, and it adds the corners below. Every corner sets
-VREF = 1.2 V, IBIAS = 500 nA and a static-pin high level of 1.5 V, as the sign-off corners do.
-Every figure in this document comes from the schematic netlists. No block is drawn yet, so none
-comes from an extracted layout, and the Verilog-A model is not built.
+specification's rows are those of sign-off, and it adds the corners below. Every corner sets VREF =
+1.2 V, IBIAS = 500 nA and a static-pin high level of 1.5 V, as the sign-off corners do. Every figure
+in this document comes from the schematic netlists. No block is drawn yet, so none comes from an
+extracted layout, and the Verilog-A model is not built.
 
 Corners
 -------
@@ -35,16 +35,15 @@ fs_85c_1v95      fs       1.95     85 C         nominal    fastest lvt PMOS, hot
 ===============  =======  =======  ===========  =========  ========================================
 
 The only kit passive in the design is the res_high_po divider. The wire loads (cw_*) are plain
-capacitors and do not follow the cap corner, so res moves the divider current and cap moves
-nothing. Each passive crossing sits at the temperature end that hurts its transistors most, at
-1.8 V. Slow transistors are at 0 C, where headroom is least. Fast transistors are at 85 C, where
-the pass device leaks most and a high divider resistance draws the least current to carry that
-leakage away.
+capacitors and do not follow the cap corner, so res moves the divider current and cap moves nothing.
+Each passive crossing sits at the temperature end that hurts its transistors most, at 1.8 V. Slow
+transistors are at 0 C, where headroom is least. Fast transistors are at 85 C, where the pass device
+leaks most and a high divider resistance draws the least current to carry that leakage away.
 
-The skewed corners move pfet_01v8_lvt further than ss and ff do. The pass device carries 0.985 mA
-at sf and 0 C against 1.488 mA at ss and 0 C, and leaks 9.10 uA at fs and 85 C against 2.91 uA at
-ff and 85 C (pass testbench below). For that reason sf_0c_1v70 and fs_85c_1v95 were added, which
-put the slowest and the fastest lvt PMOS at the supply end that hurts each.
+The skewed corners move pfet_01v8_lvt further than ss and ff do. The pass device carries 0.985 mA at
+sf and 0 C against 1.488 mA at ss and 0 C, and leaks 9.10 uA at fs and 85 C against 2.91 uA at ff
+and 85 C (pass testbench below). For that reason sf_0c_1v70 and fs_85c_1v95 were added, which put
+the slowest and the fastest lvt PMOS at the supply end that hurts each.
 
 How the rows apply
 ------------------
@@ -60,9 +59,9 @@ Block testbenches
 -----------------
 
 Each block testbench loads its block with its next stage and feeds it through real source
-impedances: VIN through 0.1 Ohm, IBIAS from a 500 nA source, RANGE from the static-pin level
-through 1 kOhm, and gate inputs through 10 kOhm. Where a testbench holds the pass output, a 1.5 V
-source holds it through 0.1 Ohm.
+impedances: VIN through 0.1 Ohm, IBIAS from a 500 nA source, RANGE from the static-pin level through
+1 kOhm, and gate inputs through 10 kOhm. Where a testbench holds the pass output, a 1.5 V source
+holds it through 0.1 Ohm.
 
 ==========  ==========================================================  ==========================
 Testbench   Conditions                                                   Figures
@@ -120,9 +119,9 @@ Pass on-current, leakage     1.49 mA at ss and 0 C, 2.9 uA at ff and      2.82 m
 Divider ratio, current       200 / 250 units, 1.5 V / 1.5 MOhm            0.80000, 1.000 uA
 ===========================  ===========================================  =================
 
-The fast pass-gate pole is higher than the eco one by more than the follower's gm, because the
-larger follower VSG in fast lifts the gate and the pass device's gate capacitance falls with its
-inversion.
+The OTA gain in fast is 4 dB above the estimate, which holds in eco. The fast pass-gate pole is
+higher than the eco one by more than the follower's gm, because the larger follower VSG in fast
+lifts the gate and the pass device's gate capacitance falls with its inversion.
 
 Block figures
 -------------
@@ -470,24 +469,25 @@ following, each with its figure.
 
 **Settled output at 9 uA at fs, 85 C, 1.95 V.** The regulation testbench settles at 1.5311 V in eco
 and 1.5271 V in fast, an error of 31.1 mV and 27.1 mV against the 22.5 mV of function_corners. The
-powerup testbench reports 15.2 mV and 11.1 mV there, because it samples the 9 uA output 0.9 ms
-after the load step and the loop at 9 uA has a crossover of 7.4 Hz (eco) and a DC gain of 12.7 dB.
-At fs_85c (1.8 V) the settled error is 16.3 mV against the 12.7 mV that powerup reports. The cause
-is the pass device's leakage of 9.10 uA at VSG = 0, which is close to the 10 uA that the minimum
-load and the divider draw. The gate must sit within 7 mV of VIN, which takes the OTA output to
-1.87 V (VIN - 0.08 V). There the OTA's gain is 9.4 dB and its input-referred offset 25.0 mV, which
-is 31 mV at the output through the divider.
+powerup testbench reports 15.2 mV and 11.1 mV there, because it samples the 9 uA output 0.9 ms after
+the load step and the loop at 9 uA has a crossover of 7.4 Hz (eco) and a DC gain of 12.7 dB. At
+fs_85c (1.8 V) the settled error is 16.3 mV against the 12.7 mV that powerup reports. The cause is
+the pass device's leakage of 9.10 uA at VSG = 0, which is close to the 10 uA that the minimum load
+and the divider draw. The gate must sit within 7 mV of VIN, which takes the OTA output to 1.87 V
+(VIN - 0.08 V). There the OTA's gain is 9.4 dB and its input-referred offset 25.0 mV, which is 31 mV
+at the output through the divider.
 
 **Pass device at sf and 0 C.** It carries 0.985 mA at VSG = 0.8 V and VSD = 0.2 V, less than the
-1.1 mA for which the specification's block list sizes it (at the slow corner, 1.7 V and cold, with
-its gate at or above 0.9 V) and less than the 1.43 mA of the plan. In the dropout testbench at sf,
-0 C, 1.7 V and 1.1 mA the gate sits at 0.889 V (eco) and 0.890 V (fast). In fast the OTA output
-falls to 0.127 V, where the OTA's gain is 14.1 dB and its offset -10.9 mV, and the output falls to
-1.4864 V. The dropout row is met with 16 mV to spare. At sf_0c_1v70 the loop at 1.1 mA in fast has
-a DC gain of 27.3 dB and a crossover of 6.4 kHz, and the power-up error is 13.6 mV.
+1.1 mA for which Torva specification (the list of blocks) sizes it (at the slow corner, 1.7 V and
+cold, with its gate at or above 0.9 V) and less than the 1.43 mA of Torva architecture (Blocks). In
+the dropout testbench at sf, 0 C, 1.7 V and 1.1 mA the gate sits at 0.889 V (eco) and 0.890 V
+(fast). In fast the OTA output falls to 0.127 V, where the OTA's gain is 14.1 dB and its offset
+-10.9 mV, and the output falls to 1.4864 V. The dropout row is met with 16 mV to spare. At
+sf_0c_1v70 the loop at 1.1 mA in fast has a DC gain of 27.3 dB and a crossover of 6.4 kHz, and the
+power-up error is 13.6 mV.
 
 **Pass leakage at fs and 85 C.** The pass device leaks 9.10 uA at VSG = 0 and VSD = 0.45 V, against
-the 3 uA that the plan allows at ff_hot. It sets the first miss above.
+the 3 uA that Torva architecture (Blocks) allows at ff_hot. It sets the first miss above.
 
 Not run
 -------
