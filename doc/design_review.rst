@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the specification and the
 plan, and the cases below were then worked through the circuits as built. Each row names the
-testbench or test that covers the case and its figure today. Figures come from
-``signoff run signoff/torva.toml`` on the schematic netlists at tt, ss_cold and ff_hot, unless the
-row names a block testbench. The blocks are not drawn yet, so no figure is from an extracted
-layout.
+testbench or test that covers the case and its figure today. Unless a row says otherwise, figures
+come from ``signoff run signoff/torva.toml`` with the OTA, buffer and bias mirror simulated from
+their extracted layouts and the pass device and divider from their schematics, at tt, ss_cold and
+ff_hot.
 
 Plan review
 -----------
@@ -23,66 +23,70 @@ Plan review
        with INP and the follower and pass device invert once. At tt the output stays near 0 V after
        power-up, 1.5 V away against 22.5 mV.
      - serious
-     - FB drives INP and VREF drives INN in cells/torva.spice. The planted fault that swaps them
-       back is not built yet and is on the pending list.
-     - powerup, function_typical: 4.97 mV at tt (eco).
+     - FB drives INP and VREF drives INN in cells/torva.spice. The planted fault
+       tests/faults/ota_inputs_swapped.patch swaps them back.
+     - powerup, function_typical: 3.56 mV at tt (eco). With the fault the output stays at 20 uV,
+       an error of 1500 mV, and the faults check of signoff/torva.toml passes.
    * - Pass device below threshold. A pfet_01v8 pass device at ss_cold, VSG = 0.8 V and
        VSD = 0.2 V carries about 1.6 uA per 10 um, so it needs about 9 mm and its gate capacitance
        and gm pull the eco phase margin to 17 to 37 degrees.
      - serious
-     - pfet_01v8_lvt at L = 0.5 um, 50 fingers of 10 um. It carries 1.49 mA at ss, 0 C,
-       VSG = 0.8 V, VSD = 0.2 V (block testbench), and its gate is 1.16 pF at tt.
-     - loop, phase_margin: 70.8 deg at ss_cold, eco, 1.1 mA, 10 mOhm. dropout: 1.497 V at
-       ss_cold, fast, 0 C.
+     - pfet_01v8_lvt, 67 fingers of 10 um at L = 0.6 um. It carries 1.48 mA at ss, 0 C,
+       VSG = 0.8 V, VSD = 0.2 V (pass testbench).
+     - loop, phase_margin: 59.2 deg at tt, eco, 1.1 mA, 10 mOhm. dropout: 1.4961 V at ss_cold,
+       fast, 0 C.
    * - Pass leakage at ff_hot. An lvt pass device at L = 0.35 um leaks 14 uA at VSG = 0, more than
        the 10 uA that the minimum load and the divider draw, so the output rises at 9 uA.
      - serious
-     - L = 0.5 um. The 500 um device leaks 2.9 uA at ff, 85 C, VSG = 0, VSD = 0.45 V (block
-       testbench). The OTA output rises until the follower cuts off, and the follower's current
-       source lifts the gate to within 65 mV of VIN.
-     - powerup, function_corners: 15.3 mV at ff_hot, eco. trim, accuracy_trimmed: 0.97 % at
-       ff_hot.
+     - L = 0.6 um. The device leaks 1.86 uA at ff, 85 C, VSG = 0, VSD = 0.45 V and 6.1 uA at fs,
+       85 C, 1.95 V (pass testbench). At ff_hot, eco and 9 uA its gate sits 88 mV below VIN.
+     - powerup, function_corners: 9.34 mV at ff_hot, eco. trim, accuracy_trimmed: 0.65 % at
+       ff_hot. regulation_skew in signoff/torva_skew.toml at fs, 85 C, 1.95 V.
    * - OTA input pair in triode at 1.7 V. Standard-threshold PMOS loads sit near 1.0 V of VSG at
        ss_cold, which leaves the pair -0.3 to +0.1 V of VDS, and the line step grows to about
        23 mV.
      - serious
      - The OTA's PMOS loads and mirrors are pfet_01v8_lvt. The pair's drains sit at 1.11 V at
-       ss_cold in eco (OTA testbench), against the 0.75 V that the plan assumed.
-     - linestep, line_step: 2.49 mV at ss_cold, eco. dropout: 1.497 V.
+       ss_cold in eco (whole-regulator operating point), against the 0.75 V that the plan assumed.
+     - linestep, line_step: 3.02 mV at ss_cold, eco. dropout: 1.4961 V.
    * - Line-step capacitor. A capacitor from VIN to the OTA output adds to the output node's
        capacitance, because VIN is AC ground for the loop. At 100 fF the eco margin falls to
        41 degrees.
      - serious if used
-     - Not used. The OTA output follows VIN through the ratio of its output resistances, 0.71 at
-       tt in eco (OTA testbench), with a long NMOS sink (l = 8.5 um).
-     - linestep and loop together: 2.49 mV and 70.8 deg.
+     - Not used. The OTA output follows VIN through the ratio of its output resistances, with a
+       long NMOS sink (l = 8.5 um).
+     - linestep and loop together: 3.02 mV and 59.2 deg.
    * - Planted fault in a circuit that the model cannot catch. The model takes its parameters from
        the same faulty blocks, so model and transistors move together.
      - serious
      - The fault is a doubled RANGE leg in the bias mirror, which moves the quiescent current on
-       the transistors. It is not built yet and is on the pending list.
-     - iq, iq_fast: 27.2 uA at tt today, against 40 uA.
+       the transistors. It waits for the model and is on the pending list.
+     - iq, iq_fast: 23.0 uA at tt today, against 40 uA.
    * - FB floats at power-up. Below a VOUT of about 0.5 V at tt (0.74 V at ss_cold) the tree's
        resistance rises above 1 MOhm (trim testbench). If FB floated above VREF the OTA would hold
        the pass device off.
      - minor
-     - The power-up testbench starts a second time with FB charged to VIN and reports the worse
-       start.
-     - powerup: FB starts at 1.8 V at tt and the output regulates, 4.97 mV.
+     - The power-up testbench starts a second time with FB charged to VIN, and a third time with FB
+       charged and the static pins pulled from VOUT and GND through 1 kOhm. In both, FB falls to
+       0.47 to 0.50 V within 100 ns, because the lvt PMOS halves of the tree's switches conduct
+       with their gates at 0 V and drain FB into the divider. The hazard does not occur in this
+       tree. With those PMOS devices removed in a scratch copy, FB rose to 3.03 V and the output
+       stayed at 0 V, so the start-up of the product rests on them.
+     - powerup: the worst of the three starts is 3.56 mV at tt and 9.34 mV at ff_hot.
    * - Quiescent current read low from a ramped transient, because an overshoot drains only
        through the divider.
      - minor
      - The iq transient starts from its operating point and prints the output's drift times 1 uF.
-     - iq: drift 0 uA at tt in both speeds. The operating point converged by gmin stepping, with
-       no transient fallback.
+     - iq: drift 0 uA at tt in both speeds.
    * - The trim procedure writes a code that cannot work, for a plausible reading such as 1.40 V.
      - minor
      - An error, and no code, when code 0 or 15 still leaves more than 1.5 %.
      - tests/test_trim.py.
    * - The quiescent-current budget left out the mirrors' reference legs.
      - minor
-     - Every leg is counted. The budget is 5.15 uA in eco and 28.3 uA in fast.
-     - iq: 5.18 uA in eco and 27.2 uA in fast at tt.
+     - Every leg is counted. The budget is 5.15 uA in eco. In fast the follower now takes 4 uA in
+       place of 8 uA, which brings the fast budget to 23.3 uA.
+     - iq: 5.21 uA in eco and 23.0 uA in fast at tt.
 
 Second review of the plan
 -------------------------
@@ -100,14 +104,101 @@ Second review of the plan
      - serious
      - The trim reading is taken in eco. The trim testbench holds the code over both RANGE levels
        at every line, load and temperature point (24 operating points) and returns the worst.
-     - trim, accuracy_trimmed: 0.97 % at ff_hot. The worst point fell in fast in some samples and
-       in eco in others.
+     - trim, accuracy_trimmed: 0.65 % at ff_hot.
    * - No testbench steps through the 16 trim codes, so two swapped taps (steps of 1.0 % and
        -0.5 %) would pass every row and mis-trim a part that needs code 12 or 13.
      - serious
      - The codes testbench steps all 16 codes on the whole regulator at every corner, and three
        rows of the project's own hold the steps and the ratios.
-     - codes, trim_step_max: 0.518 %, trim_step_min: 0.482 %, trim_ratio: 0.0061 %.
+     - codes, trim_step_max: 0.518 %, trim_step_min: 0.483 %, trim_ratio: 0.0043 %.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a design review would: its netlists, its testbenches and the waveforms
+of the load step at ff_hot and the power-up at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, with today's figure
+   * - Light-load regime at ff_hot. At 9 uA in eco the OTA output sat at VIN - 0.15 V, where its
+       PMOS output source has lost most of its output resistance. The loop gain at 9 uA fell from
+       63 dB at tt to 41 dB, FB settled 12.9 mV above VREF, and function_corners read 15.3 mV.
+     - serious
+     - The follower is l = 1.2 um in place of 0.5 um, which raises its VSG at ff_hot to 0.25 V,
+       and its fast current is 4 uA in place of 8 uA, which keeps the OTA output above its sink's
+       saturation voltage at ss_cold. The four attempts are in the design failures.
+     - loop, dc_gain_db at 9 uA in eco: 59.9 dB at ff_hot against 65.1 dB at tt. function_corners
+       9.34 mV, undershoot_fast 2.68 mV.
+   * - The load-step undershoot is no droop. In every run the lowest output equals the loaded
+       output, so the figure is the static load regulation.
+     - minor
+     - None in the row. The testbench prints the overshoot above the light-load output before the
+       step and the time to return within 1 mV of it after release.
+     - loadstep: overshoot at most 0 mV everywhere, recovery at most 27.7 us (ff_hot, eco).
+   * - The pins were ideal at 1.5 V from the first instant, so the FB-charged start never showed
+       the tree fully off.
+     - minor
+     - A third power-up start pulls every high pin from VOUT and every low pin to GND through
+       1 kOhm, with FB charged. RANGE follows the testbench's speed and code 8 has TRIM3 high.
+     - powerup, function_typical and function_corners: the third start gives the same figures as
+       the other two (worst 9.34 mV at ff_hot).
+   * - The loop reader judged the first unity crossing only. A loop with a resonant peak that
+       crosses three times read 88.8 deg at its first crossing and -54.8 deg at its last.
+     - minor
+     - Every crossing is judged and the smallest margin is reported with its frequency and the
+       number of crossings. A sweep that ends above one is refused.
+     - tests/test_loopgain.py (known answers at three crossings, worst first and worst last).
+       Every loop run today crosses once.
+   * - Two tests skipped when ngspice was missing, which passed a check that could not run.
+     - minor
+     - The skips are gone. Without ngspice those tests fail with a plain message.
+     - tests/test_loopgain.py, tests/test_trimbench.py.
+   * - The README's test command needed scipy and pytest, which only the CI script installed.
+     - minor
+     - ``make test`` and ``make sim`` install the Python packages that they use.
+     - .ci/run, which calls ``make test`` in a fresh clone with an empty HOME.
+
+Crossings
+---------
+
+The block testbenches and the short regulator testbenches were run once at the crossings of the
+ranges (signoff/crossings.toml, recorded in the crossings document).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, with today's figure
+   * - At fs, 85 C and 1.95 V the lvt pass device leaked 9.1 uA at VSG = 0, nearly all of the
+       10 uA that the minimum load and the divider draw. The settled output at 9 uA was 31.1 mV
+       from 1.5 V (regulation testbench, from operating points). The power-up testbench read
+       only 15.2 mV there, because the loop at 9 uA had a 7 Hz crossover and had not settled
+       when it sampled.
+     - serious
+     - The pass device is L = 0.6 um with 67 fingers in place of L = 0.5 um with 50. It leaks
+       6.1 uA there, and the phase margin cost is 4.3 deg.
+     - regulation_skew in signoff/torva_skew.toml: 13.7 mV at fs_85c_1v95 in eco.
+   * - At sf and 0 C the pass device carries 0.93 mA at VSG = 0.8 V and VSD = 0.2 V, below the
+       1.43 mA that the plan asks for at ss. At 1.7 V in fast the OTA output falls to 0.12 V.
+     - minor
+     - None. The specification sizes the pass device at the slow corner, and the output still
+       holds 1.485 V at 1.1 mA there.
+     - dropout_skew in signoff/torva_skew.toml at sf_0c_1v70.
+   * - ngspice ties a subcircuit port named GND to global ground, whatever node it is connected
+       to, so a meter in series with a block's GND reads nothing and ground resistance is bypassed.
+     - minor
+     - None. GND is one net at 0 V in the macro, and every testbench measures currents in VIN and
+       IBIAS.
+     - iq.
 
 Block findings
 --------------
@@ -120,27 +211,21 @@ Block findings
      - Severity
      - Fix or reason for none
      - Covered by, with today's figure
-   * - The follower cannot reach the planned 28 uS at 1 uA. It gives 18 uS at tt (22 to 24 uS at
-       best, at W = 40 um), so the pass-gate pole sits at 2.3 to 2.7 MHz in eco at 1.1 mA, below
-       the planned 3 MHz.
+   * - The follower cannot reach the planned 28 uS at 1 uA. It gives 16 uS at tt, and the
+       pass-gate pole of the follower driving the 67-finger pass device is 1.1 MHz at ff_hot in
+       eco.
      - minor
-     - None. The loop keeps 70.8 deg at its worst point, so the follower's current stays at 1 uA.
-     - loop, phase_margin: 70.8 deg.
+     - None. The loop keeps 59.2 deg at its worst point.
+     - buffer_pole in signoff/torva_buffer.toml (at least 0.8 MHz). loop, phase_margin: 59.2 deg.
    * - With no load at ff_hot the pass device's leakage exceeds the divider current, and the
-       output rises to 1.90 V.
+       output rises.
      - minor
      - None, because the specification's load range starts at 9 uA. The minimum load is stated
        in the README.
-     - iq at ff_hot, printed only: 1.897 V in eco.
+     - iq at ff_hot, printed only.
    * - At ff_hot in eco the buffer's mirror diode sits at 1.72 V, above the compliance window of
        0.9 to 1.5 V assumed for the bias block's IBUF sink.
      - minor
-     - None. The sink still delivers its current within 1.6 % there (bias testbench).
-     - iq and powerup at ff_hot.
-   * - At ff_hot in eco and 9 uA the pass gate must sit within 66 mV of VIN, so the OTA output
-       rises to 1.80 V (VIN - 0.15 V). Its PMOS source keeps only 45 mV above its saturation
-       voltage there, the loop gain falls, and FB settles 13 mV above VREF.
-     - minor
-     - None yet. The output is 16 mV high, within the 22.5 mV of the function rows, and the trim
-       testbench holds this point in every sample.
-     - powerup, function_corners: 15.3 mV at ff_hot, eco. trim, accuracy_trimmed: 0.97 %.
+     - None. The bias testbench sweeps IBUF from 0.95 to 1.80 V, and its current moves by at most
+       0.62 %.
+     - bias testbench.
