@@ -71,6 +71,7 @@ xf64 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=2
 xf65 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xf66 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* gate strap along the finger row
-cw_gate GATE VIN 40f
+* dummies
+xdummy1 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdummy2 VOUT VIN VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends torva_pass
