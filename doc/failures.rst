@@ -125,3 +125,11 @@ shift that cleared the columns, but it moved the grid row paired with the switch
 the IBUF group's centroid lay 1.3 um from the diode group's. The shifts are now fixed per row, 1 um
 between the rows of a pair and antisymmetric about the middle row, which keeps the array
 point-symmetric. The switch row pairs with the last grid row.
+
+Pass device gate strap too close to the VIN strap
+-------------------------------------------------
+
+The first pass device layout ran the 0.33 um met2 GATE strap 0.22 um below the 4.8 um VIN strap.
+Met2 wider than 3 um needs 0.28 um of space to its neighbours (m2.3ab in the KLayout deck,
+met2.3b in Magic), and both decks flagged the gap along the whole finger row. The VIN strap now
+starts 0.1 um above the diffusion edge, which leaves 0.32 um.

@@ -344,6 +344,7 @@ def pass_device(layout):
     columns = [0.145] + [gate + length + strip / 2 for gate in gates[:-1]] + [right - 0.145]
     nets = ["VIN"] + ["VIN" if k % 2 else "VOUT" for k in range(1, fingers + 2)] + ["VOUT"]
     contacts = contact_column(0, width)
+    # VIN stops 0.32 um above the gate strap, because met2 wider than 3 um needs 0.28 um of space
     straps = {"VIN": (0.1, 4.8), "VOUT": (5.2, width)}
     for x, net in zip(columns, nets):
         for y in contacts:
