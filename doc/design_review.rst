@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the specification and the
 plan, and the cases below were then worked through the circuits as built. Each row names the
 testbench or test that covers the case and its figure today. Unless a row says otherwise, figures
-come from ``signoff run signoff/torva.toml`` with the OTA, buffer and bias mirror simulated from
-their extracted layouts and the pass device and divider from their schematics, at tt, ss_cold and
-ff_hot.
+come from ``make signoff`` (``signoff run signoff/torva.toml`` and the drawn blocks' own
+configurations) with the OTA, buffer, bias mirror and pass device simulated from their extracted
+layouts and the divider from its schematic, at tt, ss_cold and ff_hot.
 
 Plan review
 -----------
@@ -33,14 +33,14 @@ Plan review
      - serious
      - pfet_01v8_lvt, 67 fingers of 10 um at L = 0.6 um. It carries 1.48 mA at ss, 0 C,
        VSG = 0.8 V, VSD = 0.2 V (pass testbench).
-     - loop, phase_margin: 59.2 deg at tt, eco, 1.1 mA, 10 mOhm. dropout: 1.4961 V at ss_cold,
+     - loop, phase_margin: 59.0 deg at tt, eco, 1.1 mA, 10 mOhm. dropout: 1.4961 V at ss_cold,
        fast, 0 C.
    * - Pass leakage at ff_hot. An lvt pass device at L = 0.35 um leaks 14 uA at VSG = 0, more than
        the 10 uA that the minimum load and the divider draw, so the output rises at 9 uA.
      - serious
      - L = 0.6 um. The device leaks 1.86 uA at ff, 85 C, VSG = 0, VSD = 0.45 V and 6.1 uA at fs,
        85 C, 1.95 V (pass testbench). At ff_hot, eco and 9 uA its gate sits 88 mV below VIN.
-     - powerup, function_corners: 9.34 mV at ff_hot, eco. trim, accuracy_trimmed: 0.65 % at
+     - powerup, function_corners: 9.34 mV at ff_hot, eco. trim, accuracy_trimmed: 0.68 % at
        ff_hot. regulation_skew in signoff/torva_skew.toml at fs, 85 C, 1.95 V.
    * - OTA input pair in triode at 1.7 V. Standard-threshold PMOS loads sit near 1.0 V of VSG at
        ss_cold, which leaves the pair -0.3 to +0.1 V of VDS, and the line step grows to about
@@ -48,14 +48,14 @@ Plan review
      - serious
      - The OTA's PMOS loads and mirrors are pfet_01v8_lvt. The pair's drains sit at 1.11 V at
        ss_cold in eco (whole-regulator operating point), against the 0.75 V that the plan assumed.
-     - linestep, line_step: 3.02 mV at ss_cold, eco. dropout: 1.4961 V.
+     - linestep, line_step: 3.03 mV at ss_cold, eco. dropout: 1.4961 V.
    * - Line-step capacitor. A capacitor from VIN to the OTA output adds to the output node's
        capacitance, because VIN is AC ground for the loop. At 100 fF the eco margin falls to
        41 degrees.
      - serious if used
      - Not used. The OTA output follows VIN through the ratio of its output resistances, with a
        long NMOS sink (l = 8.5 um).
-     - linestep and loop together: 3.02 mV and 59.2 deg.
+     - linestep and loop together: 3.03 mV and 59.0 deg.
    * - Planted fault in a circuit that the model cannot catch. The model takes its parameters from
        the same faulty blocks, so model and transistors move together.
      - serious
@@ -104,7 +104,7 @@ Second review of the plan
      - serious
      - The trim reading is taken in eco. The trim testbench holds the code over both RANGE levels
        at every line, load and temperature point (24 operating points) and returns the worst.
-     - trim, accuracy_trimmed: 0.65 % at ff_hot.
+     - trim, accuracy_trimmed: 0.68 % at ff_hot.
    * - No testbench steps through the 16 trim codes, so two swapped taps (steps of 1.0 % and
        -0.5 %) would pass every row and mis-trim a part that needs code 12 or 13.
      - serious
@@ -185,7 +185,8 @@ ranges (signoff/crossings.toml, recorded in the crossings document).
        when it sampled.
      - serious
      - The pass device is L = 0.6 um with 67 fingers in place of L = 0.5 um with 50. It leaks
-       6.1 uA there, and the phase margin cost is 4.3 deg.
+       6.1 uA there, and the phase margin cost is 4.3 deg (63.5 against 59.2 deg at tt, eco,
+       1.1 mA, 10 mOhm, with the pass device still schematic).
      - regulation_skew in signoff/torva_skew.toml: 13.7 mV at fs_85c_1v95 in eco.
    * - At sf and 0 C the pass device carries 0.93 mA at VSG = 0.8 V and VSD = 0.2 V, below the
        1.43 mA that the plan asks for at ss. At 1.7 V in fast the OTA output falls to 0.12 V.
@@ -212,11 +213,11 @@ Block findings
      - Fix or reason for none
      - Covered by, with today's figure
    * - The follower cannot reach the planned 28 uS at 1 uA. It gives 16 uS at tt, and the
-       pass-gate pole of the follower driving the 67-finger pass device is 1.1 MHz at ff_hot in
+       pass-gate pole of the follower driving the 67-finger pass device is 1.05 MHz at ff_hot in
        eco.
      - minor
-     - None. The loop keeps 59.2 deg at its worst point.
-     - buffer_pole in signoff/torva_buffer.toml (at least 0.8 MHz). loop, phase_margin: 59.2 deg.
+     - None. The loop keeps 59.0 deg at its worst point.
+     - buffer_pole in signoff/torva_buffer.toml (at least 0.8 MHz). loop, phase_margin: 59.0 deg.
    * - With no load at ff_hot the pass device's leakage exceeds the divider current, and the
        output rises.
      - minor

@@ -133,3 +133,28 @@ The first pass device layout ran the 0.33 um met2 GATE strap 0.22 um below the 4
 Met2 wider than 3 um needs 0.28 um of space to its neighbours (m2.3ab in the KLayout deck,
 met2.3b in Magic), and both decks flagged the gap along the whole finger row. The VIN strap now
 starts 0.1 um above the diffusion edge, which leaves 0.32 um.
+
+Pass device leakage at fs and 85 C
+----------------------------------
+
+At fs, 85 C and 1.95 V the lvt pass device at L = 0.5 um leaked 9.1 uA with its gate at VIN,
+nearly all of the 10 uA that the minimum load and the divider draw. The gate had to sit 7 mV below
+VIN, the OTA output rose to 1.87 V, where the OTA has 9 dB of gain, and the settled output at
+9 uA was 31.1 mV from 1.5 V (regulation testbench at that crossing). Longer devices leak less for
+the same on-current at ss_cold, but their gate capacitance lowers the pass-gate pole. Each length
+was sized for about 1.48 mA at ss, 0 C, VSG = 0.8 V and VSD = 0.2 V and run with the extracted
+OTA, buffer and bias mirror:
+
+=========================  ============  ==============================  ===================
+Pass device                fs leakage    settled 9 uA error at fs, eco   phase margin at tt
+=========================  ============  ==============================  ===================
+50 x 10 um, L = 0.5 um     9.10 uA       31.1 mV                         63.5 deg
+67 x 10 um, L = 0.6 um     6.15 uA       13.7 mV                         59.2 deg
+76 x 10 um, L = 0.65 um    5.41 uA       12.6 mV                         56.8 deg
+84 x 10 um, L = 0.7 um     4.82 uA       12.0 mV                         54.6 deg
+100 x 10 um, L = 0.8 um    4.07 uA       11.3 mV                         49.9 deg
+=========================  ============  ==============================  ===================
+
+The phase margin is the worst case (eco, 1.1 mA, 10 mOhm). L = 0.6 um with 67 fingers takes most
+of the gain in accuracy for 4.3 deg of margin, and it is the design. The line step at ss_cold rose
+from 2.80 to 3.02 mV with it.

@@ -13,7 +13,7 @@ bias, and a static 4-bit trim bus moves the output in steps of about 0.5 %.
        │              │                  │                   │
   ┌────┴─────┐  ┌─────┴──────┐   ┌───────┴──────┐   ┌────────┴──────┐
   │torva_bias│  │ torva_ota  │   │ torva_buffer │   │  torva_pass   │
-  │ IBIAS    │  │ INN ◄ VREF │OUT│ IN       OUT │GATE│ 50 fingers   │
+  │ IBIAS    │  │ INN ◄ VREF │OUT│ IN       OUT │GATE│ 67 fingers   │
   │ RANGE    ├──► IOTA   INP ├──►│ IBUF         ├──►│ pfet_01v8_lvt ├──┬── VOUT ── 1 uF + ESR (off chip)
   │          ├─────────────────► │              │   └───────────────┘  │
   └──────────┘  └─────▲──────┘   └──────────────┘                      │
@@ -39,35 +39,54 @@ The static pins come from the domain that VOUT supplies, so their high level is 
 
 ## Results
 
-Figures from `signoff run signoff/torva.toml` on the schematic netlists (the blocks are not drawn
-yet), at the tt, ss_cold and ff_hot corners of signoff/corners.toml. The worst figure of every
-corner and condition is given.
+Figures from `make signoff` (`signoff run` on every configuration in the Makefile) at the tt,
+ss_cold and ff_hot corners of signoff/corners.toml. The OTA, buffer, bias mirror and pass device
+are simulated from their extracted layouts (capacitance only) and the divider from its schematic.
+signoff labels these rows "met on the schematic" because the divider is not drawn. The worst figure
+of every corner and condition is given.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical | at most 22.5 mV | 4.97 mV | tt, eco | met |
-| function_corners | at most 22.5 mV | 15.3 mV | ff_hot, eco | met |
-| accuracy_trimmed | at most 1.5 % | 0.97 % | ff_hot, mismatch sample 13 | met |
-| untrimmed_spread (reported) | none | 3 sigma from -1.11 to +1.31 % | | measured |
-| iq_eco | at most 10 uA | 5.18 uA | tt | met |
-| iq_eco_stretch | at most 6 uA | 5.18 uA | tt | met |
-| iq_fast | at most 40 uA | 27.2 uA | tt | met |
-| dropout | at least 1.47 V | 1.497 V | ss_cold, fast, 0 C | met |
-| phase_margin | at least 45 deg | 70.8 deg | ss_cold, eco, 1.1 mA, 10 mOhm | met |
-| undershoot_fast | at most 10 mV | 6.05 mV | ff_hot, 10 mOhm | met |
-| undershoot_eco (stretch) | at most 25 mV | 9.00 mV | ff_hot, 10 mOhm | met |
-| line_step | at most 6 mV | 2.49 mV | ss_cold, eco, 10 mOhm | met |
+| function_typical | at most 22.5 mV | 3.56 mV | tt, eco | met |
+| function_corners | at most 22.5 mV | 9.34 mV | ff_hot, eco | met |
+| accuracy_trimmed | at most 1.5 % | 0.68 % | ff_hot, mismatch sample 3 | met |
+| untrimmed_spread (reported) | none | 3 sigma from -0.99 to +1.33 % | | measured |
+| iq_eco | at most 10 uA | 5.21 uA | tt | met |
+| iq_eco_stretch | at most 6 uA | 5.21 uA | tt | met |
+| iq_fast | at most 40 uA | 23.0 uA | tt | met |
+| dropout | at least 1.47 V | 1.4961 V | ss_cold, fast, 0 C | met |
+| phase_margin | at least 45 deg | 59.0 deg | tt, eco, 1.1 mA, 10 mOhm | met |
+| undershoot_fast | at most 10 mV | 2.68 mV | ff_hot, 10 mOhm | met |
+| undershoot_eco (stretch) | at most 25 mV | 3.82 mV | ff_hot, 10 mOhm | met |
+| line_step | at most 6 mV | 3.03 mV | ss_cold, eco, 10 mOhm | met |
 | model_agreement | at most 20 % | | | unmet, the model is not built |
-| trim_step_max | at most 0.8 % | 0.518 % | tt | met |
-| trim_step_min | at least 0.25 % | 0.482 % | ff_hot | met |
-| trim_ratio | at most 0.15 % | 0.0061 % | ff_hot | met |
+| trim_step_max | at most 0.8 % | 0.518 % | ff_hot | met |
+| trim_step_min | at least 0.25 % | 0.483 % | ff_hot | met |
+| trim_ratio | at most 0.15 % | 0.0043 % | ff_hot | met |
 
 The last three rows are the project's own. They step all 16 trim codes on the whole regulator and
 hold each code's output to the divider's nominal ratio, which is the ratio that the trim procedure
 uses. Everything not built yet is listed in signoff/pending, which CI prints.
 
+The drawn blocks each have a configuration of kind analog with one row on the block alone from
+its block testbench, on its extracted layout. Each passes DRC (the kit's KLayout deck and Magic's
+full rules) and LVS, and ends SIGNOFF PASS.
+
+| Block | Row | Limit | Worst | Area |
+|---|---|---|---|---|
+| torva_ota | ota_gain | at least 40 dB | 43.0 dB (ss_cold, eco) | 4018 um2 |
+| torva_buffer | buffer_pole | at least 0.8 MHz | 1.05 MHz (ff_hot, eco) | 626 um2 |
+| torva_bias | bias_iota_spread | at most 2 % | 0.40 % (ss_cold, eco) | 10246 um2 |
+| torva_pass | pass_on | at least 1.43 mA | 1.48 mA (ss_cold) | 886 um2 |
+
+The ranges were also crossed outside CI (slow and cold at both supplies, fast and hot at 1.7 V,
+passives against transistors, and the skewed corners), as the crossings document records. At fs,
+85 C and 1.95 V the lvt pass device leaks most, and at sf and 0 C it carries least. Both cases are
+rows of signoff/torva_skew.toml, which CI runs. The settled output there is at worst 14.9 mV from
+1.5 V (sf, 0 C, 1.7 V, fast), and the dropout output 1.4851 V.
+
 The regulator needs its 9 uA minimum load. With no load at ff_hot the pass device leaks more than
-the divider draws, and the output rises to 1.90 V (iq testbench at ff_hot, printed only).
+the divider draws, and the output rises to 1.80 V (iq testbench at ff_hot, printed only).
 
 ## Trim
 
@@ -84,24 +103,29 @@ exit and no code. Code k sets VOUT to VREF x 250 / (208 - k).
 
 ## Running
 
-The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, python3 with pip, and `signoff`,
-the project's sign-off tool. Both commands below install the Python packages that they use from
-PyPI with pip before they run. Only the last line SIGNOFF PASS of `signoff run` is a sign-off.
-SIGNOFF OPEN means that every failure is on the pending list.
+The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, KLayout's Python module (in
+`$PYTHON_EXE`, or else in python3) for the layout script, Magic and Netgen for the drawn blocks'
+checks, python3 with pip, and `signoff`, the project's sign-off tool. Both commands below install
+the Python packages that they use from PyPI with pip before they run. Only the last line
+SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that every failure is on the
+pending list.
 
 | Command | What it does |
 |---|---|
-| `make sim` | installs numpy, then runs the regulator's testbenches at tt, printing every figure |
-| `make test` | installs numpy, scipy, pytest and matplotlib, then runs the unit tests and `signoff run` on every configuration in signoff/ |
+| `make sim` | installs numpy, draws the layouts, then runs the regulator's testbenches at tt, printing every figure |
+| `make test` | installs numpy, scipy, pytest and matplotlib, runs the unit tests, draws the layouts and runs `signoff run` on every configuration in CONFIGS |
+| `make layout` | writes build/gds/CELL.gds for the OTA, buffer, bias mirror and pass device |
+| `make figures` | redraws the layout pictures in doc/ |
 
-`make test` is what CI runs (`.ci/run`). On 8 cores a whole `.ci/run` in a fresh clone took 2 minutes
-6 seconds, almost all of it in `signoff run` (123 s for the specification rows).
+`make test` is what CI runs (`.ci/run`). signoff/crossings.toml is not in CONFIGS, because the
+crossings are run once by hand.
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and torva.spice, the top level |
-| benches/ | ngspice testbenches, one a figure group |
+| benches/ | ngspice testbenches, one a figure group, and one a block |
+| layout/ | the klayout.db script that draws the four drawn blocks |
 | torva/ | the trim procedure, the trim testbench and the loop-gain reader |
-| signoff/ | the sign-off configuration, the locked limits and corners, and the pending list |
-| tests/ | unit tests, with their own inputs in tests/cases/ |
-| doc/ | the design review table and the design failures |
+| signoff/ | the sign-off configurations, the locked limits and corners, and the pending list |
+| tests/ | unit tests, with their own inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | the design review table, the design failures, the crossings and the layout pictures |
