@@ -117,8 +117,9 @@ pending list.
 | `make layout` | writes build/gds/CELL.gds for the OTA, buffer, bias mirror and pass device |
 | `make figures` | redraws the layout pictures in doc/ |
 
-`make test` is what CI runs (`.ci/run`). signoff/crossings.toml is not in CONFIGS, because the
-crossings are run once by hand.
+`make test` is what CI runs (`.ci/run`). On 8 cores a whole `.ci/run` in a fresh clone took 3 minutes
+24 seconds, 164 s of it in the specification rows of signoff/torva.toml. signoff/crossings.toml
+is not in CONFIGS, because the crossings are run once by hand.
 
 | Folder | Contents |
 |---|---|
