@@ -70,8 +70,8 @@ Plan review
        charged and the static pins pulled from VOUT and GND through 1 kOhm. In both, FB falls to
        0.47 to 0.50 V within 100 ns, because the lvt PMOS halves of the tree's switches conduct
        with their gates at 0 V and drain FB into the divider. The hazard does not occur in this
-       tree. With those PMOS devices removed in a scratch copy, FB rose to 3.03 V and the output
-       stayed at 0 V, so the start-up of the product rests on them.
+       tree. With those PMOS devices removed in a scratch copy, FB floated well above VREF and the
+       output stayed at 0 V, so the start-up of the product rests on them.
      - powerup: the worst of the three starts is 3.56 mV at tt and 9.34 mV at ff_hot.
    * - Quiescent current read low from a ramped transient, because an overshoot drains only
        through the divider.
@@ -116,7 +116,8 @@ Review of the first cut
 -----------------------
 
 The first cut was read as a design review would: its netlists, its testbenches and the waveforms
-of the load step at ff_hot and the power-up at ss_cold.
+of the load step at ff_hot and the power-up at ss_cold. The repairs below change sizes and bias
+ratios only. No branch was added and no block's job changed, so the plan was not reviewed again.
 
 .. list-table::
    :header-rows: 1
