@@ -1,6 +1,5 @@
 import math
 import os
-import shutil
 import subprocess
 
 import numpy
@@ -10,13 +9,6 @@ from torva import loopgain
 from torva.spiceout import OutputError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-
-
-def ngspice():
-    path = shutil.which("ngspice")
-    if path is None:
-        pytest.fail("ngspice is not on PATH, so this test cannot run", pytrace=False)
-    return path
 
 
 def two_pole(frequency, gain=900.0, first=1e3, second=1e5):
@@ -83,11 +75,11 @@ def test_bad_files_fail(name, capsys):
     assert "loopgain:" in capsys.readouterr().err
 
 
-def test_ngspice_two_injections_on_a_known_loop(tmp_path):
+def test_ngspice_two_injections_on_a_known_loop(tmp_path, ngspice):
     deck = os.path.join(CASES, "two_pole_loop.sp")
     output = tmp_path / "loop.txt"
     completed = subprocess.run(
-        [ngspice(), "-b", "-D", f"outfile={output}", deck], cwd=tmp_path, capture_output=True, text=True
+        [ngspice, "-b", "-D", f"outfile={output}", deck], cwd=tmp_path, capture_output=True, text=True
     )
     assert completed.returncode == 0, completed.stdout + completed.stderr
     result = loopgain.from_file(str(output))

@@ -1,17 +1,9 @@
 import itertools
-import shutil
 
 import pytest
 
 from torva import trimbench
 from torva.spiceout import OutputError, read_values
-
-
-def ngspice():
-    path = shutil.which("ngspice")
-    if path is None:
-        pytest.fail("ngspice is not on PATH, so this test cannot run", pytrace=False)
-    return path
 
 
 def test_held_points_cover_line_load_temperature_and_both_speeds():
@@ -37,14 +29,12 @@ def test_deck_sets_every_condition_before_its_operating_point():
     assert 'echo "a = $&a"' in block
 
 
-def test_simulation_error_voids_the_run(tmp_path):
-    ngspice()
+def test_simulation_error_voids_the_run(tmp_path, ngspice):
     deck = 'missing node\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nlet x = v(b)\necho "x = $&x"\n.endc\n.end\n'
     with pytest.raises(OutputError, match="reported"):
         trimbench.simulate(str(tmp_path), "bad", deck)
 
 
-def test_clean_simulation_gives_its_values(tmp_path):
-    ngspice()
+def test_clean_simulation_gives_its_values(tmp_path, ngspice):
     deck = 'divider\nr1 a b 1k\nr2 b 0 3k\nv1 a 0 2\n.control\nop\nlet x = v(b)\necho "x = $&x"\n.endc\n.end\n'
     assert read_values(trimbench.simulate(str(tmp_path), "good", deck), ["x"])["x"] == pytest.approx(1.5)
