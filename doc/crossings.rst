@@ -12,7 +12,7 @@ signoff/crossings.toml.
 signoff/crossings.toml includes signoff/torva.toml, so the cells, the testbenches and the
 specification's rows are those of sign-off, and it adds the corners below. Every corner sets VREF =
 1.2 V, IBIAS = 500 nA and a static-pin high level of 1.5 V, as the sign-off corners do. The OTA,
-the buffer and the bias mirror are drawn, and signoff/torva.toml gives them layout keys, so every
+the buffer and the bias mirror are drawn, and signoff/torva_cells.toml gives them layout keys, so every
 figure in this document comes from their extracted netlists (``make layout`` builds the GDS first)
 together with the schematic netlists of the pass device and the divider. The Verilog-A model is not
 built.
