@@ -2,11 +2,11 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 INSTALL := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 CONFIGS := signoff/torva.toml signoff/torva_skew.toml signoff/torva_ota.toml signoff/torva_buffer.toml signoff/torva_bias.toml signoff/torva_pass.toml
-BENCHES := powerup iq dropout loop loadstep linestep codes trim
+BENCHES := powerup iq dropout loop loadstep linestep codes trim model
 
-.PHONY: sim test unit signoff layout figures sim-packages test-packages
+.PHONY: sim test unit signoff layout model figures sim-packages test-packages
 
-sim: sim-packages layout
+sim: sim-packages layout model
 	@for bench in $(BENCHES); do signoff sim signoff/torva.toml $$bench --corner tt || exit 1; done
 
 test: unit signoff
@@ -19,11 +19,17 @@ unit:
 layout:
 	$(KLAYOUT_PYTHON) layout/torva_layout.py
 
+model: build/model/torva.osdi
+
+build/model/torva.osdi: model/torva.va
+	mkdir -p build/model
+	openvaf model/torva.va -o $@
+
 # the committed layout pictures in doc/
 figures:
 	$(KLAYOUT_PYTHON) layout/torva_layout.py --png doc
 
-signoff: layout
+signoff: layout model
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # the loop testbench's reader needs numpy

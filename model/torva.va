@@ -1,0 +1,142 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+module torva(VIN, GND, VOUT, VREF, IBIAS, RANGE, TRIM0, TRIM1, TRIM2, TRIM3);
+inout VIN, GND, VOUT, VREF, IBIAS, RANGE, TRIM0, TRIM1, TRIM2, TRIM3;
+electrical VIN, GND, VOUT, VREF, IBIAS, RANGE, TRIM0, TRIM1, TRIM2, TRIM3;
+electrical ota, gate;
+
+// static pins
+parameter real vlogic = 1.5 from (0:inf);
+parameter real vsharp = 0.02 from (0:inf);
+
+// ota, one value a speed
+parameter real gm_eco = 20u from (0:inf);
+parameter real gm_fast = 80u from (0:inf);
+parameter real imax_eco = 0.5u from (0:inf);
+parameter real imax_fast = 2u from (0:inf);
+parameter real rout_eco = 10M from (0:inf);
+parameter real rout_fast = 3M from (0:inf);
+parameter real cout_eco = 100f from (0:inf);
+parameter real cout_fast = 100f from (0:inf);
+parameter real vos_eco = 0;
+parameter real vos_fast = 0;
+parameter real ubal_eco = 0.6;
+parameter real ubal_fast = 0.6;
+parameter real swing_top_eco = 0.05;
+parameter real swing_top_fast = 0.05;
+parameter real swing_bottom_eco = 0.2;
+parameter real swing_bottom_fast = 0.2;
+parameter real rclamp = 10k from (0:inf);
+parameter real vclamp = 10m from (0:inf);
+
+// follower
+parameter real shift_eco = 0.3;
+parameter real shift_fast = 0.3;
+parameter real follow_eco = 1 from (0:inf);
+parameter real follow_fast = 1 from (0:inf);
+parameter real uref_eco = 0.6;
+parameter real uref_fast = 0.6;
+parameter real gf_eco = 20u from (0:inf);
+parameter real gf_fast = 80u from (0:inf);
+parameter real cgate = 1p from (0:inf);
+
+// pass device, ekv with source and bulk on vin
+parameter real ispec = 1m from (0:inf);
+parameter real vth = 0.4;
+parameter real slope = 1.3 from (0:inf);
+parameter real lambda = 0.1 from [0:inf);
+
+// divider
+parameter real rdivider = 1M from (0:inf);
+parameter real total_units = 250 from (0:inf);
+parameter real tap_base = 208 from (0:inf);
+
+// supply and bias pin
+parameter real iq_eco = 4u from [0:inf);
+parameter real iq_fast = 20u from [0:inf);
+parameter real rbias = 1M from (0:inf);
+
+real fast, code, ratio, vd, u, target, vsg, vsd, forward, reverse, ut;
+real gm, imax, rout, cout, vos, ubal, swing_top, swing_bottom, shift, follow, uref, gf, iq;
+
+analog function real level;
+  input v, threshold, sharp;
+  real v, threshold, sharp;
+  level = 0.5 * (1 + tanh((v - threshold) / sharp));
+endfunction
+
+analog function real blend;
+  input eco, fast, share;
+  real eco, fast, share;
+  blend = eco + share * (fast - eco);
+endfunction
+
+analog function real softplus;
+  input x, width;
+  real x, width;
+  if (x > 0)
+    softplus = x + width * ln(1 + exp(-x / width));
+  else
+    softplus = width * ln(1 + exp(x / width));
+endfunction
+
+analog begin
+  ut = $vt;
+
+  // range and trim pins
+  fast = level(V(RANGE, GND), vlogic / 2, vsharp);
+  code = level(V(TRIM0, GND), vlogic / 2, vsharp)
+       + 2 * level(V(TRIM1, GND), vlogic / 2, vsharp)
+       + 4 * level(V(TRIM2, GND), vlogic / 2, vsharp)
+       + 8 * level(V(TRIM3, GND), vlogic / 2, vsharp);
+  ratio = (tap_base - code) / total_units;
+
+  gm = blend(gm_eco, gm_fast, fast);
+  imax = blend(imax_eco, imax_fast, fast);
+  rout = blend(rout_eco, rout_fast, fast);
+  cout = blend(cout_eco, cout_fast, fast);
+  vos = blend(vos_eco, vos_fast, fast);
+  ubal = blend(ubal_eco, ubal_fast, fast);
+  swing_top = blend(swing_top_eco, swing_top_fast, fast);
+  swing_bottom = blend(swing_bottom_eco, swing_bottom_fast, fast);
+  shift = blend(shift_eco, shift_fast, fast);
+  follow = blend(follow_eco, follow_fast, fast);
+  uref = blend(uref_eco, uref_fast, fast);
+  gf = blend(gf_eco, gf_fast, fast);
+  iq = blend(iq_eco, iq_fast, fast);
+
+  // divider
+  I(VOUT, GND) <+ V(VOUT, GND) / rdivider;
+
+  // ota: u is the output's distance below vin, which falls as fb rises
+  vd = ratio * V(VOUT, GND) - V(VREF, GND);
+  u = V(VIN, ota);
+  I(VIN, ota) <+ imax * tanh(gm * (vd - vos) / imax);
+  I(ota, VIN) <+ (ubal - u) / rout;
+  I(ota, VIN) <+ ddt(cout * V(ota, VIN));
+
+  // output swing
+  // the soft clamps stay below a nanoamp inside the range, so they move no regulated figure
+  I(ota, VIN) <+ softplus(swing_top - u, vclamp) / rclamp;
+  I(GND, ota) <+ softplus(swing_bottom - V(ota, GND), vclamp) / rclamp;
+
+  // follower: the gate sits a level shift above the ota output, behind one pole
+  target = uref - shift + follow * (u - uref);
+  I(gate, VIN) <+ gf * (V(gate, VIN) + target);
+  I(gate, VIN) <+ ddt(cgate * V(gate, VIN));
+
+  // pass device
+  // channel-length modulation acts on |vsd|, so that a reversed device cannot turn its current round
+  vsg = V(VIN, gate);
+  vsd = V(VIN, VOUT);
+  forward = ln(1 + limexp((vsg - vth) / (2 * slope * ut)));
+  reverse = ln(1 + limexp((vsg - vth - slope * vsd) / (2 * slope * ut)));
+  I(VIN, VOUT) <+ ispec * (forward * forward - reverse * reverse) * (1 + lambda * sqrt(vsd * vsd + 1e-4));
+
+  // quiescent current of bias, ota and follower, and the bias pin
+  I(VIN, GND) <+ iq;
+  I(IBIAS, GND) <+ V(IBIAS, GND) / rbias;
+end
+
+endmodule

@@ -1,0 +1,119 @@
+"""Model parameters from block responses."""
+
+import math
+
+import numpy
+from scipy.optimize import least_squares
+
+from torva.spiceout import OutputError
+
+# channel-length modulation acts on |vsd|, rounded off below 10 mV, so that a reversed device cannot
+# turn its current round
+CLM_SMOOTHING = 0.01
+
+
+def _columns(x, y):
+    x = numpy.asarray(x, dtype=float)
+    y = numpy.asarray(y, dtype=float)
+    if x.shape != y.shape or x.ndim != 1 or len(x) < 3:
+        raise OutputError("a response needs matching columns of at least three points")
+    if not (numpy.all(numpy.isfinite(x)) and numpy.all(numpy.isfinite(y))):
+        raise OutputError("a response holds a non-finite point")
+    if numpy.any(numpy.diff(x) == 0) or not (numpy.all(numpy.diff(x) > 0) or numpy.all(numpy.diff(x) < 0)):
+        raise OutputError("a response's sweep must be monotonic")
+    if x[0] > x[-1]:
+        x, y = x[::-1], y[::-1]
+    return x, y
+
+
+def crossing(x, y, level):
+    """x where y first passes level, linear between the two points around it."""
+    x, y = _columns(x, y)
+    offset = y - level
+    for index in range(len(x) - 1):
+        if offset[index] == 0:
+            return float(x[index])
+        if offset[index] * offset[index + 1] < 0:
+            share = offset[index] / (offset[index] - offset[index + 1])
+            return float(x[index] + share * (x[index + 1] - x[index]))
+    if offset[-1] == 0:
+        return float(x[-1])
+    raise OutputError(f"the response never reaches {level:.6g}")
+
+
+def slope(x, y, at, points=5):
+    """dy/dx at x = at, from a straight line through the nearest points."""
+    x, y = _columns(x, y)
+    if not x[0] <= at <= x[-1]:
+        raise OutputError(f"{at:.6g} is outside the sweep")
+    nearest = numpy.argsort(numpy.abs(x - at))[:points]
+    fitted = numpy.polyfit(x[nearest], y[nearest], 1)
+    return float(fitted[0])
+
+
+def single_pole(frequency, gain):
+    """DC gain and pole of a response that falls at 20 dB a decade, from the -3 dB point."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    magnitude = numpy.abs(numpy.asarray(gain, dtype=complex))
+    if len(frequency) < 3 or numpy.any(numpy.diff(frequency) <= 0):
+        raise OutputError("frequencies must rise through at least three points")
+    if not numpy.all(numpy.isfinite(magnitude)) or numpy.any(magnitude == 0):
+        raise OutputError("a gain is not finite and non-zero")
+    dc_gain = float(magnitude[0])
+    # log-frequency interpolation of the -3 dB point
+    level = numpy.log(magnitude / (dc_gain / math.sqrt(2)))
+    below = numpy.nonzero(level < 0)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise OutputError("the response has no -3 dB point inside the sweep")
+    index = below[0] - 1
+    share = level[index] / (level[index] - level[index + 1])
+    pole = math.exp(math.log(frequency[index]) + share * (math.log(frequency[index + 1]) - math.log(frequency[index])))
+    return dc_gain, pole
+
+
+def transconductor(drive, current, bracketed=True):
+    """Input offset (zero output current) and transconductance, from a straight line through points near balance."""
+    drive, current = _columns(drive, current)
+    if bracketed and not (current.min() < 0 < current.max()):
+        raise OutputError("the points do not straddle the balance input")
+    gm, intercept = numpy.polyfit(drive, current, 1)
+    if gm <= 0:
+        raise OutputError(f"the transconductance is {gm:.3g} S, not positive")
+    return {"gm": float(gm), "offset": float(-intercept / gm)}
+
+
+def ekv_current(vsg, vsd, ispec, vth, slope_factor, lambda_, ut):
+    """EKV drain current of a PMOS with source and bulk together: saturation, triode and subthreshold."""
+    vsg = numpy.asarray(vsg, dtype=float)
+    vsd = numpy.asarray(vsd, dtype=float)
+    forward = numpy.logaddexp(0, (vsg - vth) / (2 * slope_factor * ut))
+    reverse = numpy.logaddexp(0, (vsg - vth - slope_factor * vsd) / (2 * slope_factor * ut))
+    return ispec * (forward ** 2 - reverse ** 2) * (1 + lambda_ * numpy.sqrt(vsd ** 2 + CLM_SMOOTHING ** 2))
+
+
+def pass_device(vsg, vsd, current, ut, floor=1e-7):
+    """ispec, vth, slope factor and lambda fitted to drain currents, each point weighted by its log."""
+    vsg = numpy.asarray(vsg, dtype=float)
+    vsd = numpy.asarray(vsd, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    if not (vsg.shape == vsd.shape == current.shape) or len(current) < 6:
+        raise OutputError("the pass device sweep needs matching columns of at least six points")
+    if not (numpy.all(numpy.isfinite(vsg)) and numpy.all(numpy.isfinite(vsd)) and numpy.all(numpy.isfinite(current))):
+        raise OutputError("the pass device sweep holds a non-finite point")
+    used = current > floor
+    if used.sum() < 6:
+        raise OutputError("the pass device sweep has fewer than six points above its floor")
+
+    def residual(values):
+        log_ispec, vth, slope_factor, lambda_ = values
+        model = ekv_current(vsg[used], vsd[used], math.exp(log_ispec), vth, slope_factor, lambda_, ut)
+        return numpy.log(numpy.maximum(model, 1e-30)) - numpy.log(current[used])
+
+    start = [math.log(float(current.max())), 0.4, 1.3, 0.1]
+    fitted = least_squares(residual, start, bounds=([-40, -0.5, 1.0, 0.0], [10, 1.5, 3.0, 2.0]))
+    if not fitted.success:
+        raise OutputError(f"the pass device fit failed: {fitted.message}")
+    log_ispec, vth, slope_factor, lambda_ = fitted.x
+    worst = float(numpy.max(numpy.abs(fitted.fun)))
+    return {"ispec": math.exp(log_ispec), "vth": float(vth), "slope": float(slope_factor),
+            "lambda": float(lambda_), "worst_log_error": worst}
