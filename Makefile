@@ -4,7 +4,7 @@ INSTALL := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 CONFIGS := signoff/torva.toml signoff/torva_skew.toml signoff/torva_ota.toml signoff/torva_buffer.toml signoff/torva_bias.toml signoff/torva_pass.toml
 BENCHES := powerup iq dropout loop loadstep linestep codes trim
 
-.PHONY: sim test unit signoff layout figures sim-packages test-packages
+.PHONY: sim test unit signoff layout figures datasheet sim-packages test-packages datasheet-packages
 
 sim: sim-packages layout
 	@for bench in $(BENCHES); do signoff sim signoff/torva.toml $$bench --corner tt || exit 1; done
@@ -23,6 +23,10 @@ layout:
 figures:
 	$(KLAYOUT_PYTHON) layout/torva_layout.py --png doc
 
+# the datasheet curves in doc/, from signoff sim runs of signoff/datasheet.toml on one core
+datasheet: datasheet-packages layout
+	$(PYTHON) -m torva.datasheet
+
 signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -32,3 +36,6 @@ sim-packages:
 
 test-packages:
 	$(INSTALL) numpy scipy pytest matplotlib
+
+datasheet-packages:
+	$(INSTALL) numpy matplotlib
