@@ -43,9 +43,11 @@ def spice_number(text):
 class Run:
     def __init__(self, folder):
         self.folder = folder
+        # the run folder is named after the corner, then the parameters of its --at sweeps
+        name = os.path.basename(folder)
+        self.corner = next(corner for corner in CORNERS if name == corner or name.startswith(corner + "_"))
         with open(os.path.join(folder, "run.sp")) as handle:
             lines = handle.read().splitlines()
-        self.corner = lines[0].split()[3].rstrip(",")
 
         # signoff writes one .param a line ahead of the deck, which starts at cells.spice
         self.params = {}
@@ -160,7 +162,7 @@ def line_transient():
 # loop gain (dedicated run of the loop testbench, Tian's two injections)
 def loop_gain():
     runs = simulate("loop", iload=["9u", "1.1m"], fast=[0, 1])
-    for load, name in ((9e-6, "9ua"), (1.1e-3, "1ma1")):
+    for load, name, text in ((9e-6, "9ua", "9 uA"), (1.1e-3, "1ma1", "1.1 mA")):
         figure, (gain, phase) = new_figure(2)
         for run in runs:
             if not math.isclose(run.params["iload"], load):
@@ -172,14 +174,14 @@ def loop_gain():
             style = dict(color=COLOURS[run.corner], linestyle=STYLES[run.fast])
             gain.semilogx(frequency, 20 * numpy.log10(numpy.abs(loop)), label=f"{label(run)}, {result['pm_deg']:.0f} deg", **style)
             phase.semilogx(frequency, numpy.degrees(numpy.unwrap(numpy.angle(loop))), **style)
-            print(f"loop {1e3 * load:g} mA {label(run)}: phase margin {result['pm_deg']:.1f} deg at "
+            print(f"loop {text} {label(run)}: phase margin {result['pm_deg']:.1f} deg at "
                   f"{result['ugf_hz'] / 1e3:.1f} kHz, dc gain {result['dc_gain_db']:.1f} dB")
         gain.set_ylabel("loop gain (dB)")
         gain.set_ylim(-60, 100)
         phase.set_ylabel("loop phase (deg)")
         phase.set_ylim(-270, 0)
         phase.set_xlabel("frequency (Hz)")
-        finish(figure, [gain, phase], f"Loop gain at {1e3 * load:g} mA, ESR 100 mOhm (legend: phase margin)")
+        finish(figure, [gain, phase], f"Loop gain at {text}, ESR 100 mOhm (legend: phase margin)")
         save(figure, f"loop_gain_{name}.png")
 
 

@@ -1,0 +1,509 @@
+Torva 1.5 V low-dropout regulator
+=================================
+
+Description
+-----------
+
+Torva is a 1.5 V low-dropout regulator hard macro on SKY130 for the always-on domain of a
+microcontroller. It runs from a 1.7 to 1.95 V battery rail between 0 and 85 C and supplies 9 uA to
+1.1 mA into an external 1 uF capacitor with an ESR of 10 to 300 mOhm. A symmetrical OTA with three
+current mirrors compares a tap of the output divider with the platform's 1.2 V reference. It drives
+the gate of a PMOS pass device (67 fingers of pfet_01v8_lvt) through a PMOS source follower, which
+keeps the OTA's high output resistance away from the pass gate's capacitance. The external
+capacitor sets the dominant pole. A static RANGE pin selects eco bias (about 5 uA of quiescent
+current) or fast bias (about 23 uA), and a static 4-bit trim bus moves the output in steps of about
+0.5 %. The macro contains no logic.
+
+Block diagram
+-------------
+
+::
+
+    VIN ──┬──────────────┬──────────────────┬───────────────────┐
+          │              │                  │                   │
+     ┌────┴─────┐  ┌─────┴──────┐   ┌───────┴──────┐   ┌────────┴──────┐
+     │torva_bias│  │ torva_ota  │   │ torva_buffer │   │  torva_pass   │
+     │ IBIAS    │  │ INN ◄ VREF │OUT│ IN       OUT │GATE│ 67 fingers   │
+     │ RANGE    ├──► IOTA   INP ├──►│ IBUF         ├──►│ pfet_01v8_lvt ├──┬── VOUT ── 1 uF + ESR (off chip)
+     │          ├─────────────────► │              │   └───────────────┘  │
+     └──────────┘  └─────▲──────┘   └──────────────┘                      │
+                         │ FB     ┌─────────────────────────────┐         │
+                         └────────┤ torva_trim  divider, 16 taps├─────────┘
+                                  │ 4-level TG tree  TRIM[3:0]  │
+                                  └─────────────────────────────┘
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 18 56
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VIN
+     - supply
+     - 1.7 to 1.95 V
+     - battery rail, source of the pass device
+   * - GND
+     - ground
+     - 0 V
+     - ground of every block and every substrate tap
+   * - VOUT
+     - output
+     - 1.5 V
+     - regulated output, 9 uA to 1.1 mA, 1 uF to GND off chip
+   * - VREF
+     - input
+     - 1.2 V
+     - platform reference, gate load only
+   * - IBIAS
+     - input
+     - 500 nA
+     - bias current sunk into the macro
+   * - RANGE
+     - input
+     - 0 or 1.5 V
+     - static, high selects fast bias
+   * - TRIM[3:0]
+     - input
+     - 0 or 1.5 V
+     - static trim code, code 8 is nominal
+
+The static pins are driven from the domain that VOUT supplies, so their high level is 1.5 V.
+
+Absolute maximum ratings
+------------------------
+
+No absolute maximum ratings are stated. The specification gives none, and the SKY130 PDK as
+installed here ships no device voltage ratings beside its models. Every device in the macro is a
+1.8 V device (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt) or res_high_po. The macro has been
+simulated only within the recommended operating conditions below, except for power-up, where VIN
+ramps from 0 V.
+
+Recommended operating conditions
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Input voltage VIN
+     - 1.7
+     - 1.8
+     - 1.95
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 85
+     - C
+   * - Load current
+     - 0.009
+     -
+     - 1.1
+     - mA
+   * - Output capacitor
+     -
+     - 1
+     -
+     - uF
+   * - ESR of the output capacitor
+     - 10
+     -
+     - 300
+     - mOhm
+   * - Reference VREF
+     -
+     - 1.2
+     -
+     - V
+   * - Bias current IBIAS
+     -
+     - 500
+     -
+     - nA
+   * - High level of RANGE and TRIM[3:0]
+     -
+     - 1.5
+     -
+     - V
+
+The 9 uA minimum load is required. The pass device leaks more than the divider draws at the fast,
+hot corner, and with no load the output rises (see the output at no load below).
+
+Electrical characteristics
+--------------------------
+
+The three corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, high resistance and
+capacitance) and ff_hot (ff, 1.95 V, 85 C, low resistance and capacitance). Typical values are at
+tt. Min and max are taken over the three corners and, where the run has samples, over 20 fixed-seed
+mismatch samples at each corner. VREF = 1.2 V, IBIAS = 500 nA and code 8 apply unless stated.
+
+Every figure comes from the extracted layouts of the OTA, the buffer, the bias mirror and the pass
+device (capacitance only), with the divider and trim tree from their schematic, because they are
+not drawn. No figure comes from the model. The run column names the run that made the figure:
+
+- "sign-off, ROW" is the specification's row ROW in ``make signoff`` (``signoff run
+  signoff/torva.toml``), as its results table in the README gives it. Only the worst case of those
+  runs is quoted, in the column that bounds it.
+- "datasheet, BENCH" is the testbench BENCH of signoff/datasheet.toml, run by ``make datasheet``
+  with ``signoff sim signoff/datasheet.toml BENCH --corner tt,ss_cold,ff_hot -j 1`` and the sweeps
+  given in the conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 8 8 8 6 16
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run
+   * - Output voltage, untrimmed
+     - code 8, 100 uA, eco
+     - 1.4989
+     - 1.5024
+     - 1.5075
+     - V
+     - datasheet, trim_sweep
+   * - Output error, untrimmed, after power-up
+     - code 8, 9 uA and 1.1 mA, both speeds
+     -
+     - 3.56
+     - 9.34
+     - mV
+     - sign-off, function_typical and function_corners
+   * - Output spread before trim
+     - code 8, 27 C, 1.8 V, mismatch, 3 sigma
+     - -0.99
+     -
+     - +1.33
+     - %
+     - sign-off, untrimmed_spread
+   * - Output error after trim
+     - 1.7 to 1.95 V, 9 uA to 1.1 mA, 0 to 85 C, both speeds, mismatch
+     -
+     -
+     - 0.68
+     - %
+     - sign-off, accuracy_trimmed
+   * - Trim step
+     - between neighbouring codes, 100 uA, eco
+     - 0.483
+     -
+     - 0.518
+     - %
+     - sign-off, trim_step_min and trim_step_max
+   * - Output at code 0
+     - 100 uA, eco
+     - 1.4412
+     - 1.4446
+     - 1.4495
+     - V
+     - datasheet, trim_sweep
+   * - Output at code 15
+     - 100 uA, eco
+     - 1.5532
+     - 1.5569
+     - 1.5621
+     - V
+     - datasheet, trim_sweep
+   * - Quiescent current, eco
+     - no load, VIN and IBIAS together
+     - 3.37
+     - 5.21
+     - 5.21
+     - uA
+     - datasheet, iq
+   * - Quiescent current, fast
+     - no load, VIN and IBIAS together
+     - 11.5
+     - 23.0
+     - 23.0
+     - uA
+     - datasheet, iq
+   * - Output at no load
+     - both speeds
+     - 1.4993
+     - 1.5045
+     - 1.7978
+     - V
+     - datasheet, iq
+   * - Output in dropout
+     - VIN = 1.7 V, 1.1 mA, both speeds, 0 and 85 C at each corner
+     - 1.4961
+     -
+     -
+     - V
+     - sign-off, dropout
+   * - Output in dropout
+     - VIN = 1.7 V, 1.1 mA, both speeds
+     - 1.4961
+     - 1.4998
+     - 1.5031
+     - V
+     - datasheet, dropout_load
+   * - Phase margin
+     - 9 uA and 1.1 mA, ESR 10 and 300 mOhm, both speeds
+     - 59.0
+     -
+     -
+     - deg
+     - sign-off, phase_margin
+   * - Phase margin
+     - 1.1 mA, ESR 100 mOhm, eco
+     - 64.6
+     - 64.6
+     - 66.7
+     - deg
+     - datasheet, loop
+   * - Phase margin
+     - 1.1 mA, ESR 100 mOhm, fast
+     - 79.9
+     - 79.9
+     - 88.9
+     - deg
+     - datasheet, loop
+   * - Unity-gain frequency
+     - 1.1 mA, ESR 100 mOhm, eco
+     - 153
+     - 178
+     - 178
+     - kHz
+     - datasheet, loop
+   * - Unity-gain frequency
+     - 9 uA, ESR 100 mOhm, eco
+     - 1.5
+     - 3.5
+     - 3.6
+     - kHz
+     - datasheet, loop
+   * - Load-step undershoot, fast
+     - 9 uA to 1 mA, 1 us edges, ESR 10 and 300 mOhm
+     -
+     -
+     - 2.68
+     - mV
+     - sign-off, undershoot_fast
+   * - Load-step undershoot, eco
+     - 9 uA to 1 mA, 1 us edges, ESR 10 and 300 mOhm
+     -
+     -
+     - 3.82
+     - mV
+     - sign-off, undershoot_eco
+   * - Line-step output change
+     - VIN 1.7 to 1.95 V and back, 1 us edges, 1.1 mA, both speeds, ESR 10 and 300 mOhm
+     -
+     -
+     - 3.03
+     - mV
+     - sign-off, line_step
+   * - Supply rejection at 1 kHz
+     - 1.1 mA, ESR 100 mOhm, eco
+     - 39.2
+     - 40.9
+     - 41.6
+     - dB
+     - datasheet, supply_rejection
+   * - Supply rejection at 1 kHz
+     - 1.1 mA, ESR 100 mOhm, fast
+     - 30.0
+     - 44.9
+     - 45.8
+     - dB
+     - datasheet, supply_rejection
+   * - Supply rejection at 100 kHz
+     - 1.1 mA, ESR 100 mOhm, eco
+     - 39.3
+     - 41.0
+     - 41.7
+     - dB
+     - datasheet, supply_rejection
+   * - Supply rejection at 100 kHz
+     - 1.1 mA, ESR 100 mOhm, fast
+     - 35.7
+     - 45.1
+     - 46.1
+     - dB
+     - datasheet, supply_rejection
+   * - Output noise, 10 Hz to 100 kHz
+     - 1.1 mA, eco, .noise
+     - 48.7
+     - 51.0
+     - 56.8
+     - uV rms
+     - datasheet, noise
+   * - Output noise, 10 Hz to 100 kHz
+     - 1.1 mA, fast, .noise
+     - 28.8
+     - 35.2
+     - 37.3
+     - uV rms
+     - datasheet, noise
+
+The sign-off rows of the quiescent current (iq_eco and iq_fast) hold at tt only, where they read
+5.21 uA and 23.0 uA. The datasheet's iq run repeats the same testbench at every corner, and its
+figures are given below. With no load at ff_hot the pass device leaks more than the divider draws,
+the output rises to about 1.80 V and the loop is out of regulation, so the low quiescent current
+there is not that of a regulating part. The minimum load of 9 uA avoids this condition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 18 18
+
+   * - Corner
+     - Speed
+     - Quiescent current (uA)
+     - Output at no load (V)
+   * - tt
+     - eco
+     - 5.21
+     - 1.5045
+   * - tt
+     - fast
+     - 23.02
+     - 1.5015
+   * - ss_cold
+     - eco
+     - 5.11
+     - 1.5009
+   * - ss_cold
+     - fast
+     - 22.97
+     - 1.4993
+   * - ff_hot
+     - eco
+     - 3.37
+     - 1.7978
+   * - ff_hot
+     - fast
+     - 11.48
+     - 1.7951
+
+The quiescent current is the mean current of VIN and IBIAS over the last 0.5 ms of a 1 ms transient
+started from the operating point, and the output is read at its end. In every run the output
+drifted by less than 1 nA times 1 uF, so the transient held its operating point. Noise
+figures are small-signal estimates from .noise, because the devices of ngspice make no noise in a
+transient. They include 3.8 to 5.5 uV rms from the 10 kOhm source resistance of the testbench's
+VREF, and the reference's own noise is not included. The rest is almost all flicker noise of the
+OTA below 1 kHz.
+
+Trim
+----
+
+Code k sets VOUT to VREF x 250 / (208 - k), so code 8 gives 1.5 V and every code moves the output
+by about 0.5 %. The code is set once in production from one reading of the untrimmed output at
+code 8, 27 C, VIN = 1.8 V, 100 uA and eco bias, by ``python3 -m torva.trim READING``, and is then
+held. The README's trim section describes the procedure and its errors.
+
+Typical characteristics
+-----------------------
+
+The curves below are written by ``make datasheet`` (``python3 -m torva.datasheet``), which runs
+each testbench of signoff/datasheet.toml through ``signoff sim`` on one core and draws the PNG
+files in doc/. Every curve is simulated on the extracted layouts of the drawn blocks with the
+divider from its schematic, at tt, ss_cold and ff_hot. In the legends, solid lines are eco and
+dashed lines fast. The output capacitor has 100 mOhm of ESR unless a curve says otherwise. None
+of the curves is read from signoff's spec/values.csv.
+
+Load transient
+~~~~~~~~~~~~~~
+
+The load steps from 9 uA to 1 mA and back with 1 us edges (datasheet, load_transient). The output
+change is measured from the output at 9 uA before the step. The lowest output equals the loaded
+output, so the undershoot is the static load regulation, and the return to the light-load level
+after release is set by the slow loop at 9 uA.
+
+.. image:: load_transient_eco.png
+
+.. image:: load_transient_fast.png
+
+Line transient
+~~~~~~~~~~~~~~
+
+VIN steps from 1.7 to 1.95 V and back with 1 us edges at 1.1 mA (datasheet, line_transient).
+
+.. image:: line_transient.png
+
+Loop gain
+~~~~~~~~~
+
+Loop gain and phase from Tian's two injections at the top of the divider (datasheet, loop, the
+sign-off loop testbench). The legend gives each phase margin.
+
+.. image:: loop_gain_9ua.png
+
+.. image:: loop_gain_1ma1.png
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+Small-signal rejection of VIN at VOUT, 1.1 mA (datasheet, supply_rejection). The rejection is flat
+up to the unity-gain frequency, because the pass device's output conductance and the loop gain
+share the output pole, and then rises as the output capacitor takes over.
+
+.. image:: supply_rejection.png
+
+Output noise
+~~~~~~~~~~~~
+
+Output noise density from .noise at 1.1 mA (datasheet, noise). It is a small-signal estimate,
+because ngspice devices are silent in a transient.
+
+.. image:: output_noise.png
+
+Output against trim code
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The output at each of the 16 codes on an untrimmed part at 100 uA in eco (datasheet, trim_sweep),
+with the divider's nominal ratio through the 1.2 V reference.
+
+.. image:: trim_codes.png
+
+Dropout
+~~~~~~~
+
+The output against load current at VIN = 1.7 V and code 8 (datasheet, dropout_load), from a DC
+sweep of the load from 9 uA to 2 mA.
+
+.. image:: dropout.png
+
+Layout
+------
+
+The four drawn blocks, written by ``make figures`` from the layout script. Each passes DRC (the
+kit's KLayout deck and Magic's full rules) and LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20
+
+   * - Block
+     - Area (um2)
+   * - torva_ota
+     - 4018
+   * - torva_buffer
+     - 626
+   * - torva_bias
+     - 10246
+   * - torva_pass
+     - 886
+
+.. image:: layout_torva_ota.png
+
+.. image:: layout_torva_buffer.png
+
+.. image:: layout_torva_bias.png
+
+.. image:: layout_torva_pass.png

@@ -85,6 +85,9 @@ passives against transistors, and the skewed corners), as the crossings document
 rows of signoff/torva_skew.toml, which CI runs. The settled output there is at worst 14.9 mV from
 1.5 V (sf, 0 C, 1.7 V, fast), and the dropout output 1.4851 V.
 
+The product datasheet in doc/ gives the electrical characteristics at every corner, with the run
+that made each figure, and the typical curves, which `make datasheet` draws.
+
 The regulator needs its 9 uA minimum load. With no load at ff_hot the pass device leaks more than
 the divider draws, and the output rises to 1.80 V (iq testbench at ff_hot, printed only).
 
@@ -116,10 +119,12 @@ pending list.
 | `make test` | installs numpy, scipy, pytest and matplotlib, runs the unit tests, draws the layouts and runs `signoff run` on every configuration in CONFIGS |
 | `make layout` | writes build/gds/CELL.gds for the OTA, buffer, bias mirror and pass device |
 | `make figures` | redraws the layout pictures in doc/ |
+| `make datasheet` | installs numpy and matplotlib, draws the layouts, runs the datasheet testbenches of signoff/datasheet.toml one at a time at tt, ss_cold and ff_hot, prints their figures and redraws the datasheet curves in doc/ (about 10 minutes on one core) |
 
 `make test` is what CI runs (`.ci/run`). On 8 cores a whole `.ci/run` in a fresh clone took 3 minutes
 24 seconds, 164 s of it in the specification rows of signoff/torva.toml. signoff/crossings.toml
-is not in CONFIGS, because the crossings are run once by hand.
+is not in CONFIGS, because the crossings are run once by hand, and neither is signoff/datasheet.toml,
+which holds only the datasheet's testbenches.
 
 | Folder | Contents |
 |---|---|
@@ -129,4 +134,4 @@ is not in CONFIGS, because the crossings are run once by hand.
 | torva/ | the trim procedure, the trim testbench and the loop-gain reader |
 | signoff/ | the sign-off configurations, the locked limits and corners, and the pending list |
 | tests/ | unit tests, with their own inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | the design review table, the design failures, the crossings and the layout pictures |
+| doc/ | the datasheet and its curves, the design review table, the design failures, the crossings and the layout pictures |
