@@ -4,7 +4,7 @@ INSTALL := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 CONFIGS := signoff/torva.toml signoff/torva_skew.toml signoff/torva_ota.toml signoff/torva_buffer.toml signoff/torva_bias.toml signoff/torva_pass.toml
 BENCHES := powerup iq dropout loop loadstep linestep codes trim model
 
-.PHONY: sim test unit signoff layout model figures sim-packages test-packages
+.PHONY: sim test unit signoff layout model figures datasheet sim-packages test-packages datasheet-packages
 
 sim: sim-packages layout model
 	@for bench in $(BENCHES); do signoff sim signoff/torva.toml $$bench --corner tt || exit 1; done
@@ -29,6 +29,10 @@ build/model/torva.osdi: model/torva.va
 figures:
 	$(KLAYOUT_PYTHON) layout/torva_layout.py --png doc
 
+# the datasheet curves in doc/, from signoff sim runs of signoff/datasheet.toml on one core
+datasheet: datasheet-packages layout
+	$(PYTHON) -m torva.datasheet
+
 signoff: layout model
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -38,3 +42,6 @@ sim-packages:
 
 test-packages:
 	$(INSTALL) numpy scipy pytest matplotlib
+
+datasheet-packages:
+	$(INSTALL) numpy matplotlib
