@@ -51,6 +51,7 @@ parameter real lambda = 0.1 from [0:inf);
 parameter real rdivider = 1M from (0:inf);
 parameter real total_units = 250 from (0:inf);
 parameter real tap_base = 208 from (0:inf);
+parameter real ratio_error = 0 from (-1:1);
 
 // supply and bias pin
 parameter real iq_eco = 4u from [0:inf);
@@ -90,7 +91,7 @@ analog begin
        + 2 * level(V(TRIM1, GND), vlogic / 2, vsharp)
        + 4 * level(V(TRIM2, GND), vlogic / 2, vsharp)
        + 8 * level(V(TRIM3, GND), vlogic / 2, vsharp);
-  ratio = (tap_base - code) / total_units;
+  ratio = (1 + ratio_error) * (tap_base - code) / total_units;
 
   gm = blend(gm_eco, gm_fast, fast);
   imax = blend(imax_eco, imax_fast, fast);
