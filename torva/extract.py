@@ -82,6 +82,34 @@ def transconductor(drive, current, bracketed=True):
     return {"gm": float(gm), "offset": float(-intercept / gm)}
 
 
+def ota(gm, offset_light, offset_heavy, hold_light, hold_heavy, source, sink, dc_gain, pole):
+    """The model's ota from its balance inputs at two held output levels, its current limits and its pole.
+
+    hold_light and hold_heavy are the output's distances below VIN at light and full load. rout
+    solves i = imax tanh(gm (vd - vos) / imax) = (u - ubal) / rout exactly at the full-load point, so
+    the model's static gain between the two levels is the block's own, and cout sets the block's
+    gain-bandwidth product with the small-signal gm.
+    """
+    if gm <= 0:
+        raise OutputError(f"the ota's transconductance is {gm:.3g} S, not positive")
+    if source <= 0 or sink <= 0:
+        raise OutputError(f"the ota's current limits are {source:.3g} and {sink:.3g} A, not both positive")
+    if dc_gain <= 1 or pole <= 0:
+        raise OutputError(f"the ota's response ({dc_gain:.3g}, {pole:.3g} Hz) has no gain or no pole")
+    # full load needs the output lower, so the balance input falls
+    offset_step = offset_light - offset_heavy
+    swing = hold_heavy - hold_light
+    if offset_step <= 0 or swing <= 0:
+        raise OutputError(f"from light to full load the output falls {1e3 * swing:.4g} mV for an input step of "
+                          f"{-1e3 * offset_step:.4g} mV, not a falling output for a falling input")
+    imax = 0.5 * (source + sink)
+    argument = gm * offset_step / imax
+    rout = swing / (imax * math.tanh(argument))
+    cout = gm / (2 * math.pi * pole * dc_gain)
+    return {"gm": gm, "imax": imax, "rout": rout, "cout": cout, "vos": offset_light, "ubal": hold_light,
+            "chord_gain": swing / offset_step, "slew": imax / cout}
+
+
 def ekv_current(vsg, vsd, ispec, vth, slope_factor, lambda_, ut):
     """EKV drain current of a PMOS with source and bulk together: saturation, triode and subthreshold."""
     vsg = numpy.asarray(vsg, dtype=float)

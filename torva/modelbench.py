@@ -18,6 +18,8 @@ LIGHT_LOAD = 9e-6
 HEAVY_LOAD = 1e-3
 OUTPUT = 1.5
 ESR_VALUES = (0.01, 0.3)
+STEP_START = 20e-6
+STEP_END = 420e-6
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 ERROR = re.compile(r"\berror\b|aborted|singular|timestep too small", re.IGNORECASE)
 
@@ -254,12 +256,17 @@ iload vout 0 pwl(0 9u 20u 9u 21u 1m 420u 1m)
 
 .control
 {preload}set num_threads=1
+option numdgt=8
 save v(vout)
 tran 0.1u 420u
 meas tran before find v(vout) at=20u
 meas tran lowest min v(vout) from=20u to=420u
 let undershoot_mv = 1000 * (before - lowest)
 echo "undershoot_mv = $&undershoot_mv"
+echo "light_v = $&before"
+set wr_singlescale
+set wr_vecnames
+wrdata {waveform} v(vout)
 .endc
 .end
 """
@@ -376,28 +383,18 @@ def characterise_speed(folder, header, netlist, vdd, vref, fast, divider_current
     swing = read_values(swing_text, ["swing_top", "swing_bottom"])
 
     # the chord gain between the two held levels sets the static load regulation
-    # full load needs the output lower, so the input falls
-    offset_step = transconductor["offset"] - heavy_offset
-    if offset_step <= 0:
-        raise OutputError(f"{name}: the ota input rises by {-1e3 * offset_step:.4f} mV from light to full load")
-    chord_gain = (hold_heavy - hold_light) / offset_step
-    gm = transconductor["gm"]
-    if min(operating["source_ua"], operating["sink_ua"]) <= 0:
-        raise OutputError(f"{name}: the ota's current limits are {operating['source_ua']:.4g} and {operating['sink_ua']:.4g} uA")
-    imax = 0.5e-6 * (operating["source_ua"] + operating["sink_ua"])
-    # rout solves the tanh law exactly at the full-load point
-    rout = (hold_heavy - hold_light) / (imax * math.tanh(gm * offset_step / imax))
-    cout = gm / (2 * math.pi * pole * dc_gain)
+    ota = extract.ota(transconductor["gm"], transconductor["offset"], heavy_offset, hold_light, hold_heavy,
+                      operating["source_ua"] * 1e-6, operating["sink_ua"] * 1e-6, dc_gain, pole)
     follow = (vdd - gate_light - (vdd - gate_heavy)) / (hold_light - hold_heavy)
 
     return {
-        "gm": gm, "imax": imax, "rout": rout, "cout": cout,
-        "vos": transconductor["offset"], "ubal": hold_light,
+        "gm": ota["gm"], "imax": ota["imax"], "rout": ota["rout"], "cout": ota["cout"],
+        "vos": ota["vos"], "ubal": ota["ubal"], "slew": ota["slew"],
         "swing_top": swing["swing_top"], "swing_bottom": swing["swing_bottom"],
         "shift": hold_light - (vdd - gate_light), "follow": follow, "uref": hold_light,
         "gf": follower["gf_us"] * 1e-6, "cgate": follower["gate_pf"] * 1e-12,
         "iq": operating["iq_ua"] * 1e-6, "bias_v": operating["bias_v"],
-        "chord_gain_db": 20 * math.log10(chord_gain), "small_signal_gain_db": 20 * math.log10(dc_gain),
+        "chord_gain_db": 20 * math.log10(ota["chord_gain"]), "small_signal_gain_db": 20 * math.log10(dc_gain),
         "ota_pole_hz": pole,
     }
 
@@ -425,17 +422,25 @@ def model_card(pass_fit, divider, speeds, ibias):
     return f".model torva_model torva{lines}"
 
 
-def step_deck(root, header, netlist, fast, esr, card=None):
+def step_deck(root, header, netlist, fast, esr, waveform, card=None):
     if card is None:
         return STEP_DECK.format(
-            dut_name="transistors", speed=speed_name(fast), header=header, root=root, fast=fast,
+            dut_name="transistors", waveform=waveform, speed=speed_name(fast), header=header, root=root, fast=fast,
             code=trim.NOMINAL_CODE, esr=esr, preload="",
             includes=f".include {netlist}\n.include {root}/cells/torva.spice",
             dut="xdut vin 0 vout vref ibias range trim0 trim1 trim2 trim3 torva")
     return STEP_DECK.format(
-        dut_name="model", speed=speed_name(fast), header=header, root=root, fast=fast,
+        dut_name="model", waveform=waveform, speed=speed_name(fast), header=header, root=root, fast=fast,
         code=trim.NOMINAL_CODE, esr=esr, preload=f"pre_osdi {os.path.join(root, OSDI)}\n",
         includes=card, dut="nmodel vin 0 vout vref ibias range trim0 trim1 trim2 trim3 torva_model")
+
+
+def waveform_difference(transistors, model):
+    """Largest distance between the two outputs over the step, each taken from its own level before it."""
+    time = numpy.linspace(STEP_START, STEP_END, 4001)
+    first = numpy.interp(time, transistors[0], transistors[1])
+    second = numpy.interp(time, model[0], model[1])
+    return 1e3 * float(numpy.max(numpy.abs((first - first[0]) - (second - second[0]))))
 
 
 def check_model(root):
@@ -459,24 +464,36 @@ def run(root, folder, header, netlist, vdd, vref, temp, ibias, fast):
 
     result = {}
     errors = []
+    differences = []
+    levels = []
     for esr in ESR_VALUES:
         label = f"esr{esr:g}".replace(".", "p")
-        transistor_text = simulate(folder, f"step_transistors_{label}", step_deck(root, header, netlist, fast, esr))
-        model_text = simulate(folder, f"step_model_{label}", step_deck(root, header, netlist, fast, esr, card))
-        transistors = read_values(transistor_text, ["undershoot_mv"])["undershoot_mv"]
-        model = read_values(model_text, ["undershoot_mv"])["undershoot_mv"]
+        transistor_text = simulate(folder, f"step_transistors_{label}", step_deck(
+            root, header, netlist, fast, esr, f"step_transistors_{label}.txt"))
+        model_text = simulate(folder, f"step_model_{label}", step_deck(
+            root, header, netlist, fast, esr, f"step_model_{label}.txt", card))
+        transistor_values = read_values(transistor_text, ["undershoot_mv", "light_v"])
+        model_values = read_values(model_text, ["undershoot_mv", "light_v"])
+        transistors = transistor_values["undershoot_mv"]
+        model = model_values["undershoot_mv"]
+        levels.append(1e3 * (model_values["light_v"] - transistor_values["light_v"]))
         if transistors <= 0:
             raise OutputError(f"the transistors show no undershoot ({transistors:.4g} mV) at esr {esr:g}")
         errors.append(100 * abs(model - transistors) / transistors)
+        differences.append(waveform_difference(table(folder, f"step_transistors_{label}.txt", 2),
+                                               table(folder, f"step_model_{label}.txt", 2)))
         result[f"transistors_mv_{label}"] = transistors
         result[f"model_mv_{label}"] = model
 
     speed = speeds[fast]
     result["undershoot_error_pct"] = max(errors)
+    result["waveform_difference_mv"] = max(differences)
+    result["light_load_difference_mv"] = max(levels, key=abs)
     result["gm_us"] = 1e6 * speed["gm"]
     result["imax_ua"] = 1e6 * speed["imax"]
     result["rout_mohm"] = 1e-6 * speed["rout"]
     result["cout_ff"] = 1e15 * speed["cout"]
+    result["slew_v_per_us"] = 1e-6 * speed["slew"]
     result["chord_gain_db"] = speed["chord_gain_db"]
     result["small_signal_gain_db"] = speed["small_signal_gain_db"]
     result["gf_us"] = 1e6 * speed["gf"]
