@@ -3,17 +3,18 @@ import shutil
 import pytest
 
 
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH, so this test cannot run", pytrace=False)
+    return path
+
+
 @pytest.fixture
 def ngspice():
-    path = shutil.which("ngspice")
-    if path is None:
-        pytest.fail("ngspice is not on PATH, so this test cannot run", pytrace=False)
-    return path
+    return tool("ngspice")
 
 
 @pytest.fixture
 def openvaf():
-    path = shutil.which("openvaf")
-    if path is None:
-        pytest.fail("openvaf is not on PATH, so this test cannot run", pytrace=False)
-    return path
+    return tool("openvaf")

@@ -129,12 +129,8 @@ echo "gf_us = $&gf_us"
 echo "gate_pf = $&gate_pf"
 """
 
-OTA_DECK = """torva model characterisation: ota into the follower, {speed}
-.include {header}
-.include {netlist}
-.param fast={fast}
-
-""" + BLOCK_SUPPLY + """
+# the ota between its bias and its loads, the follower and the pass gate
+OTA_CIRCUIT = """
 vreference reference 0 {{vref}}
 rreference reference inn 10k
 vpositive positive 0 {{vref}} ac 0
@@ -148,7 +144,14 @@ vpass_supply pass_supply 0 {{vdd}}
 vdrain pass_out 0 {output}
 cw_ota_out ota_out 0 5f
 cw_gate gate 0 20f
+"""
 
+OTA_DECK = """torva model characterisation: ota into the follower, {speed}
+.include {header}
+.include {netlist}
+.param fast={fast}
+
+""" + BLOCK_SUPPLY + OTA_CIRCUIT + """
 * output held by a source for dc, and through a large inductor for ac
 vhold hold_level 0 {{vdd}}
 lhold hold_level ota_out 1e12
@@ -190,32 +193,16 @@ wrdata ota_ac_{speed}.txt real(gain) imag(gain)
 SWING_DECK = """torva model characterisation: ota output swing, {speed}
 .include {header}
 .include {netlist}
-.param fast={fast} drive=0
+.param fast={fast}
 
-""" + BLOCK_SUPPLY + """
-vreference reference 0 {{vref}}
-rreference reference inn 10k
-vpositive positive 0 {{vref+drive}}
-rpositive positive inp 10k
-
-xbias vin 0 ibias range iota ibuf torva_bias
-xota vin 0 inp inn ota_out iota torva_ota
-xbuffer vin 0 ota_out gate ibuf torva_buffer
-xpass pass_supply gate pass_out torva_pass
-vpass_supply pass_supply 0 {{vdd}}
-vdrain pass_out 0 {output}
-cw_ota_out ota_out 0 5f
-cw_gate gate 0 20f
-
+""" + BLOCK_SUPPLY + OTA_CIRCUIT + """
 .control
 set num_threads=1
-alterparam drive = 0.15
-reset
+alter @vpositive[dc] = {input_high}
 op
 let top = v(vin) - v(ota_out)
 echo "swing_top = $&top"
-alterparam drive = -0.15
-reset
+alter @vpositive[dc] = {input_low}
 op
 let bottom = v(ota_out)
 echo "swing_bottom = $&bottom"
@@ -379,7 +366,8 @@ def characterise_speed(folder, header, netlist, vdd, vref, fast, divider_current
     dc_gain, pole = extract.single_pole(frequency, gain)
 
     swing_text = simulate(folder, f"swing_{name}", SWING_DECK.format(
-        header=header, netlist=netlist, speed=name, fast=fast, output=OUTPUT))
+        header=header, netlist=netlist, speed=name, fast=fast, output=OUTPUT,
+        input_high=vref + 0.15, input_low=vref - 0.15))
     swing = read_values(swing_text, ["swing_top", "swing_bottom"])
 
     # the chord gain between the two held levels sets the static load regulation
