@@ -1,6 +1,6 @@
-torva power-up: 1.1 mA then 9 uA, normal start, FB charged to VIN, and FB charged with the static pins on VOUT
+torva power-up: 1.1 mA then 9 uA, normal start, FB charged to VIN, FB charged with the static pins on VOUT, and a start into 9 uA
 
-.param fast=0 code=8 esr=0.1 fbforce=0
+.param fast=0 code=8 esr=0.1 fbforce=0 light_start=0
 .include cells/torva.spice
 .include benches/fixture.spice
 
@@ -8,7 +8,9 @@ vsupply supply 0 pwl(0 0 50u {vdd})
 xdut vin 0 vout vref ibias range trim0 trim1 trim2 trim3 torva
 
 * load as a current sink that gives way near 0 V, as a real load does while the rail comes up
-vload load 0 pwl(0 1.1m 1m 1.1m 1.001m 9u)
+* with light_start=1 the load is 9 uA from the first instant, so nothing drains the overshoot
+.param start_load={1.1m - light_start*(1.1m - 9u)}
+vload load 0 pwl(0 {start_load} 1m {start_load} 1.001m 9u)
 bload vout 0 i = v(load) * tanh(max(v(vout), 0) / 0.05)
 
 * floating-FB case: FB starts at the final input voltage
@@ -17,8 +19,8 @@ bload vout 0 i = v(load) * tanh(max(v(vout), 0) / 0.05)
 .control
 set num_threads=1
 save v(vout) v(xdut.xcore.fb)
-let errors = vector(6)
-let peaks = vector(3)
+let errors = vector(8)
+let peaks = vector(4)
 
 tran 1u 2m
 meas tran heavy find v(vout) at=0.9m
@@ -59,11 +61,29 @@ meas tran vout_100u_tied find v(vout) at=100u
 let errors[4] = abs(heavy_tied - 1.5)
 let errors[5] = abs(light_tied - 1.5)
 let peaks[2] = peak_tied
+
+* normal start into 9 uA
+* the output overshoots while the follower lifts the pass gate, and a 1 us step reads the peak
+* and the 0.9 ms point low, so this start takes a 0.2 us ceiling (0.05 us moves it by under 0.1 mV)
+alterparam fbforce=0
+alterparam pins_from_vout=0
+alterparam light_start=1
+reset
+tran 1u 2m 0 0.2u
+meas tran early_light find v(vout) at=0.9m
+meas tran late_light find v(vout) at=1.9m
+meas tran peak_light max v(vout)
+
+let errors[6] = abs(early_light - 1.5)
+let errors[7] = abs(late_light - 1.5)
+let peaks[3] = peak_light
 let error_mv = 1000 * vecmax(errors)
 let peak_v = vecmax(peaks)
 let error_tied_mv = 1000 * vecmax(errors[4,5])
+let error_light_mv = 1000 * vecmax(errors[6,7])
 echo "error_mv = $&error_mv"
 echo "peak_v = $&peak_v"
 echo "error_tied_mv = $&error_tied_mv"
+echo "error_light_mv = $&error_light_mv"
 .endc
 .end
