@@ -54,17 +54,17 @@ xref_switch pref RANGE ref_fast GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as
 xpref pref pref VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xiota IOTA pref VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* buffer sink, 5 units eco plus 15 fast
+* buffer sink, 9 units eco plus 11 fast
 * fast stops at 4 ua in the follower, because more vsg at ss_cold pushed the ota output into its sink's triode
 xbuf1 IBUF IBIAS GND torva_bias_unit
 xbuf2 IBUF IBIAS GND torva_bias_unit
 xbuf3 IBUF IBIAS GND torva_bias_unit
 xbuf4 IBUF IBIAS GND torva_bias_unit
 xbuf5 IBUF IBIAS GND torva_bias_unit
-xbuf6 buf_fast IBIAS GND torva_bias_unit
-xbuf7 buf_fast IBIAS GND torva_bias_unit
-xbuf8 buf_fast IBIAS GND torva_bias_unit
-xbuf9 buf_fast IBIAS GND torva_bias_unit
+xbuf6 IBUF IBIAS GND torva_bias_unit
+xbuf7 IBUF IBIAS GND torva_bias_unit
+xbuf8 IBUF IBIAS GND torva_bias_unit
+xbuf9 IBUF IBIAS GND torva_bias_unit
 xbuf10 buf_fast IBIAS GND torva_bias_unit
 xbuf11 buf_fast IBIAS GND torva_bias_unit
 xbuf12 buf_fast IBIAS GND torva_bias_unit

@@ -275,7 +275,7 @@ def buffer(layout):
 
 # point-symmetric about the middle B: D diode, R and F the eco and fast reference legs,
 # B and G the eco and fast buffer sinks, x a dummy
-BIAS_ARRAY = ["xFFFRBDBx", "FRGGFFFFG", "DDFFxDGGF", "GFDGBGDFG", "FGGDGFFDD", "GFFFFGGRF", "xBDBRFFFx"]
+BIAS_ARRAY = ["xFFFRBDBx", "FRBGFFFFG", "DDFFxDGGF", "BFDGBGDFB", "FGGDGFFDD", "GFFFFGBRF", "xBDBRFFFx"]
 
 
 def bias(layout):
