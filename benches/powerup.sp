@@ -63,8 +63,8 @@ let errors[5] = abs(light_tied - 1.5)
 let peaks[2] = peak_tied
 
 * normal start into 9 uA
-* the output overshoots while the follower lifts the pass gate, and a 1 us step reads the peak
-* and the 0.9 ms point low, so this start takes a 0.2 us ceiling (0.05 us moves it by under 0.1 mV)
+* the output overshoots while the follower lifts the pass gate, and a 1 us step moves the error by
+* about 1 mV, so this start takes a 0.2 us ceiling (0.05 us moves it by under 0.1 mV)
 alterparam fbforce=0
 alterparam pins_from_vout=0
 alterparam light_start=1

@@ -1,8 +1,8 @@
 .subckt torva_buffer VIN GND IN OUT IBUF
 
 * follower in its own n-well, bulk on the source
-* l=1.2 lifts its vsg to 0.25 v at ff_hot and 1 ua, which keeps the ota output 0.3 v below vin when the
-* light-load gate sits 66 mv below vin. shorter followers left the ota's pmos source near triode there
+* l=1.2 lifts its vsg to 0.34 v at ff_hot and 1.8 ua (eco), which keeps the ota output well below vin
+* when the light-load gate sits near vin. shorter followers left the ota's pmos source near triode there
 xfollow GND IN OUT OUT sky130_fd_pr__pfet_01v8_lvt w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * bias mirror, one diode unit to four source units

@@ -231,3 +231,27 @@ Block findings
      - None. The bias testbench sweeps IBUF from 0.95 to 1.80 V, and its current moves by at most
        0.62 %.
      - bias testbench.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, with today's figure
+   * - Overshoot at power-up into the minimum load. At ff_hot in eco, code 8 and 10 mOhm, with
+       9 uA from the first instant and VIN ramped from 0 in 50 us, the pass device is fully on as
+       the output reaches 1.5 V, and the eco follower's 1 uA lifts the pass gate at only about
+       0.45 V/us. The output peaked at 1.5301 V and read 1.5233 V at 0.9 ms, an error of 23.3 mV
+       against 22.5 mV (32.1 mV at fs, 85 C, 1.95 V). Every power-up start began at 1.1 mA, which
+       drained the overshoot.
+     - serious
+     - Nine eco and eleven fast units in the bias mirror's buffer sink in place of five and
+       fifteen, so the eco follower runs at 1.8 uA and the fast one stays at 4 uA. The eco
+       quiescent current rises by 0.9 uA. The attempts are in the design failures.
+     - powerup, a fourth start into 9 uA with a 0.2 us step ceiling: function_corners 11.0 mV at
+       ff_hot in eco, and 18.3 mV at fs_85c_1v95 in eco (crossings, outside CI).

@@ -158,3 +158,49 @@ Pass device                fs leakage    settled 9 uA error at fs, eco   phase m
 The phase margin is the worst case (eco, 1.1 mA, 10 mOhm). L = 0.6 um with 67 fingers takes most
 of the gain in accuracy for 4.3 deg of margin, and it is the design. The line step at ss_cold rose
 from 2.80 to 3.02 mV with it.
+
+Power-up overshoot into the minimum load
+----------------------------------------
+
+A start into 9 uA from the first instant, with VIN ramped from 0 to 1.95 V in 50 us, left the
+output too high at ff_hot in eco. The pass device is fully on while the output comes up (55.3 mA
+from VIN at ff_hot), and the output rises at about 30 mV/us as it reaches 1.5 V. Once FB crosses
+VREF the OTA output rises from 0.15 to 1.7 V within 0.93 us, but the eco follower's 1 uA source
+lifts the pass gate slowly, from 0.83 V at that moment to 1.94 V 2.1 us later. The output gains
+29 mV from the FB crossing to its peak of 1.5301 V. Only the load and the divider, less the pass
+leakage, then drain the 1 uF, at about 8 mV/ms at ff_hot and 3 mV/ms at fs, 85 C and 1.95 V.
+These waveform figures come from a copy of the new start below that also saves the gate and the
+OTA output, run with ``signoff sim`` at ff_hot on the extracted layouts before the fix.
+
+The power-up testbench did not show it, because its starts all begin at 1.1 mA, which drains the
+overshoot. Its 1 us step is also too coarse for this start, which read 24.45 mV with it. The
+testbench now has a fourth start into 9 uA with a 0.2 us step ceiling, whose figures move by less
+than 0.1 mV against 0.05 us (23.34 and 23.28 mV at ff_hot, 32.08 and 32.17 mV at fs_85c_1v95,
+both in eco). Before the fix it read 1.5233 V at 0.9 ms and 1.5153 V at 1.9 ms at ff_hot in eco, an error of
+23.3 mV against the specification's 22.5 mV, and 32.1 mV at fs, 85 C and 1.95 V.
+
+The fix gives the eco follower more current. Eco buffer sink units of the bias mirror were moved
+from its fast group, which keeps 20 units and 4 uA in fast, where more follower current had pushed
+the OTA output into its sink's triode at ss_cold. Each attempt was run with
+``signoff sim`` on the power-up testbench in eco at ff_hot and at fs_85c_1v95 of
+signoff/crossings.toml, with the OTA, buffer, bias mirror and pass device extracted from their
+layouts:
+
+==================  ================  =================================  =================================
+Eco and fast units  Eco follower      ff_hot: error, peak                fs_85c_1v95: error, peak
+==================  ================  =================================  =================================
+5 and 15            1.0 uA            23.3 mV, 1.5301 V                  32.1 mV, 1.5348 V
+7 and 13            1.4 uA            15.3 mV, 1.5220 V                  23.3 mV, 1.5258 V
+9 and 11            1.8 uA            11.0 mV, 1.5175 V                  18.3 mV, 1.5206 V
+11 and 9            2.2 uA            9.07 mV, 1.5149 V                  15.4 mV, 1.5176 V
+==================  ================  =================================  =================================
+
+Seven eco units still missed at fs, 85 C and 1.95 V. Nine units leave 4.2 mV of margin there
+and 11.5 mV at ff_hot, and they are the design. Each added unit costs about 0.23 uA of eco
+quiescent current, so ``signoff run signoff/torva.toml`` reads 6.12 uA in eco against 5.21 uA
+before, which misses the 6 uA stretch row (iq_eco_stretch). No bias of the follower reaches 1.8 uA
+within 6 uA, because the follower current alone adds 0.8 uA. The same run gives function_corners
+11.0 mV at ff_hot in eco and a worst phase margin of 61.9 deg against 59.0 deg. The larger follower
+VSG lowers the OTA output at 1.1 mA, and the ss_cold eco error there moved from 2.75 to 3.09 mV.
+In ``signoff run signoff/torva_buffer.toml`` the pass-gate pole at ff_hot in eco rose from 1.05 to
+1.65 MHz.
