@@ -25,7 +25,7 @@ Plan review
      - serious
      - FB drives INP and VREF drives INN in cells/torva.spice. The planted fault
        tests/faults/ota_inputs_swapped.patch swaps them back.
-     - powerup, function_typical: 3.56 mV at tt (eco). With the fault the output stays at 20 uV,
+     - powerup, function_typical: 3.22 mV at tt (eco). With the fault the output stays at 20 uV,
        an error of 1500 mV, and the faults check of signoff/torva.toml passes.
    * - Pass device below threshold. A pfet_01v8 pass device at ss_cold, VSG = 0.8 V and
        VSD = 0.2 V carries about 1.6 uA per 10 um, so it needs about 9 mm and its gate capacitance
@@ -33,14 +33,14 @@ Plan review
      - serious
      - pfet_01v8_lvt, 67 fingers of 10 um at L = 0.6 um. It carries 1.48 mA at ss, 0 C,
        VSG = 0.8 V, VSD = 0.2 V (pass testbench).
-     - loop, phase_margin: 59.0 deg at tt, eco, 1.1 mA, 10 mOhm. dropout: 1.4961 V at ss_cold,
+     - loop, phase_margin: 61.9 deg at tt, eco, 1.1 mA, 10 mOhm. dropout: 1.4961 V at ss_cold,
        fast, 0 C.
    * - Pass leakage at ff_hot. An lvt pass device at L = 0.35 um leaks 14 uA at VSG = 0, more than
        the 10 uA that the minimum load and the divider draw, so the output rises at 9 uA.
      - serious
      - L = 0.6 um. The device leaks 1.86 uA at ff, 85 C, VSG = 0, VSD = 0.45 V and 6.1 uA at fs,
        85 C, 1.95 V (pass testbench). At ff_hot, eco and 9 uA its gate sits 88 mV below VIN.
-     - powerup, function_corners: 9.34 mV at ff_hot, eco. trim, accuracy_trimmed: 0.68 % at
+     - powerup, function_corners: 11.0 mV at ff_hot, eco. trim, accuracy_trimmed: 0.65 % at
        ff_hot. regulation_skew in signoff/torva_skew.toml at fs, 85 C, 1.95 V.
    * - OTA input pair in triode at 1.7 V. Standard-threshold PMOS loads sit near 1.0 V of VSG at
        ss_cold, which leaves the pair -0.3 to +0.1 V of VDS, and the line step grows to about
@@ -48,14 +48,14 @@ Plan review
      - serious
      - The OTA's PMOS loads and mirrors are pfet_01v8_lvt. The pair's drains sit at 1.11 V at
        ss_cold in eco (whole-regulator operating point), against the 0.75 V that the plan assumed.
-     - linestep, line_step: 3.03 mV at ss_cold, eco. dropout: 1.4961 V.
+     - linestep, line_step: 2.84 mV at ss_cold, eco. dropout: 1.4961 V.
    * - Line-step capacitor. A capacitor from VIN to the OTA output adds to the output node's
        capacitance, because VIN is AC ground for the loop. At 100 fF the eco margin falls to
        41 degrees.
      - serious if used
      - Not used. The OTA output follows VIN through the ratio of its output resistances, with a
        long NMOS sink (l = 8.5 um).
-     - linestep and loop together: 3.03 mV and 59.0 deg.
+     - linestep and loop together: 2.84 mV and 61.9 deg.
    * - Planted fault in a circuit that the model cannot catch. The model takes its parameters from
        the same faulty blocks, so model and transistors move together.
      - serious
@@ -72,7 +72,7 @@ Plan review
        with their gates at 0 V and drain FB into the divider. The hazard does not occur in this
        tree. With those PMOS devices removed in a scratch copy, FB floated well above VREF and the
        output stayed at 0 V, so the start-up of the product rests on them.
-     - powerup: the worst of the three starts is 3.56 mV at tt and 9.34 mV at ff_hot.
+     - powerup: the worst of these three starts is 3.22 mV at tt and 8.82 mV at ff_hot.
    * - Quiescent current read low from a ramped transient, because an overshoot drains only
        through the divider.
      - minor
@@ -86,7 +86,8 @@ Plan review
      - minor
      - Every leg is counted. The budget is 5.15 uA in eco. In fast the follower now takes 4 uA in
        place of 8 uA, which brings the fast budget to 23.3 uA.
-     - iq: 5.21 uA in eco and 23.0 uA in fast at tt.
+     - iq: 6.12 uA in eco and 23.0 uA in fast at tt, with the eco follower at 1.8 uA since the
+       power-up overshoot below was fixed.
 
 Second review of the plan
 -------------------------
@@ -104,13 +105,13 @@ Second review of the plan
      - serious
      - The trim reading is taken in eco. The trim testbench holds the code over both RANGE levels
        at every line, load and temperature point (24 operating points) and returns the worst.
-     - trim, accuracy_trimmed: 0.68 % at ff_hot.
+     - trim, accuracy_trimmed: 0.65 % at ff_hot.
    * - No testbench steps through the 16 trim codes, so two swapped taps (steps of 1.0 % and
        -0.5 %) would pass every row and mis-trim a part that needs code 12 or 13.
      - serious
      - The codes testbench steps all 16 codes on the whole regulator at every corner, and three
        rows of the project's own hold the steps and the ratios.
-     - codes, trim_step_max: 0.518 %, trim_step_min: 0.483 %, trim_ratio: 0.0043 %.
+     - codes, trim_step_max: 0.518 %, trim_step_min: 0.483 %, trim_ratio: 0.0042 %.
 
 Review of the first cut
 -----------------------
@@ -135,7 +136,7 @@ ratios only. No branch was added and no block's job changed, so the plan was not
        and its fast current is 4 uA in place of 8 uA, which keeps the OTA output above its sink's
        saturation voltage at ss_cold. The four attempts are in the design failures.
      - loop, dc_gain_db at 9 uA in eco: 59.9 dB at ff_hot against 65.1 dB at tt. function_corners
-       9.34 mV, undershoot_fast 2.68 mV.
+       11.0 mV (the start into 9 uA), undershoot_fast 2.68 mV.
    * - The load-step undershoot is no droop. In every run the lowest output equals the loaded
        output, so the figure is the static load regulation.
      - minor
@@ -148,7 +149,7 @@ ratios only. No branch was added and no block's job changed, so the plan was not
      - A third power-up start pulls every high pin from VOUT and every low pin to GND through
        1 kOhm, with FB charged. RANGE follows the testbench's speed and code 8 has TRIM3 high.
      - powerup, function_typical and function_corners: the third start gives the same figures as
-       the other two (worst 9.34 mV at ff_hot).
+       the other two (worst 8.82 mV at ff_hot).
    * - The loop reader judged the first unity crossing only. A loop with a resonant peak that
        crosses three times read 88.8 deg at its first crossing and -54.8 deg at its last.
      - minor
@@ -188,7 +189,7 @@ ranges (signoff/crossings.toml, recorded in the crossings document).
      - The pass device is L = 0.6 um with 67 fingers in place of L = 0.5 um with 50. It leaks
        6.1 uA there, and the phase margin cost is 4.3 deg (63.5 against 59.2 deg at tt, eco,
        1.1 mA, 10 mOhm, with the pass device still schematic).
-     - regulation_skew in signoff/torva_skew.toml: 13.7 mV at fs_85c_1v95 in eco.
+     - regulation_skew in signoff/torva_skew.toml: 12.1 mV at fs_85c_1v95 in eco.
    * - At sf and 0 C the pass device carries 0.93 mA at VSG = 0.8 V and VSD = 0.2 V, below the
        1.43 mA that the plan asks for at ss. At 1.7 V in fast the OTA output falls to 0.12 V.
      - minor
@@ -217,8 +218,9 @@ Block findings
        pass-gate pole of the follower driving the 67-finger pass device is 1.05 MHz at ff_hot in
        eco.
      - minor
-     - None. The loop keeps 59.0 deg at its worst point.
-     - buffer_pole in signoff/torva_buffer.toml (at least 0.8 MHz). loop, phase_margin: 59.0 deg.
+     - None. The loop keeps 61.9 deg at its worst point.
+     - buffer_pole in signoff/torva_buffer.toml (at least 0.8 MHz): 1.65 MHz at ff_hot in eco,
+       with the eco follower at 1.8 uA. loop, phase_margin: 61.9 deg.
    * - With no load at ff_hot the pass device's leakage exceeds the divider current, and the
        output rises.
      - minor

@@ -2,7 +2,7 @@
 
 Torva is a 1.5 V low-dropout regulator hard macro for the always-on domain of a microcontroller on
 SKY130. It runs from a 1.7 to 1.95 V battery rail between 0 and 85 C, supplies 9 uA to 1.1 mA into
-an external 1 uF capacitor (ESR 10 to 300 mOhm), and draws about 5 uA in eco bias. A symmetrical
+an external 1 uF capacitor (ESR 10 to 300 mOhm), and draws about 6 uA in eco bias. A symmetrical
 three-current-mirror OTA compares a tap of the output divider with the 1.2 V platform reference and
 drives the gate of a PMOS pass device through a PMOS source follower, which keeps the OTA's high
 output resistance away from the pass gate's capacitance. A static RANGE pin selects eco or fast
@@ -47,22 +47,22 @@ of every corner and condition is given.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical | at most 22.5 mV | 3.56 mV | tt, eco | met |
-| function_corners | at most 22.5 mV | 9.34 mV | ff_hot, eco | met |
-| accuracy_trimmed | at most 1.5 % | 0.68 % | ff_hot, mismatch sample 3 | met |
-| untrimmed_spread (reported) | none | 3 sigma from -0.99 to +1.33 % | | measured |
-| iq_eco | at most 10 uA | 5.21 uA | tt | met |
-| iq_eco_stretch | at most 6 uA | 5.21 uA | tt | met |
+| function_typical | at most 22.5 mV | 3.22 mV | tt, eco | met |
+| function_corners | at most 22.5 mV | 11.0 mV | ff_hot, eco, start into 9 uA | met |
+| accuracy_trimmed | at most 1.5 % | 0.65 % | ff_hot, mismatch sample 7 | met |
+| untrimmed_spread (reported) | none | 3 sigma from -1.01 to +1.30 % | | measured |
+| iq_eco | at most 10 uA | 6.12 uA | tt | met |
+| iq_eco_stretch | at most 6 uA | 6.12 uA | tt | missed (stretch, gates nothing) |
 | iq_fast | at most 40 uA | 23.0 uA | tt | met |
 | dropout | at least 1.47 V | 1.4961 V | ss_cold, fast, 0 C | met |
-| phase_margin | at least 45 deg | 59.0 deg | tt, eco, 1.1 mA, 10 mOhm | met |
+| phase_margin | at least 45 deg | 61.9 deg | tt, eco, 1.1 mA, 10 mOhm | met |
 | undershoot_fast | at most 10 mV | 2.68 mV | ff_hot, 10 mOhm | met |
-| undershoot_eco (stretch) | at most 25 mV | 3.82 mV | ff_hot, 10 mOhm | met |
-| line_step | at most 6 mV | 3.03 mV | ss_cold, eco, 10 mOhm | met |
+| undershoot_eco (stretch) | at most 25 mV | 3.68 mV | ff_hot, 10 mOhm | met |
+| line_step | at most 6 mV | 2.84 mV | ss_cold, eco, 10 mOhm | met |
 | model_agreement | at most 20 % | | | unmet, the model is not built |
 | trim_step_max | at most 0.8 % | 0.518 % | ff_hot | met |
 | trim_step_min | at least 0.25 % | 0.483 % | ff_hot | met |
-| trim_ratio | at most 0.15 % | 0.0043 % | ff_hot | met |
+| trim_ratio | at most 0.15 % | 0.0042 % | ff_hot | met |
 
 The last three rows are the project's own. They step all 16 trim codes on the whole regulator and
 hold each code's output to the divider's nominal ratio, which is the ratio that the trim procedure
@@ -75,8 +75,8 @@ full rules) and LVS, and ends SIGNOFF PASS.
 | Block | Row | Limit | Worst | Area |
 |---|---|---|---|---|
 | torva_ota | ota_gain | at least 40 dB | 43.0 dB (ss_cold, eco) | 4018 um2 |
-| torva_buffer | buffer_pole | at least 0.8 MHz | 1.05 MHz (ff_hot, eco) | 626 um2 |
-| torva_bias | bias_iota_spread | at most 2 % | 0.40 % (ss_cold, eco) | 10246 um2 |
+| torva_buffer | buffer_pole | at least 0.8 MHz | 1.65 MHz (ff_hot, eco) | 626 um2 |
+| torva_bias | bias_iota_spread | at most 2 % | 0.40 % (ss_cold, eco) | 10365 um2 |
 | torva_pass | pass_on | at least 1.43 mA | 1.48 mA (ss_cold) | 886 um2 |
 
 The ranges were also crossed outside CI (slow and cold at both supplies, fast and hot at 1.7 V,
