@@ -399,32 +399,39 @@ Power-up
 
 ``signoff sim signoff/crossings.toml powerup --at fast=0,1 --corner ss_0c_1v70,ss_0c_1v95,ff_85c_1v70,ss_0c_res_low,ff_85c_res_high,sf_0c,sf_85c,fs_0c,fs_85c,sf_0c_1v70,fs_85c_1v95 -j 2``
 
-===============  ====  ==================  ================  ==========  ========
-Corner           Bias  VOUT at 1.1 mA (V)  VOUT at 9 uA (V)  Error (mV)  Peak (V)
-===============  ====  ==================  ================  ==========  ========
-ss_0c_1v70       eco   1.4972              1.5000            2.75        1.5000
-ss_0c_1v70       fast  1.4961              1.4987            3.90        1.4987
-ss_0c_1v95       eco   1.4996              1.5022            2.23        1.5047
-ss_0c_1v95       fast  1.4985              1.5002            1.46        1.5002
-ff_85c_1v70      eco   1.5031              1.5071            7.08        1.5075
-ff_85c_1v70      fast  1.5005              1.5032            3.18        1.5032
-ss_0c_res_low    eco   1.4982              1.5009            1.76        1.5009
-ss_0c_res_low    fast  1.4976              1.4993            2.44        1.4993
-ff_85c_res_high  eco   1.5041              1.5080            8.02        1.5140
-ff_85c_res_high  fast  1.5011              1.5038            3.80        1.5038
-sf_0c            eco   1.4976              1.5003            2.39        1.5003
-sf_0c            fast  1.4964              1.4989            3.57        1.4989
-sf_85c           eco   1.5006              1.5037            3.69        1.5037
-sf_85c           fast  1.4989              1.5008            1.12        1.5008
-fs_0c            eco   1.5019              1.5046            4.65        1.5141
-fs_0c            fast  1.5000              1.5017            1.71        1.5017
-fs_85c           eco   1.5045              1.5109            10.9        1.5184
-fs_85c           fast  1.5014              1.5070            7.00        1.5071
-sf_0c_1v70       eco   1.4965              1.4994            3.53        1.4994
-sf_0c_1v70       fast  1.4851              1.4983            14.9        1.4983
-fs_85c_1v95      eco   1.5058              1.5128            12.8        1.5352
-fs_85c_1v95      fast  1.5021              1.5085            8.51        1.5086
-===============  ====  ==================  ================  ==========  ========
+This table was run after the power-up overshoot into 9 uA was fixed (Torva design failures, Power-up
+overshoot into the minimum load), with the eco follower at 1.8 uA. The other tables of this
+document were run before that fix, with the eco follower at 1 uA, and have not been run again.
+The first three starts begin at 1.1 mA, and the fourth starts into 9 uA with a 0.2 us step ceiling.
+The voltages are those of the normal start, the 9 uA start column is that start's own error, and
+the error and peak are the worst of the four starts.
+
+===============  ====  ==================  ================  =================  ==========  ========
+Corner           Bias  VOUT at 1.1 mA (V)  VOUT at 9 uA (V)  9 uA start (mV)    Error (mV)  Peak (V)
+===============  ====  ==================  ================  =================  ==========  ========
+ss_0c_1v70       eco   1.4969              1.4997            0.35               3.09        1.4996
+ss_0c_1v70       fast  1.4961              1.4987            1.26               3.90        1.4987
+ss_0c_1v95       eco   1.4993              1.5019            1.91               1.91        1.5023
+ss_0c_1v95       fast  1.4985              1.5002            0.17               1.46        1.5002
+ff_85c_1v70      eco   1.5028              1.5066            6.58               6.59        1.5066
+ff_85c_1v70      fast  1.5005              1.5032            3.18               3.18        1.5032
+ss_0c_res_low    eco   1.4979              1.5006            0.57               2.07        1.5006
+ss_0c_res_low    fast  1.4976              1.4993            0.68               2.44        1.4993
+ff_85c_res_high  eco   1.5038              1.5075            7.52               7.52        1.5102
+ff_85c_res_high  fast  1.5011              1.5038            3.80               3.80        1.5038
+sf_0c            eco   1.4973              1.5000            0.01               2.72        1.5000
+sf_0c            fast  1.4964              1.4989            1.06               3.57        1.4989
+sf_85c           eco   1.5002              1.5033            3.32               3.32        1.5033
+sf_85c           fast  1.4989              1.5008            0.81               1.12        1.5008
+fs_0c            eco   1.5016              1.5043            4.31               4.31        1.5080
+fs_0c            fast  1.5000              1.5017            1.71               1.71        1.5017
+fs_85c           eco   1.5042              1.5098            10.5               10.5        1.5118
+fs_85c           fast  1.5014              1.5070            7.42               7.42        1.5074
+sf_0c_1v70       eco   1.4960              1.4990            0.96               4.01        1.4990
+sf_0c_1v70       fast  1.4851              1.4983            1.70               14.9        1.4983
+fs_85c_1v95      eco   1.5054              1.5116            18.3               18.3        1.5206
+fs_85c_1v95      fast  1.5021              1.5085            9.29               9.29        1.5093
+===============  ====  ==================  ================  =================  ==========  ========
 
 Regulation
 ~~~~~~~~~~
@@ -469,7 +476,8 @@ Misses
 ------
 
 No row of the specification is missed at any crossing. The closest figures are the power-up error
-of 14.9 mV at sf_0c_1v70 in fast (function_corners, at most 22.5 mV), the dropout output of 1.4851 V
+of 18.3 mV at fs_85c_1v95 in eco from the start into 9 uA, and 14.9 mV at sf_0c_1v70 in fast
+(function_corners, at most 22.5 mV), the dropout output of 1.4851 V
 at sf and 0 C in fast (dropout, at least 1.47 V) and the phase margin of 58.0 degrees at ss_0c_1v95
 in eco at 1.1 mA (phase_margin, at least 45 degrees). Against the block rows of the drawn cells,
 taken as a comparison, the OTA gain is at least 42.74 dB, the gate pole at least 1.004 MHz and the

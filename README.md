@@ -64,6 +64,11 @@ of every corner and condition is given.
 | trim_step_min | at least 0.25 % | 0.483 % | ff_hot | met |
 | trim_ratio | at most 0.15 % | 0.0042 % | ff_hot | met |
 
+The power-up testbench starts four times, three times at 1.1 mA and once into 9 uA from the first
+instant, and function_corners is worst on the start into 9 uA. iq_eco_stretch is missed, because
+the eco follower runs at 1.8 uA so that it lifts the pass gate fast enough in that start (the
+design failures, Power-up overshoot into the minimum load). It is a stretch row and gates nothing.
+
 The last three rows are the project's own. They step all 16 trim codes on the whole regulator and
 hold each code's output to the divider's nominal ratio, which is the ratio that the trim procedure
 uses. Everything not built yet is listed in signoff/pending, which CI prints.
