@@ -234,8 +234,26 @@ Block findings
        0.62 %.
      - bias testbench.
 
-Later findings
---------------
+Review of the drawn core
+------------------------
+
+The drawn core was read as a design review would, by a reviewer with no part in its design. It
+read the extracted netlists of the OTA, buffer, bias mirror and pass device, and the waveforms of
+the load step, the line step and the power-up at ss_cold and ff_hot (with the gate, OTA output, FB
+and supply current saved), and reported only what it could show failing. The runs were
+``signoff sim signoff/torva.toml BENCH --corner CORNER`` on the extracted layouts, and copies of
+their decks with more nodes saved.
+
+One case failed, and it is the row below. The rest was found sound in those runs. The extracted
+capacitance on the OTA output is 13.2 fF and on the pass gate 60 fF to VIN and 34 fF to VOUT, and
+the junction areas on the high-impedance nodes equal the schematic's. Every OTA device and the
+follower are saturated at 9 uA and 1.1 mA in both speeds at ss_cold and ff_hot. Two points sit near
+the edge without missing a row: the OTA sink at ss_cold in fast and 1.1 mA (0.225 V against a vdsat
+of 0.186 V, loop gain 46.8 dB), and the follower's current source at ff_hot in fast and 9 uA, which
+is in triode. The lowest output of every load step equals the loaded output, and the phase margin
+was at least 60.3 deg with one unity crossing in every run, also at 30, 100, 300 and 600 uA. The
+review did not cover Iq, dropout, trim, mismatch samples, DRC, LVS, other VIN ramps, RANGE changed
+while running, or the 300 mOhm ESR at power-up.
 
 .. list-table::
    :header-rows: 1

@@ -109,20 +109,54 @@ prints the code (here 9) or, for a missing, garbled, non-finite or implausible r
 1.3 to 1.7 V), or a part that code 0 or 15 cannot bring within 1.5 %, an error with a non-zero
 exit and no code. Code k sets VOUT to VREF x 250 / (208 - k).
 
+## Model
+
+model/torva.va is a continuous Verilog-A model of the whole regulator with the macro's own pins.
+`make model` compiles it with OpenVAF into build/model/torva.osdi, which a deck loads with
+`pre_osdi`. The model is written as its equations, each block with one parameter set a speed,
+blended by the RANGE pin.
+
+| Block | Equation | Parameters |
+|---|---|---|
+| OTA | output current imax tanh(gm (vd - vos) / imax) into rout and cout, referred to VIN, with soft clamps at its output swing | gm, imax, rout, cout, vos, ubal, swing_top, swing_bottom |
+| follower | the gate follows the OTA output with a level shift and a gain, behind the pole of gf into cgate | shift, follow, uref, gf, cgate |
+| pass device | EKV drain current with source and bulk on VIN (subthreshold, saturation and triode), times 1 + lambda abs(vsd) | ispec, vth, slope, lambda |
+| divider | FB = VOUT (208 - code) / 250 (1 + ratio_error), and VOUT / rdivider of load | rdivider, ratio_error |
+| supply | a constant VIN current a speed, and the IBIAS pin as a resistor | iq, rbias |
+
+Every parameter comes from block simulations that the model testbench (torva/modelbench.py, the
+model bench of signoff/torva.toml) runs at the corner that it is given, through the sign-off's
+header and netlists, so the drawn blocks are their extractions. The pass device is fitted to a gate
+sweep at the regulating drain voltage and to two drain sweeps. The follower and pass device
+together give the OTA output levels for 9 uA and 1 mA, and the OTA is then held at each level
+to find its balance input, so rout reproduces the block's own static gain between the two. The
+OTA's open-loop response with its real loads gives cout, operating points at 150 mV of input give
+imax, and a current injection at the pass gate gives gf and cgate. The testbench then runs the
+specification's load step (9 uA to 1 mA, 1 us edges, 10 and 300 mOhm) on the model and on the
+transistors and prints the undershoot of each, their error (the model_agreement row), the largest
+distance between the two waveforms and every extracted parameter.
+
+The model does not limit the follower's pull-up to its current source, so it is fast where the
+transistors slew the pass gate upward (the overshoot at power-up and after a load release). It
+also leaves out the couplings through device capacitance to VIN, noise, and any dependence on
+temperature or supply beyond that of the pass device, because each parameter set belongs to one
+corner.
+
 ## Running
 
 The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, KLayout's Python module (in
 `$PYTHON_EXE`, or else in python3) for the layout script, Magic and Netgen for the drawn blocks'
-checks, python3 with pip, and `signoff`, the project's sign-off tool. Both commands below install
+checks, OpenVAF for the model, python3 with pip, and `signoff`, the project's sign-off tool. Both commands below install
 the Python packages that they use from PyPI with pip before they run. Only the last line
 SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that every failure is on the
 pending list.
 
 | Command | What it does |
 |---|---|
-| `make sim` | installs numpy, draws the layouts, then runs the regulator's testbenches at tt, printing every figure |
-| `make test` | installs numpy, scipy, pytest and matplotlib, runs the unit tests, draws the layouts and runs `signoff run` on every configuration in CONFIGS |
+| `make sim` | installs numpy, draws the layouts, compiles the model, then runs the regulator's testbenches at tt, printing every figure |
+| `make test` | installs numpy, scipy, pytest and matplotlib, runs the unit tests, draws the layouts, compiles the model and runs `signoff run` on every configuration in CONFIGS |
 | `make layout` | writes build/gds/CELL.gds for the OTA, buffer, bias mirror and pass device |
+| `make model` | compiles model/torva.va into build/model/torva.osdi with OpenVAF |
 | `make figures` | redraws the layout pictures in doc/ |
 | `make datasheet` | installs numpy and matplotlib, draws the layouts, runs the datasheet testbenches of signoff/datasheet.toml one at a time at tt, ss_cold and ff_hot, prints their figures and redraws the datasheet curves in doc/ (about 10 minutes on one core) |
 
@@ -136,7 +170,8 @@ which holds only the datasheet's testbenches.
 | cells/ | one SPICE subcircuit a block, and torva.spice, the top level |
 | benches/ | ngspice testbenches, one a figure group, and one a block |
 | layout/ | the klayout.db script that draws the four drawn blocks |
-| torva/ | the trim procedure, the trim testbench and the loop-gain reader |
+| model/ | the Verilog-A model of the regulator |
+| torva/ | the trim procedure, the trim testbench, the loop-gain reader, the model testbench and its parameter extraction, and the datasheet script |
 | signoff/ | the sign-off configurations, the locked limits and corners, and the pending list |
 | tests/ | unit tests, with their own inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | the datasheet and its curves, the design review table, the design failures, the crossings and the layout pictures |
