@@ -4,7 +4,7 @@ INSTALL := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 CONFIGS := signoff/torva.toml signoff/torva_skew.toml signoff/torva_ota.toml signoff/torva_buffer.toml signoff/torva_bias.toml signoff/torva_pass.toml
 BENCHES := powerup iq dropout loop loadstep linestep codes trim model
 
-.PHONY: sim test unit signoff layout model figures datasheet sim-packages test-packages datasheet-packages
+.PHONY: sim test unit signoff layout model figures datasheet yield sim-packages test-packages datasheet-packages
 
 sim: sim-packages layout model
 	@for bench in $(BENCHES); do signoff sim signoff/torva.toml $$bench --corner tt || exit 1; done
@@ -32,6 +32,10 @@ figures:
 # the datasheet curves in doc/, from signoff sim runs of signoff/datasheet.toml on one core
 datasheet: datasheet-packages layout
 	$(PYTHON) -m torva.datasheet
+
+# trim yield over mismatch on the model, from signoff sim runs of signoff/yield.toml on two cores
+yield: sim-packages layout model
+	$(PYTHON) -m torva.trimyield
 
 signoff: layout model
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
