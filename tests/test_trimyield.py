@@ -100,8 +100,14 @@ def test_repeated_seed_fails():
 
 def test_missing_sample_fails():
     folder = os.path.join(CASES, "yield_spread")
-    with pytest.raises(OutputError, match="tt_fast_1.0_sample_1"):
-        trimyield.read_spread(folder, "ota", "offset_mv", "tt", 2, 1)
+    with pytest.raises(OutputError, match="divider/tt_sample_1"):
+        trimyield.read_spread(folder, "divider", "ratio", "tt", 1)
+
+
+def test_sample_on_the_schematic_ota_fails():
+    folder = os.path.join(CASES, "yield_spread")
+    with pytest.raises(OutputError, match="extracted torva_ota"):
+        trimyield.read_spread(folder, "ota", "offset_mv", "tt", 1, 1)
 
 
 def test_spread_run_has_at_least_thirty_samples_at_every_corner():

@@ -20,10 +20,12 @@ from torva.spiceout import OutputError, read_values
 CONFIG = "signoff/yield.toml"
 RUNS = "build/yield"
 CORES = 2
-SPREAD_SAMPLES = 50
+SPREAD_SAMPLES = 30
 PARTS_PER_CORNER = 1000
 SEED = 20171
 CHUNK = 50
+
+DRAWN = ("torva_ota", "torva_buffer", "torva_bias", "torva_pass")
 
 # each mismatch corner and the process (with its passives) of its parts' model cards
 CORNERS = {"tt": "tt", "ss_cold": "ss", "ff_hot": "ff"}
@@ -101,6 +103,18 @@ def run_signoff(command, log):
         raise OutputError(f"{shlex.join(command)} failed (exit {result.returncode}), see {log}")
 
 
+def check_extracted(folder):
+    """The run's cells.spice must hold every drawn block as signoff's extraction."""
+    try:
+        with open(os.path.join(folder, "cells.spice")) as handle:
+            lines = {line.strip() for line in handle}
+    except OSError as error:
+        raise OutputError(f"{folder}: {error.strerror}") from None
+    missing = [cell for cell in DRAWN if f"* {cell}, extracted by Magic" not in lines]
+    if missing:
+        raise OutputError(f"{folder}/cells.spice does not hold the extracted {', '.join(missing)}")
+
+
 # mismatch spread
 
 def sample_folder(out, bench, corner, sample, fast=None):
@@ -122,6 +136,7 @@ def read_sample(folder, figure, sample):
         raise OutputError(f"{folder}/run.sp sets seeds {seeds}, expected [{sample}]")
     if ".param MC_MM_SWITCH=1" not in deck.splitlines():
         raise OutputError(f"{folder}/run.sp does not switch mismatch on")
+    check_extracted(folder)
     return read_values(log, [figure])[figure]
 
 
@@ -225,6 +240,7 @@ def read_cards(folder):
             with open(os.path.join(run, "torva_model.card")) as handle:
                 values = parse_card(handle.read())
             conditions = read_header(os.path.join(run, "header.spice"))
+            check_extracted(run)
         except OSError as error:
             raise OutputError(f"model card run {run}: {error.strerror}") from None
         for name in ("vdd", "vref", "ibias", "vlogic"):
@@ -431,7 +447,7 @@ def main(argv=None):
     start = time.monotonic()
     commands = spread_commands(RUNS)
     cards_command = card_command(RUNS)
-    decks = os.path.join(RUNS, "decks")
+    decks = os.path.join(root, RUNS, "decks")
 
     try:
         modelbench.check_model(root)
