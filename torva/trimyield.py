@@ -283,7 +283,7 @@ def deck(root, title, card, parts, instances):
                          f"trima{node} trimb{node} trimc{node} trimd{node} {model}")
             names.append(f"vout{node}")
     osdi = os.path.join(root, modelbench.OSDI)
-    # print all in place of one echo a node, because each let adds a vector that later lookups must pass
+    # one print all, because a let and an echo for every node slow the deck down with the square of its size
     lines += [".control", f"pre_osdi {osdi}", "set num_threads=1", "op", "print all", ".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
@@ -383,6 +383,13 @@ def summary(parts):
         held_failed = sum(part.failure.startswith("held") for part in group)
         lines.append(f"{name:8} {len(group):6d} {passed:7d} {trim_failed:10d} {held_failed:10d} "
                      f"{100 * passed / len(group):7.2f}%")
+
+    lines.append("")
+    lines.append("untrimmed reading, distance from 1.5 V")
+    for name, group in groups:
+        errors = numpy.array([100 * (part.reading - trim.TARGET) / trim.TARGET for part in group])
+        lines.append(f"{name:8} mean {errors.mean():+.3f} %, sigma {errors.std(ddof=1) if len(errors) > 1 else 0:.3f} %, "
+                     f"from {errors.min():+.3f} to {errors.max():+.3f} %")
 
     lines.append("")
     lines.append("worst held part (trimmed parts only)")
