@@ -132,6 +132,16 @@ def test_garbled_card_fails():
         trimyield.parse_card(case("yield_card_garbled.txt"))
 
 
+def test_card_run_header_gives_its_conditions():
+    conditions = trimyield.read_header(os.path.join(CASES, "yield_header.spice"))
+    assert conditions == {"temp": 85.0, "vdd": 1.95, "vref": 1.2, "ibias": 5e-7, "vlogic": 1.5}
+
+
+def test_garbled_card_run_header_fails():
+    with pytest.raises(OutputError, match="unreadable"):
+        trimyield.read_header(os.path.join(CASES, "yield_header_garbled.spice"))
+
+
 def test_part_card_adds_its_mismatch():
     base = trimyield.parse_card(case("yield_card.txt"))
     part = trimyield.Part("tt", 0, 2e-3, -1e-3, 5e-4)

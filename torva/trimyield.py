@@ -218,10 +218,14 @@ def read_header(path):
     params, temps = {}, []
     for line in lines:
         match = PARAMETER.match(line)
-        if match:
+        if match and match.group(1) in ("vdd", "vref", "ibias", "vlogic"):
+            if not NUMBER.fullmatch(match.group(2)):
+                raise OutputError(f"{path}: unreadable line {line!r}")
             params[match.group(1)] = float(match.group(2))
         match = TEMPERATURE.match(line)
         if match:
+            if not NUMBER.fullmatch(match.group(1)):
+                raise OutputError(f"{path}: unreadable line {line!r}")
             temps.append(float(match.group(1)))
     if len(temps) != 1:
         raise OutputError(f"{path} sets {len(temps)} temperatures")

@@ -88,6 +88,9 @@ rows of signoff/torva_skew.toml, which CI runs. The settled output there is at w
 The product datasheet in doc/ gives the electrical characteristics at every corner, with the run
 that made each figure, and the typical curves, which `make datasheet` draws.
 
+The trim yield document in doc/ records `make yield`, which trims 3000 mismatch samples of the
+Verilog-A model with the production procedure and holds them over line, load, temperature and speed.
+
 The regulator needs its 9 uA minimum load. With no load at ff_hot the pass device leaks more than
 the divider draws, and the output rises to 1.80 V (iq testbench at ff_hot, printed only).
 
@@ -120,18 +123,19 @@ pending list.
 | `make layout` | writes build/gds/CELL.gds for the OTA, buffer, bias mirror and pass device |
 | `make figures` | redraws the layout pictures in doc/ |
 | `make datasheet` | installs numpy and matplotlib, draws the layouts, runs the datasheet testbenches of signoff/datasheet.toml one at a time at tt, ss_cold and ff_hot, prints their figures and redraws the datasheet curves in doc/ (about 10 minutes on one core) |
+| `make yield` | installs numpy, draws the layouts, builds the model, runs the mismatch spread and the model cards of signoff/yield.toml, then trims and holds 1000 model parts at each of tt, ss_cold and ff_hot and prints the trim yield, the worst part and the code histogram (about 13 minutes on two cores) |
 
 `make test` is what CI runs (`.ci/run`). On 8 cores a whole `.ci/run` in a fresh clone took 3 minutes
 24 seconds, 164 s of it in the specification rows of signoff/torva.toml. signoff/crossings.toml
 is not in CONFIGS, because the crossings are run once by hand, and neither is signoff/datasheet.toml,
-which holds only the datasheet's testbenches.
+which holds only the datasheet's testbenches, nor signoff/yield.toml, which only `make yield` runs.
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and torva.spice, the top level |
 | benches/ | ngspice testbenches, one a figure group, and one a block |
 | layout/ | the klayout.db script that draws the four drawn blocks |
-| torva/ | the trim procedure, the trim testbench and the loop-gain reader |
+| torva/ | the trim procedure, the trim testbench, the loop-gain reader, the model testbench and the trim yield sweep |
 | signoff/ | the sign-off configurations, the locked limits and corners, and the pending list |
 | tests/ | unit tests, with their own inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | the datasheet and its curves, the design review table, the design failures, the crossings and the layout pictures |
+| doc/ | the datasheet and its curves, the design review table, the design failures, the crossings, the trim yield and the layout pictures |
