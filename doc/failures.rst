@@ -204,3 +204,20 @@ within 6 uA, because the follower current alone adds 0.8 uA. The same run gives 
 VSG lowers the OTA output at 1.1 mA, and the ss_cold eco error there moved from 2.75 to 3.09 mV.
 In ``signoff run signoff/torva_buffer.toml`` the pass-gate pole at ff_hot in eco rose from 1.05 to
 1.65 MHz.
+
+Doubled RANGE leg not caught by iq_fast
+---------------------------------------
+
+The planted circuit fault doubles the fast leg of the bias mirror's reference (48 fast units in
+place of 24, tests/faults/bias_range_leg_doubled.patch). It was meant to be caught by iq_fast, and
+it is not. ``signoff run signoff/torva.toml --only spec`` on a patched copy, on the extracted
+layouts, read iq_fast 37.3 uA against the specification's 40 uA, and every other row of the
+specification was still met. Each fast reference unit costs 0.6 uA in fast, because the OTA's tail
+and mirrors carry eleven times the IOTA current, so the 24 extra units add 14.3 uA to 23.0 uA.
+
+Doubling both RANGE legs (the reference's and the buffer sink's fast units together) read 39.7 uA
+in ``signoff sim signoff/torva.toml iq --corner tt`` on another patched copy. Before the buffer sink
+was re-sized for the power-up overshoot, the same slip read 40.6 uA, which iq_fast caught by
+0.6 uA. A slip of one leg can cross 40 uA only if the fast bias already sits near 26 uA, which
+would spend current for the sake of the check, so the fault stays in the sign-off as a listed miss
+on the pending list.
