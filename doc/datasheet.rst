@@ -149,7 +149,7 @@ mismatch samples at each corner. VREF = 1.2 V, IBIAS = 500 nA and code 8 apply u
 
 Every figure comes from the extracted layouts of the OTA, the buffer, the bias mirror and the pass
 device (capacitance only), with the divider and trim tree from their schematic, because they are
-not drawn. No figure comes from the model. The run column names the run that made the figure:
+not drawn. No figure of this table comes from the model. The run column names the run that made the figure:
 
 - "sign-off, ROW" is the specification's row ROW in ``make signoff`` (``signoff run
   signoff/torva.toml``), as its results table in the README gives it. Only the worst case of those
@@ -406,6 +406,80 @@ Code k sets VOUT to VREF x 250 / (208 - k), so code 8 gives 1.5 V and every code
 by about 0.5 %. The code is set once in production from one reading of the untrimmed output at
 code 8, 27 C, VIN = 1.8 V, 100 uA and eco bias, by ``python3 -m torva.trim READING``, and is then
 held. The README's trim section describes the procedure and its errors.
+
+Behavioural model
+-----------------
+
+model/torva.va is a continuous Verilog-A model of the macro with the same pins, compiled with
+OpenVAF (``make model``). The README's model section gives its equations. Its parameters are taken
+at each corner from block simulations of the extracted OTA, buffer, bias mirror and pass device and
+the schematic divider, by the model testbench of signoff/torva.toml, which then runs the
+specification's load step (9 uA to 1 mA, 1 us edges) on the model and on the transistors. The
+figures below come from that testbench in ``make signoff``. The undershoot is the larger of the
+10 mOhm and 300 mOhm runs, and the waveform figure is the largest distance between the two outputs
+over the step, each from its own light-load level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 16 16 14 16 14
+
+   * - Corner
+     - Bias
+     - Undershoot, transistors (mV)
+     - Undershoot, model (mV)
+     - Error (%)
+     - Waveform distance (mV)
+     - OTA gain (dB)
+   * - tt
+     - eco
+     - 2.729
+     - 2.696
+     - 1.21
+     - 0.077
+     - 43.4
+   * - tt
+     - fast
+     - 1.662
+     - 1.650
+     - 0.72
+     - 0.046
+     - 47.7
+   * - ss_cold
+     - eco
+     - 2.667
+     - 2.657
+     - 0.37
+     - 0.058
+     - 43.1
+   * - ss_cold
+     - fast
+     - 2.393
+     - 2.407
+     - 0.59
+     - 0.218
+     - 43.9
+   * - ff_hot
+     - eco
+     - 3.676
+     - 3.674
+     - 0.11
+     - 0.102
+     - 42.2
+   * - ff_hot
+     - fast
+     - 2.676
+     - 2.678
+     - 0.07
+     - 0.138
+     - 45.2
+
+The specification's limit on the error is 20 % (model_agreement). The OTA gain is the model's
+static gain between the light-load and full-load output levels, which sets the undershoot, because
+the lowest output of this step is the settled full-load output. The agreement therefore checks the
+static chain of OTA, follower and pass device more than the loop's dynamics. The model leaves out
+the follower's limited pull-up current, so it does not show the overshoot of a power-up into 9 uA
+or the slow return after a load release. The trim yield document records ``make yield``, which
+runs the production trim procedure on 1000 model parts at each corner.
 
 Typical characteristics
 -----------------------

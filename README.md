@@ -59,7 +59,7 @@ of every corner and condition is given.
 | undershoot_fast | at most 10 mV | 2.68 mV | ff_hot, 10 mOhm | met |
 | undershoot_eco (stretch) | at most 25 mV | 3.68 mV | ff_hot, 10 mOhm | met |
 | line_step | at most 6 mV | 2.84 mV | ss_cold, eco, 10 mOhm | met |
-| model_agreement | at most 20 % | | | unmet, the model is not built |
+| model_agreement | at most 20 % | 1.21 % | tt, eco | met |
 | trim_step_max | at most 0.8 % | 0.518 % | ff_hot | met |
 | trim_step_min | at least 0.25 % | 0.483 % | ff_hot | met |
 | trim_ratio | at most 0.15 % | 0.0042 % | ff_hot | met |
