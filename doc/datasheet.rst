@@ -179,22 +179,22 @@ not drawn. No figure of this table comes from the model. The run column names th
    * - Output error, untrimmed, after power-up
      - code 8, 9 uA and 1.1 mA, both speeds
      -
-     - 3.56
-     - 9.34
+     - 3.22
+     - 11.0
      - mV
      - sign-off, function_typical and function_corners
    * - Output spread before trim
      - code 8, 27 C, 1.8 V, mismatch, 3 sigma
-     - -0.99
+     - -1.01
      -
-     - +1.33
+     - +1.30
      - %
      - sign-off, untrimmed_spread
    * - Output error after trim
      - 1.7 to 1.95 V, 9 uA to 1.1 mA, 0 to 85 C, both speeds, mismatch
      -
      -
-     - 0.68
+     - 0.65
      - %
      - sign-off, accuracy_trimmed
    * - Trim step
@@ -255,7 +255,7 @@ not drawn. No figure of this table comes from the model. The run column names th
      - datasheet, dropout_load
    * - Phase margin
      - 9 uA and 1.1 mA, ESR 10 and 300 mOhm, both speeds
-     - 59.0
+     - 61.9
      -
      -
      - deg
@@ -299,14 +299,14 @@ not drawn. No figure of this table comes from the model. The run column names th
      - 9 uA to 1 mA, 1 us edges, ESR 10 and 300 mOhm
      -
      -
-     - 3.82
+     - 3.68
      - mV
      - sign-off, undershoot_eco
    * - Line-step output change
      - VIN 1.7 to 1.95 V and back, 1 us edges, 1.1 mA, both speeds, ESR 10 and 300 mOhm
      -
      -
-     - 3.03
+     - 2.84
      - mV
      - sign-off, line_step
    * - Supply rejection at 1 kHz
@@ -353,7 +353,7 @@ not drawn. No figure of this table comes from the model. The run column names th
      - datasheet, noise
 
 The sign-off rows of the quiescent current (iq_eco and iq_fast) hold at tt only, where they read
-5.21 uA and 23.0 uA. The datasheet's iq run repeats the same testbench at every corner, and its
+6.12 uA and 23.0 uA. The datasheet's iq run repeats the same testbench at every corner, and its
 figures are given below. With no load at ff_hot the pass device leaks more than the divider draws,
 the output rises to about 1.80 V and the loop is out of regulation, so the low quiescent current
 there is not that of a regulating part. The minimum load of 9 uA avoids this condition.
@@ -570,7 +570,7 @@ kit's KLayout deck and Magic's full rules) and LVS.
    * - torva_buffer
      - 626
    * - torva_bias
-     - 10246
+     - 10365
    * - torva_pass
      - 886
 
