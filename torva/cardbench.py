@@ -4,7 +4,6 @@ import os
 import sys
 
 from torva import modelbench
-from torva.spiceout import OutputError
 
 CARD = "torva_model.card"
 
@@ -29,28 +28,9 @@ def run(folder, header, netlist, vdd, vref, temp, ibias):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        ibias = float(os.environ["SIGNOFF_IBIAS"])
-        vref = float(os.environ["SIGNOFF_VREF"])
-    except KeyError as missing:
-        print(f"cardbench: {missing.args[0]} is not set", file=sys.stderr)
-        return 2
-    except ValueError as error:
-        print(f"cardbench: {error}", file=sys.stderr)
-        return 2
-    try:
-        result = run(folder, header, netlist, vdd, vref, temp, ibias)
-    except (OSError, OutputError) as error:
-        print(f"cardbench: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return modelbench.command("cardbench", lambda setting: run(
+        setting["folder"], setting["header"], setting["netlist"], setting["vdd"], setting["vref"],
+        setting["temp"], setting["ibias"]))
 
 
 if __name__ == "__main__":

@@ -492,30 +492,33 @@ def run(root, folder, header, netlist, vdd, vref, temp, ibias, fast):
     return result
 
 
-def main():
+def command(prefix, compute, extra=()):
+    """Run a command bench: read signoff's environment, call compute(setting) and print its figures."""
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        ibias = float(os.environ["SIGNOFF_IBIAS"])
-        vref = float(os.environ["SIGNOFF_VREF"])
-        fast = int(float(os.environ["SIGNOFF_FAST"]))
+        setting = {"folder": os.environ["SIGNOFF_DIR"], "header": os.environ["SIGNOFF_HEADER"],
+                   "netlist": os.environ["SIGNOFF_NETLIST"]}
+        for name in ("vdd", "temp", "ibias", "vref") + tuple(extra):
+            setting[name] = float(os.environ["SIGNOFF_" + name.upper()])
     except KeyError as missing:
-        print(f"modelbench: {missing.args[0]} is not set", file=sys.stderr)
+        print(f"{prefix}: {missing.args[0]} is not set", file=sys.stderr)
         return 2
     except ValueError as error:
-        print(f"modelbench: {error}", file=sys.stderr)
+        print(f"{prefix}: {error}", file=sys.stderr)
         return 2
     try:
-        result = run(os.getcwd(), folder, header, netlist, vdd, vref, temp, ibias, fast)
+        result = compute(setting)
     except (OSError, OutputError) as error:
-        print(f"modelbench: {error}", file=sys.stderr)
+        print(f"{prefix}: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main():
+    return command("modelbench", lambda setting: run(
+        os.getcwd(), setting["folder"], setting["header"], setting["netlist"], setting["vdd"],
+        setting["vref"], setting["temp"], setting["ibias"], int(setting["fast"])), extra=("fast",))
 
 
 if __name__ == "__main__":
