@@ -171,9 +171,9 @@ not drawn. No figure of this table comes from the model. The run column names th
      - Run
    * - Output voltage, untrimmed
      - code 8, 100 uA, eco
-     - 1.4989
-     - 1.5024
-     - 1.5075
+     - 1.4986
+     - 1.5021
+     - 1.5071
      - V
      - datasheet, trim_sweep
    * - Output error, untrimmed, after power-up
@@ -206,23 +206,23 @@ not drawn. No figure of this table comes from the model. The run column names th
      - sign-off, trim_step_min and trim_step_max
    * - Output at code 0
      - 100 uA, eco
-     - 1.4412
-     - 1.4446
-     - 1.4495
+     - 1.4409
+     - 1.4443
+     - 1.4491
      - V
      - datasheet, trim_sweep
    * - Output at code 15
      - 100 uA, eco
-     - 1.5532
-     - 1.5569
-     - 1.5621
+     - 1.5529
+     - 1.5565
+     - 1.5617
      - V
      - datasheet, trim_sweep
    * - Quiescent current, eco
      - no load, VIN and IBIAS together
-     - 3.37
-     - 5.21
-     - 5.21
+     - 3.57
+     - 6.12
+     - 6.12
      - uA
      - datasheet, iq
    * - Quiescent current, fast
@@ -235,8 +235,8 @@ not drawn. No figure of this table comes from the model. The run column names th
    * - Output at no load
      - both speeds
      - 1.4993
-     - 1.5045
-     - 1.7978
+     - 1.5042
+     - 1.7963
      - V
      - datasheet, iq
    * - Output in dropout
@@ -249,8 +249,8 @@ not drawn. No figure of this table comes from the model. The run column names th
    * - Output in dropout
      - VIN = 1.7 V, 1.1 mA, both speeds
      - 1.4961
-     - 1.4998
-     - 1.5031
+     - 1.4995
+     - 1.5028
      - V
      - datasheet, dropout_load
    * - Phase margin
@@ -262,9 +262,9 @@ not drawn. No figure of this table comes from the model. The run column names th
      - sign-off, phase_margin
    * - Phase margin
      - 1.1 mA, ESR 100 mOhm, eco
-     - 64.6
-     - 64.6
-     - 66.7
+     - 67.5
+     - 67.5
+     - 69.1
      - deg
      - datasheet, loop
    * - Phase margin
@@ -276,14 +276,14 @@ not drawn. No figure of this table comes from the model. The run column names th
      - datasheet, loop
    * - Unity-gain frequency
      - 1.1 mA, ESR 100 mOhm, eco
-     - 153
+     - 154
      - 178
      - 178
      - kHz
      - datasheet, loop
    * - Unity-gain frequency
      - 9 uA, ESR 100 mOhm, eco
-     - 1.5
+     - 1.6
      - 3.5
      - 3.6
      - kHz
@@ -311,7 +311,7 @@ not drawn. No figure of this table comes from the model. The run column names th
      - sign-off, line_step
    * - Supply rejection at 1 kHz
      - 1.1 mA, ESR 100 mOhm, eco
-     - 39.2
+     - 38.8
      - 40.9
      - 41.6
      - dB
@@ -325,9 +325,9 @@ not drawn. No figure of this table comes from the model. The run column names th
      - datasheet, supply_rejection
    * - Supply rejection at 100 kHz
      - 1.1 mA, ESR 100 mOhm, eco
-     - 39.3
-     - 41.0
-     - 41.7
+     - 39.1
+     - 41.1
+     - 41.9
      - dB
      - datasheet, supply_rejection
    * - Supply rejection at 100 kHz
@@ -339,9 +339,9 @@ not drawn. No figure of this table comes from the model. The run column names th
      - datasheet, supply_rejection
    * - Output noise, 10 Hz to 100 kHz
      - 1.1 mA, eco, .noise
-     - 48.7
-     - 51.0
-     - 56.8
+     - 48.4
+     - 50.8
+     - 56.5
      - uV rms
      - datasheet, noise
    * - Output noise, 10 Hz to 100 kHz
@@ -368,27 +368,27 @@ there is not that of a regulating part. The minimum load of 9 uA avoids this con
      - Output at no load (V)
    * - tt
      - eco
-     - 5.21
-     - 1.5045
+     - 6.12
+     - 1.5042
    * - tt
      - fast
-     - 23.02
+     - 23.03
      - 1.5015
    * - ss_cold
      - eco
-     - 5.11
-     - 1.5009
+     - 6.06
+     - 1.5006
    * - ss_cold
      - fast
-     - 22.97
+     - 22.98
      - 1.4993
    * - ff_hot
      - eco
-     - 3.37
-     - 1.7978
+     - 3.57
+     - 1.7963
    * - ff_hot
      - fast
-     - 11.48
+     - 11.49
      - 1.7951
 
 The quiescent current is the mean current of VIN and IBIAS over the last 0.5 ms of a 1 ms transient
