@@ -64,9 +64,9 @@ with its measured mean and sigma.
 =========  ====================  =====================  ===========  ================  =================
 Corner     Offset sigma, eco     Offset sigma, fast     Correlation  Ratio error mean  Ratio error sigma
 =========  ====================  =====================  ===========  ================  =================
-tt         3.924 mV              2.982 mV               0.9897       -0.0071 %         0.0511 %
-ss_cold    3.977 mV              3.100 mV               0.9920       -0.0072 %         0.0514 %
-ff_hot     3.993 mV              2.914 mV               0.9862       -0.0060 %         0.0507 %
+tt         3.916 mV              2.980 mV               0.9895       -0.0071 %         0.0511 %
+ss_cold    3.969 mV              3.098 mV               0.9919       -0.0072 %         0.0514 %
+ff_hot     3.983 mV              2.912 mV               0.9860       -0.0060 %         0.0507 %
 =========  ====================  =====================  ===========  ================  =================
 
 Model cards
@@ -89,10 +89,8 @@ Results
 -------
 
 All figures below come from the model, characterised from the extracted drawn blocks and the
-schematic divider, in one ``make yield`` run. The script took 750 s on two cores, of which about
-300 s went to the OTA spread, 49 s to the divider spread, 341 s to the cards and 73 s to the model
-decks. A second run gave the same figures. The
-script prints the same tables and writes them to build/yield/yield.txt, with every part in
+schematic divider, in one ``make yield`` run on the design with nine eco and eleven fast buffer
+sink units. The script took 931 s on two cores while other runs shared the machine. The script prints the same tables and writes them to build/yield/yield.txt, with every part in
 build/yield/parts.csv.
 
 =========  =====  ======  ==================  ==================  =========
@@ -104,27 +102,27 @@ ff_hot     1000   1000    0                   0                   100.00 %
 All        3000   3000    0                   0                   100.00 %
 =========  =====  ======  ==================  ==================  =========
 
-No part failed. The worst held part of each corner is given below. Every one reads about 0.8 %
+No part failed. The worst held part of each corner is given below. Every one reads about 0.77 %
 high, takes code 6, and is lowest at 0 C, 1.7 V, 1.1 mA and fast bias.
 
 =========  ====  =============  ==============  ============  ==========  ====  ========
 Corner     Part  Offset, eco    Offset, fast    Ratio error   Reading     Code  Worst
 =========  ====  =============  ==============  ============  ==========  ====  ========
-tt         44    +8.691 mV      +5.116 mV       +0.0655 %     1.512281 V  6     -0.764 %
-ss_cold    458   +7.790 mV      +5.497 mV       -0.0655 %     1.511532 V  6     -0.722 %
-ff_hot     712   +5.610 mV      +2.939 mV       -0.0436 %     1.511650 V  6     -0.767 %
+tt         44    +8.672 mV      +5.100 mV       +0.0655 %     1.511924 V  6     -0.765 %
+ss_cold    720   +8.275 mV      +6.011 mV       -0.0581 %     1.511697 V  6     -0.687 %
+ff_hot     712   +5.597 mV      +2.928 mV       -0.0436 %     1.511289 V  6     -0.768 %
 =========  ====  =============  ==============  ============  ==========  ====  ========
 
-The worst part of the whole sweep is ff_hot part 712, at -0.767 %, which leaves 0.73 % of the
+The worst part of the whole sweep is ff_hot part 712, at -0.768 %, which leaves 0.73 % of the
 window. Before trim, the readings lie this far from 1.5 V:
 
 =========  =========  ==========  ==================
 Corner     Mean       Sigma       Range
 =========  =========  ==========  ==================
-tt         +0.173 %   0.338 %     -0.888 to +1.369 %
-ss_cold    +0.064 %   0.326 %     -1.193 to +1.067 %
-ff_hot     +0.282 %   0.335 %     -0.751 to +1.209 %
-All        +0.173 %   0.344 %     -1.193 to +1.369 %
+tt         +0.150 %   0.337 %     -0.908 to +1.344 %
+ss_cold    +0.042 %   0.325 %     -1.212 to +1.043 %
+ff_hot     +0.259 %   0.334 %     -0.772 to +1.184 %
+All        +0.151 %   0.344 %     -1.212 to +1.344 %
 =========  =========  ==========  ==================
 
 The trim codes chosen are given below. Other stands for codes 0 to 4 and 12 to 15 and for parts
@@ -133,13 +131,13 @@ with no code.
 =========  ====  ====  ====  ====  ====  ====  ====  =====
 Corner     5     6     7     8     9     10    11    Other
 =========  ====  ====  ====  ====  ====  ====  ====  =====
-tt         1     41    361   491   105   1     0     0
-ss_cold    0     16    270   553   154   7     0     0
-ff_hot     0     85    464   389   61    1     0     0
-All        1     142   1095  1433  320   9     0     0
+tt         1     36    342   502   118   1     0     0
+ss_cold    0     13    248   564   166   9     0     0
+ff_hot     0     72    455   405   67    1     0     0
+All        1     121   1045  1471  351   11    0     0
 =========  ====  ====  ====  ====  ====  ====  ====  =====
 
-Codes 6 to 9 cover 99.7 % of the parts, and no part needs a code below 5 or above 10.
+Codes 6 to 9 cover 99.6 % of the parts, and no part needs a code below 5 or above 10.
 
 Limits of the sweep
 -------------------

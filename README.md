@@ -95,6 +95,7 @@ that made each figure, and the typical curves, which `make datasheet` draws.
 
 The trim yield document in doc/ records `make yield`, which trims 3000 mismatch samples of the
 Verilog-A model with the production procedure and holds them over line, load, temperature and speed.
+Every part stayed within 1.5 %, and the worst ended 0.77 % low (model, one `make yield` run).
 
 The regulator needs its 9 uA minimum load. With no load at ff_hot the pass device leaks more than
 the divider draws, and the output rises to 1.80 V (iq testbench at ff_hot, printed only).
