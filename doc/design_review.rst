@@ -59,9 +59,13 @@ Plan review
    * - Planted fault in a circuit that the model cannot catch. The model takes its parameters from
        the same faulty blocks, so model and transistors move together.
      - serious
-     - The fault is a doubled RANGE leg in the bias mirror, which moves the quiescent current on
-       the transistors. It waits for the model and is on the pending list.
-     - iq, iq_fast: 23.0 uA at tt today, against 40 uA.
+     - The fault is a doubled fast leg of the bias mirror's reference, which moves the quiescent
+       current and the OTA's parameters on the transistors and on the model. iq_fast misses it,
+       because the slip reads 37.3 uA against 40 uA, so it is a listed miss on the pending list (the
+       design failures, Doubled RANGE leg not caught by iq_fast).
+     - Faults check of signoff/torva.toml (missed under iq_fast), and of
+       signoff/torva_bias.toml (caught by bias_iota_fast, 2.62 uA against at most 1.54 uA).
+       model_agreement holds at 0.67 % on the patched copy.
    * - FB floats at power-up. Below a VOUT of about 0.5 V at tt (0.74 V at ss_cold) the tree's
        resistance rises above 1 MOhm (trim testbench). If FB floated above VREF the OTA would hold
        the pass device off.

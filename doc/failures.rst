@@ -221,3 +221,7 @@ was re-sized for the power-up overshoot, the same slip read 40.6 uA, which iq_fa
 0.6 uA. A slip of one leg can cross 40 uA only if the fast bias already sits near 26 uA, which
 would spend current for the sake of the check, so the fault stays in the sign-off as a listed miss
 on the pending list.
+
+The bias mirror's configuration (signoff/torva_bias.toml) has a row on its fast IOTA,
+bias_iota_fast, which holds it within 10 % of its 1.4 uA design value. The same patch is a fault
+there too, and ``signoff run signoff/torva_bias.toml`` catches it with IOTA at 2.60 to 2.62 uA.

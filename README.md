@@ -82,7 +82,15 @@ full rules) and LVS, and ends SIGNOFF PASS.
 | torva_ota | ota_gain | at least 40 dB | 43.0 dB (ss_cold, eco) | 4018 um2 |
 | torva_buffer | buffer_pole | at least 0.8 MHz | 1.65 MHz (ff_hot, eco) | 626 um2 |
 | torva_bias | bias_iota_spread | at most 2 % | 0.40 % (ss_cold, eco) | 10365 um2 |
+| torva_bias | bias_iota_fast | 1.26 to 1.54 uA | 1.402 to 1.415 uA | |
 | torva_pass | pass_on | at least 1.43 mA | 1.48 mA (ss_cold) | 886 um2 |
+
+Three faults are planted as patches in tests/faults/, each applied by signoff to a copy of the
+project. Swapping the OTA inputs at the top level fails function_typical, and leaving out the diode
+strap of one OTA load in the layout script fails LVS of torva_ota. Doubling the fast leg of the
+bias mirror's reference moves the model's quiescent current and OTA parameters as well, and raises
+iq_fast from 23.0 to 37.3 uA, which the specification's 40 uA does not catch. That miss is listed
+in signoff/pending, and the bias mirror's own row bias_iota_fast catches the same slip.
 
 The ranges were also crossed outside CI (slow and cold at both supplies, fast and hot at 1.7 V,
 passives against transistors, and the skewed corners), as the crossings document records. At fs,
