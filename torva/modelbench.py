@@ -58,7 +58,7 @@ let vsg = {vdd} - v(gate)
 let current = i(vdrain)
 wrdata pass_gate.txt vsg current
 
-* drain sweeps, fully on and near the full-load gate
+* drain sweeps, in dropout and near the full-load gate
 alter @vgate[dc] = {gate_on}
 dc vdrain {drain_low} {vdd} 5m
 let vsd = {vdd} - v(drain)
@@ -69,14 +69,6 @@ dc vdrain {drain_low} {vdd} 5m
 let vsd = {vdd} - v(drain)
 let current = i(vdrain)
 wrdata pass_drain_mid.txt vsd current
-
-* gate capacitance at the full-load gate, drain held
-alter @vgate[dc] = {gate_mid}
-alter vgate acmag = 1
-ac lin 1 100k 100k
-let capacitance = imag(-i(vgate)) / (2 * pi * 100k)
-let gate_pf = 1e12 * capacitance
-echo "gate_pf = $&gate_pf"
 .endc
 .end
 """
@@ -288,7 +280,7 @@ def speed_name(fast):
 
 
 def characterise_pass(folder, header, netlist, vdd, temp):
-    text = simulate(folder, "pass", PASS_DECK.format(
+    simulate(folder, "pass", PASS_DECK.format(
         header=header, netlist=netlist, vdd=vdd, output=OUTPUT, gate_low=vdd - 1.0,
         gate_on=vdd - 0.9, gate_mid=vdd - 0.55, drain_low=vdd - 0.5))
     gate = table(folder, "pass_gate.txt", 3)
@@ -298,9 +290,7 @@ def characterise_pass(folder, header, netlist, vdd, temp):
     vsd = numpy.concatenate([numpy.full(gate.shape[1], vdd - OUTPUT), drain_on[1], drain_mid[1]])
     current = numpy.concatenate([gate[2], drain_on[2], drain_mid[2]])
     ut = BOLTZMANN_OVER_CHARGE * (temp + 273.15)
-    fitted = extract.pass_device(vsg, vsd, current, ut)
-    fitted["gate_pf"] = read_values(text, ["gate_pf"])["gate_pf"]
-    return fitted
+    return extract.pass_device(vsg, vsd, current, ut)
 
 
 def characterise_divider(folder, header, netlist):
@@ -373,7 +363,7 @@ def characterise_speed(folder, header, netlist, vdd, vref, fast, divider_current
     # the chord gain between the two held levels sets the static load regulation
     ota = extract.ota(transconductor["gm"], transconductor["offset"], heavy_offset, hold_light, hold_heavy,
                       operating["source_ua"] * 1e-6, operating["sink_ua"] * 1e-6, dc_gain, pole)
-    follow = (vdd - gate_light - (vdd - gate_heavy)) / (hold_light - hold_heavy)
+    follow = (gate_light - gate_heavy) / (hold_heavy - hold_light)
 
     return {
         "gm": ota["gm"], "imax": ota["imax"], "rout": ota["rout"], "cout": ota["cout"],
@@ -481,6 +471,7 @@ def run(root, folder, header, netlist, vdd, vref, temp, ibias, fast):
     result["imax_ua"] = 1e6 * speed["imax"]
     result["rout_mohm"] = 1e-6 * speed["rout"]
     result["cout_ff"] = 1e15 * speed["cout"]
+    result["ota_pole_khz"] = 1e-3 * speed["ota_pole_hz"]
     result["slew_v_per_us"] = 1e-6 * speed["slew"]
     result["chord_gain_db"] = speed["chord_gain_db"]
     result["small_signal_gain_db"] = speed["small_signal_gain_db"]
