@@ -2,14 +2,12 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 
 import numpy
 
 from torva import extract, trim
-from torva.spiceout import OutputError, read_table, read_values
+from torva.spiceout import SPICEINIT, OutputError, read_table, read_values, simulate
 
 OSDI = "build/model/torva.osdi"
 SOURCE = "model/torva.va"
@@ -21,13 +19,6 @@ ESR_VALUES = (0.01, 0.3)
 STEP_START = 20e-6
 STEP_END = 420e-6
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
-ERROR = re.compile(r"\berror\b|aborted|singular|timestep too small", re.IGNORECASE)
-
-SPICEINIT = """set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-"""
-
 # supply, bias current and range pin as the fixture drives them
 BLOCK_SUPPLY = """vsupply supply 0 {{vdd}}
 rsupply supply vin 0.1
@@ -249,22 +240,6 @@ wrdata {waveform} v(vout)
 .endc
 .end
 """
-
-
-def simulate(folder, name, text):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(output)
-    if result.returncode != 0:
-        raise OutputError(f"ngspice failed on {name}.sp (exit {result.returncode})")
-    for line in output.splitlines():
-        if ERROR.search(line):
-            raise OutputError(f"ngspice reported on {name}.sp: {line.strip()}")
-    return output
 
 
 def table(folder, name, columns):

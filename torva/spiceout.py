@@ -1,14 +1,42 @@
-"""Reading what ngspice prints."""
+"""Running ngspice and reading what it prints."""
 
 import math
+import os
 import re
+import subprocess
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
 
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+ERROR = re.compile(r"\berror\b|aborted|singular|timestep too small", re.IGNORECASE)
+
+
 class OutputError(ValueError):
     pass
+
+
+def simulate(folder, name, text):
+    """Write NAME.sp into folder, run it in batch mode, keep NAME.log, and return what ngspice printed."""
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(output)
+    if result.returncode != 0:
+        raise OutputError(f"ngspice failed on {name}.sp (exit {result.returncode})")
+    # a failed op leaves the previous point's values in place, so any error voids the run
+    for line in output.splitlines():
+        if ERROR.search(line):
+            raise OutputError(f"ngspice reported on {name}.sp: {line.strip()}")
+    return output
 
 
 def read_values(text, names):

@@ -2,12 +2,10 @@
 
 import itertools
 import os
-import re
-import subprocess
 import sys
 
 from torva import trim
-from torva.spiceout import OutputError, read_values
+from torva.spiceout import SPICEINIT, OutputError, read_values, simulate
 
 TRIM_POINT = {"temp": 27, "vdd": 1.8, "iload": 100e-6, "fast": 0}
 TEMPERATURES = (0, 27, 85)
@@ -15,13 +13,6 @@ SUPPLIES = (1.7, 1.95)
 LOADS = (9e-6, 1.1e-3)
 SPEEDS = (0, 1)
 SAME_SAMPLE_V = 1e-6
-ERROR = re.compile(r"\berror\b|aborted", re.IGNORECASE)
-
-SPICEINIT = """set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-"""
-
 
 def circuit(root, header, netlist):
     return f"""torva trim testbench
@@ -64,22 +55,6 @@ def held_points(code):
     for index, (temp, vdd, iload, fast) in enumerate(itertools.product(TEMPERATURES, SUPPLIES, LOADS, SPEEDS)):
         points.append((f"held{index}", temp, vdd, iload, fast, code))
     return points
-
-
-def simulate(folder, name, text):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise OutputError(f"ngspice failed on {name}.sp (exit {result.returncode})")
-    # a failed op leaves v(vout) of the previous point in place, so any error voids the run
-    for line in (result.stdout + result.stderr).splitlines():
-        if ERROR.search(line):
-            raise OutputError(f"ngspice reported on {name}.sp: {line.strip()}")
-    return result.stdout
 
 
 def run(root, folder, header, netlist):
