@@ -29,5 +29,6 @@ rtrim2_vout vout trim2 {1e3 + 1e12*(1 - pins_from_vout*(floor(code/4)-2*floor(co
 rtrim3_vout vout trim3 {1e3 + 1e12*(1 - pins_from_vout*(floor(code/8)-2*floor(code/16)))}
 
 * output capacitor with its series resistance
-cout vout esr 1u
+.param cval=1u
+cout vout esr {cval}
 resr esr 0 {esr}

@@ -11,6 +11,7 @@ xbias VIN GND IBIAS RANGE iota ibuf torva_bias
 xota VIN GND fb VREF ota_out iota torva_ota
 xbuffer VIN GND ota_out gate ibuf torva_buffer
 xpass VIN gate VOUT torva_pass
+xsink VIN GND VOUT ota_out ibuf torva_sink
 xtrim SENSE GND fb TRIM0 TRIM1 TRIM2 TRIM3 torva_trim
 
 * top-level routing
