@@ -54,7 +54,7 @@ xref_switch pref RANGE ref_fast GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as
 xpref pref pref VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xiota IOTA pref VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* buffer sink, 9 units eco plus 11 fast
+* buffer sink, 8 units eco plus 12 fast
 * eco gives the follower 1.8 ua, because at 1 ua it lifted the pass gate too slowly at power-up and the
 * output overshot by 30 mv at ff_hot into 9 ua. fast stays at 4 ua, because more vsg at ss_cold pushed
 * the ota output into its sink's triode
@@ -66,7 +66,7 @@ xbuf5 IBUF IBIAS GND torva_bias_unit
 xbuf6 IBUF IBIAS GND torva_bias_unit
 xbuf7 IBUF IBIAS GND torva_bias_unit
 xbuf8 IBUF IBIAS GND torva_bias_unit
-xbuf9 IBUF IBIAS GND torva_bias_unit
+xbuf9 buf_fast IBIAS GND torva_bias_unit
 xbuf10 buf_fast IBIAS GND torva_bias_unit
 xbuf11 buf_fast IBIAS GND torva_bias_unit
 xbuf12 buf_fast IBIAS GND torva_bias_unit

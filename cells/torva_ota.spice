@@ -20,22 +20,23 @@ xtail3 tail IOTA GND GND sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=
 xtail4 tail IOTA GND GND sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * diode loads
-* l=1.6 sets r_p near 12 Mohm so that r_oe is about 9 Mohm
+* l=1.3 puts the output pole at 770 khz at tt in eco, above the loop's crossing at 0.47 uF and
+* 1.1 ma (47 degrees there); l=1.6 left 35 degrees, and l=1.2 cost the line step a tenth of its margin
 * w=3 keeps the output source saturated at vin - 0.3 V in fast mode
-xloadp1 drain_p drain_p VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xloadp2 drain_p drain_p VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xloadn1 drain_n drain_n VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xloadn2 drain_n drain_n VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xloadp1 drain_p drain_p VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xloadp2 drain_p drain_p VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xloadn1 drain_n drain_n VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xloadn2 drain_n drain_n VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * output source, 3:2 from the inp side
-xsource1 OUT drain_p VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsource2 OUT drain_p VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsource3 OUT drain_p VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsource1 OUT drain_p VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsource2 OUT drain_p VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsource3 OUT drain_p VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * fold onto out
-xfold1 fold drain_n VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfold2 fold drain_n VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfold3 fold drain_n VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xfold1 fold drain_n VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xfold2 fold drain_n VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xfold3 fold drain_n VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * long for r_n near 30 Mohm, w=6 keeps vdsat at 0.19 V at ss_cold fast
 xfolddiode fold fold GND GND sky130_fd_pr__nfet_01v8 w=6 l=8.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsink OUT fold GND GND sky130_fd_pr__nfet_01v8 w=6 l=8.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -61,6 +62,6 @@ xdummy17 GND GND GND GND sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=
 xdummy18 GND GND GND GND sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdummy19 GND GND GND GND sky130_fd_pr__nfet_01v8 w=6 l=8.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdummy20 GND GND GND GND sky130_fd_pr__nfet_01v8 w=6 l=8.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdummy21 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdummy22 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdummy21 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdummy22 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=1.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends torva_ota

@@ -275,7 +275,7 @@ def buffer(layout):
 
 # point-symmetric about the middle B: D diode, R and F the eco and fast reference legs,
 # B and G the eco and fast buffer sinks, x a dummy
-BIAS_ARRAY = ["xFFFRBDBx", "FRBGFFFFG", "DDFFxDGGF", "BFDGBGDFB", "FGGDGFFDD", "GFFFFGBRF", "xBDBRFFFx"]
+BIAS_ARRAY = ["xFFFRBDBx", "FRBGFFFFG", "DDFFxDGGF", "BFDGGGDFB", "FGGDGFFDD", "GFFFFGBRF", "xBDBRFFFx"]
 
 
 def bias(layout):
@@ -316,7 +316,7 @@ def ota(layout):
     loads = {"P": ("VIN", "drain_p", "drain_p", "d"), "N": ("VIN", "drain_n", "drain_n", "d"),
              "S": ("VIN", "drain_p", "OUT", None), "F": ("VIN", "drain_n", "fold", None), "x": ("VIN", "VIN", "VIN", "s")}
     load_row = [loads[letter] for letter in "xFSPNSFNPSFx"]
-    top = stack(sheet, 0, top[3] + GROUP_SPACE, [(load_row, 3, 1.6, True)], "p", "VIN", True)
+    top = stack(sheet, 0, top[3] + GROUP_SPACE, [(load_row, 3, 1.3, True)], "p", "VIN", True)
 
     # fold diode and sink
     fold_row = [ground, ("GND", "fold", "fold", "d"), ("GND", "fold", "OUT", None), ground]
