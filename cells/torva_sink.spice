@@ -1,19 +1,24 @@
 .subckt torva_sink VIN GND VOUT IN IBUF
 
-* replica of the follower and its source
-* the replica runs at 0.6 of the follower's current density, which the threshold below allows for
+* replica of the follower, fed like it from the buffer's ibuf diode
+* l=4 units carry 12 nA each at tt in eco, which keeps the whole sink near 0.07 uA in regulation
 xsource1 replica IBUF VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsource2 replica IBUF VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsource3 replica IBUF VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* same length as the follower, so it cuts off at the same ota output
 xreplica detect IN replica replica sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* replica current against two thirds of its nominal value
+* replica current against two thirds of its own
+* the threshold trips once the follower's source leaves saturation near vin. half tripped too late at
+* fs 85 c, and a shorter replica tripped in regulation at ff_hot
 xdetect detect detect GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcompare excess detect GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xthreshold1 excess IBUF VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xthreshold2 excess IBUF VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* the shortfall drives the sink
+* output sinks
+* 1:2000 from the drive diode gives 12 to 48 ua with the replica cut off, against 6.1 ua of pass
+* leakage at fs 85 c. l=0.5 keeps their own leakage near 1 na at ff_hot
 xdrive excess excess GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsink1 VOUT excess GND GND sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
 xsink2 VOUT excess GND GND sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
@@ -23,4 +28,14 @@ xsink5 VOUT excess GND GND sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885
 xsink6 VOUT excess GND GND sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
 xsink7 VOUT excess GND GND sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
 xsink8 VOUT excess GND GND sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
+
+* dummies
+xdummy1 GND GND GND GND sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xdummy2 GND GND GND GND sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xdummy3 GND GND GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdummy4 GND GND GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdummy5 GND GND GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdummy6 GND GND GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdummy7 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdummy8 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends torva_sink

@@ -273,7 +273,7 @@ def buffer(layout):
     return sheet.cell
 
 
-# point-symmetric about the middle B: D diode, R and F the eco and fast reference legs,
+# point-symmetric about the middle unit: D diode, R and F the eco and fast reference legs,
 # B and G the eco and fast buffer sinks, x a dummy
 BIAS_ARRAY = ["xFFFRBDBx", "FRBGFFFFG", "DDFFxDGGF", "BFDGGGDFB", "FGGDGFFDD", "GFFFFGBRF", "xBDBRFFFx"]
 
@@ -397,19 +397,43 @@ def pass_device(layout):
     return sheet.cell
 
 
+def sink(layout):
+    sheet = Sheet(layout, "torva_sink")
+    ground = ("GND", "GND", "GND", "s")
+
+    # output sinks, drive diode, then the detect mirror
+    sinks = [ground] + [("GND", "excess", "VOUT", None)] * 8 + [ground]
+    drive = [ground, ("GND", "excess", "excess", "d"), ground]
+    detect = [ground, ("GND", "detect", "detect", "d"), ("GND", "detect", "excess", None), ground]
+    top = stack(sheet, 0, 0, [(sinks, 6.5, 0.5, False), (drive, 0.42, 8, False), (detect, 0.42, 4, False)],
+                "n", "GND")
+
+    # replica source and threshold units interleaved
+    dummy = ("VIN", "VIN", "VIN", "s")
+    replica_source, threshold = ("VIN", "IBUF", "replica", None), ("VIN", "IBUF", "excess", None)
+    mirror = [dummy, replica_source, threshold, replica_source, threshold, replica_source, dummy]
+    top = stack(sheet, 0, top[3] + GROUP_SPACE, [(mirror, 0.42, 4, True)], "p", "VIN")
+
+    # replica follower in its own n-well, bulk on the source as in the buffer
+    stack(sheet, 0, top[3] + GROUP_SPACE, [([("replica", "IN", "detect", None)], 0.42, 1.2, True)], "p", "replica")
+    finish(sheet, ["VOUT", "excess", "detect", "replica"], ["VIN", "GND", "VOUT", "IN", "IBUF"])
+    return sheet.cell
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/gds")
     # doc/layout_*.png come from here, with --png doc
     parser.add_argument("--png", help="also write a picture of each cell into this folder")
-    parser.add_argument("cells", nargs="*", default=["torva_buffer", "torva_bias", "torva_ota", "torva_pass"])
+    parser.add_argument("cells", nargs="*", default=["torva_buffer", "torva_bias", "torva_ota", "torva_pass", "torva_sink"])
     arguments = parser.parse_args()
 
     pathlib.Path(arguments.out).mkdir(parents=True, exist_ok=True)
     for name in arguments.cells:
         layout = db.Layout()
         layout.dbu = 0.001
-        cells = {"torva_buffer": buffer, "torva_bias": bias, "torva_ota": ota, "torva_pass": pass_device}
+        cells = {"torva_buffer": buffer, "torva_bias": bias, "torva_ota": ota, "torva_pass": pass_device,
+                 "torva_sink": sink}
         cells[name](layout)
         gds = os.path.join(arguments.out, name + ".gds")
         options = db.SaveLayoutOptions()
