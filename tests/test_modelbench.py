@@ -58,6 +58,25 @@ def test_garbled_table_fails(name, message):
         modelbench.table(CASES, name, 3)
 
 
+def test_deck_sets_each_parameter_after_its_own_default():
+    text = modelbench.deck("model_ota", fast=1, level=0.9930180801935421)
+    control = text.index(".control\n")
+    assert text.index(".param fast=1.0\n") < control
+    assert text.index(".csparam level=0.9930180801935421\n") < control
+    assert text.index(".csparam level={vdd-0.78}\n") < text.index(".csparam level=0.9930180801935421\n")
+    assert text.startswith("torva model characterisation")
+
+
+def test_deck_refuses_an_unknown_parameter():
+    with pytest.raises(OutputError, match="no parameter hold"):
+        modelbench.deck("model_ota", hold=0.8)
+
+
+def test_fixed_table_that_was_not_written_fails(tmp_path):
+    with pytest.raises(OutputError, match="step.txt was not written"):
+        modelbench.kept_table(str(tmp_path), "step.txt", "step_model_esr0p01.txt", 2)
+
+
 def test_waveform_difference_compares_steps_not_levels():
     time = numpy.linspace(0, 420e-6, 201)
     transistors = numpy.array([time, 1.5036 - 2.7e-3 * (time > 100e-6)])

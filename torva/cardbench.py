@@ -8,11 +8,11 @@ from torva import modelbench
 CARD = "torva_model.card"
 
 
-def run(folder, header, netlist, vdd, vref, temp, ibias):
+def run(folder, vdd, vref, temp, ibias):
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(modelbench.SPICEINIT)
 
-    pass_fit, divider, speeds = modelbench.characterise(folder, header, netlist, vdd, vref, temp)
+    pass_fit, divider, speeds = modelbench.characterise(folder, vdd, vref, temp)
     card = modelbench.model_card(pass_fit, divider, speeds, ibias)
     with open(os.path.join(folder, CARD), "w") as handle:
         handle.write(card + "\n")
@@ -29,8 +29,7 @@ def run(folder, header, netlist, vdd, vref, temp, ibias):
 
 def main():
     return modelbench.command("cardbench", lambda setting: run(
-        setting["folder"], setting["header"], setting["netlist"], setting["vdd"], setting["vref"],
-        setting["temp"], setting["ibias"]))
+        setting["folder"], setting["vdd"], setting["vref"], setting["temp"], setting["ibias"]))
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy
@@ -19,227 +20,29 @@ ESR_VALUES = (0.01, 0.3)
 STEP_START = 20e-6
 STEP_END = 420e-6
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
-# supply, bias current and range pin as the fixture drives them
-BLOCK_SUPPLY = """vsupply supply 0 {{vdd}}
-rsupply supply vin 0.1
-ibias bias_supply ibias {{ibias}}
-vbias_supply bias_supply 0 {{vdd}}
-vrange range_drive 0 {{vlogic*fast}}
-rrange range_drive range 1k
-"""
+BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches")
 
-PASS_DECK = """torva model characterisation: pass device
-.include {header}
-.include {netlist}
 
-vsource vin 0 {{vdd}}
-vgate gate 0 {{vdd}}
-vdrain drain 0 {output}
-xdut vin gate drain torva_pass
+def deck(name, **values):
+    """benches/NAME.sp with each of its parameters in VALUES set by a line of its own kind before .control."""
+    with open(os.path.join(BENCHES, name + ".sp")) as handle:
+        lines = handle.read().splitlines(keepends=True)
+    kinds = {}
+    for line in lines:
+        match = re.match(r"(\.param|\.csparam)\s(.*)", line)
+        if match:
+            kinds.update((key, match.group(1)) for key in re.findall(r"(\w+)=", match.group(2)))
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
-
-* gate sweep at the regulating drain voltage
-dc vgate {gate_low} {vdd} 5m
-let vsg = {vdd} - v(gate)
-let current = i(vdrain)
-wrdata pass_gate.txt vsg current
-
-* drain sweeps, in dropout and near the full-load gate
-alter @vgate[dc] = {gate_on}
-dc vdrain {drain_low} {vdd} 5m
-let vsd = {vdd} - v(drain)
-let current = i(vdrain)
-wrdata pass_drain_on.txt vsd current
-alter @vgate[dc] = {gate_mid}
-dc vdrain {drain_low} {vdd} 5m
-let vsd = {vdd} - v(drain)
-let current = i(vdrain)
-wrdata pass_drain_mid.txt vsd current
-.endc
-.end
-"""
-
-FOLLOWER_DECK = """torva model characterisation: follower into the pass gate, {speed}
-.include {header}
-.include {netlist}
-.param fast={fast}
-
-""" + BLOCK_SUPPLY + """
-vinput in 0 {{vdd-1}}
-xbias vin 0 ibias range iota ibuf torva_bias
-xbuffer vin 0 in gate ibuf torva_buffer
-xpass vin gate pass_out torva_pass
-cw_gate gate 0 20f
-vdrain pass_out 0 {output}
-
-* iota held near the ota's diode voltage
-viota iota 0 0.6
-
-* current injection for the gate admittance
-iinject 0 gate dc 0 ac 0
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
-
-{analysis}.endc
-.end
-"""
-
-FOLLOWER_SWEEP = """dc vinput 0 {sweep_top} 2m
-let gate = v(gate)
-let current = i(vdrain)
-wrdata follower_{speed}.txt gate current
-"""
-
-FOLLOWER_ADMITTANCE = """* admittance at the gate, input held at the full-load point
-alter @vinput[dc] = {input_heavy}
-alter iinject acmag = 1
-ac dec 1 10 100k
-let admittance = 1 / v(gate)
-let conductance = real(admittance[0])
-let capacitance = imag(admittance[4]) / (2 * pi * 100k)
-let gf_us = 1e6 * conductance
-let gate_pf = 1e12 * capacitance
-echo "gf_us = $&gf_us"
-echo "gate_pf = $&gate_pf"
-"""
-
-# the ota between its bias and its loads, the follower and the pass gate
-OTA_CIRCUIT = """
-vreference reference 0 {{vref}}
-rreference reference inn 10k
-vpositive positive 0 {{vref}} ac 0
-rpositive positive inp 10k
-
-xbias vin 0 ibias range iota ibuf torva_bias
-xota vin 0 inp inn ota_out iota torva_ota
-xbuffer vin 0 ota_out gate ibuf torva_buffer
-xpass pass_supply gate pass_out torva_pass
-vpass_supply pass_supply 0 {{vdd}}
-vdrain pass_out 0 {output}
-cw_ota_out ota_out 0 5f
-cw_gate gate 0 20f
-"""
-
-OTA_DECK = """torva model characterisation: ota into the follower, {speed}
-.include {header}
-.include {netlist}
-.param fast={fast}
-
-""" + BLOCK_SUPPLY + OTA_CIRCUIT + """
-* output held by a source for dc, and through a large inductor for ac
-vhold hold_level 0 {{vdd}}
-lhold hold_level ota_out 1e12
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
-{points}.endc
-.end
-"""
-
-# single operating points, because a held fast-mode ota needs gmin stepping at every point of a dc sweep
-OTA_POINT = """alter @vhold[dc] = {output_level}
-alter @vpositive[dc] = {input_level}
-op
-let {label} = 1e6 * i(vhold)
-echo "{label} = $&{label}"
-"""
-
-OTA_OPEN_LOOP = """
-* quiescent current and bias pin at the light-load level, inputs balanced
-alter @vhold[dc] = {output_level}
-alter @vpositive[dc] = {input_level}
-op
-let iq_ua = -1e6 * i(vsupply)
-let bias_v = v(ibias)
-echo "iq_ua = $&iq_ua"
-echo "bias_v = $&bias_v"
-
-* open-loop response with the output level held at dc only
-alter vpositive acmag = 1
-ac dec 20 100 1g
-let gain = v(ota_out) / (v(inp) - v(inn))
-wrdata ota_ac_{speed}.txt real(gain) imag(gain)
-"""
-
-SWING_DECK = """torva model characterisation: ota output swing, {speed}
-.include {header}
-.include {netlist}
-.param fast={fast}
-
-""" + BLOCK_SUPPLY + OTA_CIRCUIT + """
-.control
-set num_threads=1
-alter @vpositive[dc] = {input_high}
-op
-let top = v(vin) - v(ota_out)
-echo "swing_top = $&top"
-alter @vpositive[dc] = {input_low}
-op
-let bottom = v(ota_out)
-echo "swing_bottom = $&bottom"
-.endc
-.end
-"""
-
-DIVIDER_DECK = """torva model characterisation: divider at the nominal code
-.include {header}
-.include {netlist}
-
-voutput vout 0 {output}
-vhigh high 0 {{vlogic}}
-rtrim3 high trim3 1k
-rtrim2 trim2 0 1k
-rtrim1 trim1 0 1k
-rtrim0 trim0 0 1k
-xdut vout 0 fb trim0 trim1 trim2 trim3 torva_trim
-
-.control
-set num_threads=1
-op
-let current_ua = -1e6 * i(voutput)
-echo "current_ua = $&current_ua"
-.endc
-.end
-"""
-
-STEP_DECK = """torva load step on the {dut_name}, {speed}
-.include {header}
-{includes}
-.param fast={fast} code={code} esr={esr}
-.include {root}/benches/fixture.spice
-
-vsupply supply 0 {{vdd}}
-{dut}
-iload vout 0 pwl(0 9u 20u 9u 21u 1m 420u 1m)
-
-.control
-{preload}set num_threads=1
-option numdgt=8
-save v(vout)
-tran 0.1u 420u
-meas tran before find v(vout) at=20u
-meas tran lowest min v(vout) from=20u to=420u
-let undershoot_mv = 1000 * (before - lowest)
-echo "undershoot_mv = $&undershoot_mv"
-echo "light_v = $&before"
-set wr_singlescale
-set wr_vecnames
-wrdata {waveform} v(vout)
-.endc
-.end
-"""
+    # a .csparam is set by a literal, because one copied from a .param keeps only 15 digits
+    settings = []
+    for key, value in values.items():
+        if key not in kinds:
+            raise OutputError(f"{name}.sp has no parameter {key}")
+        settings.append(f"{kinds[key]} {key}={float(value)!r}\n")
+    if ".control\n" not in lines:
+        raise OutputError(f"{name}.sp has no control block")
+    start = lines.index(".control\n")
+    return "".join(lines[:start] + settings + lines[start:])
 
 
 def table(folder, name, columns):
@@ -250,14 +53,22 @@ def table(folder, name, columns):
     return numpy.array(rows).T
 
 
+def kept_table(folder, written, name, columns):
+    """A table that a deck writes under a fixed name, moved to NAME before it is read so that no later run finds it."""
+    source = os.path.join(folder, written)
+    if not os.path.exists(source):
+        raise OutputError(f"{written} was not written")
+    os.replace(source, os.path.join(folder, name))
+    return table(folder, name, columns)
+
+
 def speed_name(fast):
     return "fast" if fast else "eco"
 
 
-def characterise_pass(folder, header, netlist, vdd, temp):
-    simulate(folder, "pass", PASS_DECK.format(
-        header=header, netlist=netlist, vdd=vdd, output=OUTPUT, gate_low=vdd - 1.0,
-        gate_on=vdd - 0.9, gate_mid=vdd - 0.55, drain_low=vdd - 0.5))
+def characterise_pass(folder, vdd, temp):
+    simulate(folder, "pass", deck("model_pass", output=OUTPUT, gate_low=vdd - 1.0, gate_on=vdd - 0.9,
+                                  gate_mid=vdd - 0.55, drain_low=vdd - 0.5))
     gate = table(folder, "pass_gate.txt", 3)
     drain_on = table(folder, "pass_drain_on.txt", 3)
     drain_mid = table(folder, "pass_drain_mid.txt", 3)
@@ -268,22 +79,20 @@ def characterise_pass(folder, header, netlist, vdd, temp):
     return extract.pass_device(vsg, vsd, current, ut)
 
 
-def characterise_divider(folder, header, netlist):
-    text = simulate(folder, "divider", DIVIDER_DECK.format(header=header, netlist=netlist, output=OUTPUT))
+def characterise_divider(folder):
+    text = simulate(folder, "divider", deck("model_divider", output=OUTPUT))
     current = read_values(text, ["current_ua"])["current_ua"] * 1e-6
     if current <= 0:
         raise OutputError(f"the divider draws {current:.3g} A")
     return {"rdivider": OUTPUT / current, "current": current}
 
 
-def characterise_speed(folder, header, netlist, vdd, vref, fast, divider_current):
+def characterise_speed(folder, vdd, vref, fast, divider_current):
     name = speed_name(fast)
 
     # follower and pass together: the inputs that give the light and full loads
-    simulate(folder, f"follower_{name}_sweep", FOLLOWER_DECK.format(
-        header=header, netlist=netlist, speed=name, fast=fast, output=OUTPUT,
-        analysis=FOLLOWER_SWEEP.format(sweep_top=vdd - 0.02, speed=name)))
-    sweep = table(folder, f"follower_{name}.txt", 3)
+    simulate(folder, f"follower_{name}_sweep", deck("model_follower", fast=fast, output=OUTPUT, sweep_top=vdd - 0.02))
+    sweep = kept_table(folder, "follower.txt", f"follower_{name}.txt", 3)
     drive, gate, current = sweep
     light = LIGHT_LOAD + divider_current
     heavy = HEAVY_LOAD + divider_current
@@ -292,28 +101,22 @@ def characterise_speed(folder, header, netlist, vdd, vref, fast, divider_current
     gate_light = float(numpy.interp(input_light, drive, gate))
     gate_heavy = float(numpy.interp(input_heavy, drive, gate))
 
-    follower_text = simulate(folder, f"follower_{name}", FOLLOWER_DECK.format(
-        header=header, netlist=netlist, speed=name, fast=fast, output=OUTPUT,
-        analysis=FOLLOWER_ADMITTANCE.format(input_heavy=input_heavy)))
+    follower_text = simulate(folder, f"follower_{name}", deck(
+        "model_follower_ac", fast=fast, output=OUTPUT, input_heavy=input_heavy))
     follower = read_values(follower_text, ["gf_us", "gate_pf"])
 
     # ota with its output held at the two levels: a coarse line, then a fine one at its crossing
     hold_light = vdd - input_light
     hold_heavy = vdd - input_heavy
 
-    def ota_run(label, points, open_loop=""):
-        text = "".join(OTA_POINT.format(output_level=vdd - hold, input_level=vref + drive, label=point)
-                       for point, hold, drive in points)
-        deck = OTA_DECK.format(header=header, netlist=netlist, speed=name, fast=fast, output=OUTPUT,
-                               points=text + open_loop)
-        output = simulate(folder, f"ota_{name}_{label}", deck)
-        return output, read_values(output, [point for point, *_ in points])
-
     def balance(label, hold, centre, spread, bracketed=True):
         drives = [centre - spread, centre, centre + spread]
-        points = [(f"{label}{index}", hold, drive) for index, drive in enumerate(drives)]
-        _, currents = ota_run(label, points)
-        return extract.transconductor(drives, [currents[point] * 1e-6 for point, *_ in points], bracketed)
+        text = simulate(folder, f"ota_{name}_{label}", deck(
+            "model_ota", fast=fast, output=OUTPUT, level=vdd - hold, input_low=vref + drives[0],
+            input_middle=vref + drives[1], input_high=vref + drives[2]))
+        currents = read_values(text, ["low_ua", "middle_ua", "high_ua"])
+        return extract.transconductor(drives, [currents[key] * 1e-6 for key in ("low_ua", "middle_ua", "high_ua")],
+                                      bracketed)
 
     coarse_light = balance("coarse_light", hold_light, 0.0, 4e-3, bracketed=False)
     coarse_heavy = balance("coarse_heavy", hold_heavy, 0.0, 4e-3, bracketed=False)
@@ -321,18 +124,17 @@ def characterise_speed(folder, header, netlist, vdd, vref, fast, divider_current
     heavy_offset = balance("fine_heavy", hold_heavy, coarse_heavy["offset"], 0.5e-3)["offset"]
     transconductor = fine_light
 
-    limits = [("source_ua", hold_light, 0.15), ("sink_ua", hold_light, -0.15)]
-    ota_text, operating = ota_run("open_loop", limits, OTA_OPEN_LOOP.format(
-        output_level=vdd - hold_light, input_level=vref + transconductor["offset"], speed=name))
-    operating.update(read_values(ota_text, ["iq_ua", "bias_v"]))
+    ota_text = simulate(folder, f"ota_{name}_open_loop", deck(
+        "model_ota_ac", fast=fast, output=OUTPUT, level=vdd - hold_light, input_source=vref + 0.15,
+        input_sink=vref - 0.15, input_balance=vref + transconductor["offset"]))
+    operating = read_values(ota_text, ["source_ua", "sink_ua", "iq_ua", "bias_v"])
     operating["sink_ua"] = -operating["sink_ua"]
-    response = table(folder, f"ota_ac_{name}.txt", 3)
+    response = kept_table(folder, "ota_ac.txt", f"ota_ac_{name}.txt", 3)
     frequency, gain = response[0], response[1] + 1j * response[2]
     dc_gain, pole = extract.single_pole(frequency, gain)
 
-    swing_text = simulate(folder, f"swing_{name}", SWING_DECK.format(
-        header=header, netlist=netlist, speed=name, fast=fast, output=OUTPUT,
-        input_high=vref + 0.15, input_low=vref - 0.15))
+    swing_text = simulate(folder, f"swing_{name}", deck(
+        "model_swing", fast=fast, output=OUTPUT, input_high=vref + 0.15, input_low=vref - 0.15))
     swing = read_values(swing_text, ["swing_top", "swing_bottom"])
 
     # the chord gain between the two held levels sets the static load regulation
@@ -352,10 +154,10 @@ def characterise_speed(folder, header, netlist, vdd, vref, fast, divider_current
     }
 
 
-def characterise(folder, header, netlist, vdd, vref, temp):
-    pass_fit = characterise_pass(folder, header, netlist, vdd, temp)
-    divider = characterise_divider(folder, header, netlist)
-    speeds = {fast: characterise_speed(folder, header, netlist, vdd, vref, fast, divider["current"]) for fast in SPEEDS}
+def characterise(folder, vdd, vref, temp):
+    pass_fit = characterise_pass(folder, vdd, temp)
+    divider = characterise_divider(folder)
+    speeds = {fast: characterise_speed(folder, vdd, vref, fast, divider["current"]) for fast in SPEEDS}
     return pass_fit, divider, speeds
 
 
@@ -375,17 +177,9 @@ def model_card(pass_fit, divider, speeds, ibias):
     return f".model torva_model torva{lines}"
 
 
-def step_deck(root, header, netlist, fast, esr, waveform, card=None):
-    if card is None:
-        return STEP_DECK.format(
-            dut_name="transistors", waveform=waveform, speed=speed_name(fast), header=header, root=root, fast=fast,
-            code=trim.NOMINAL_CODE, esr=esr, preload="",
-            includes=f".include {netlist}\n.include {root}/cells/torva.spice",
-            dut="xdut vin 0 vout vref ibias range trim0 trim1 trim2 trim3 torva")
-    return STEP_DECK.format(
-        dut_name="model", waveform=waveform, speed=speed_name(fast), header=header, root=root, fast=fast,
-        code=trim.NOMINAL_CODE, esr=esr, preload=f"pre_osdi {os.path.join(root, OSDI)}\n",
-        includes=card, dut="nmodel vin 0 vout vref ibias range trim0 trim1 trim2 trim3 torva_model")
+def step(folder, name, bench, fast, esr):
+    text = simulate(folder, name, deck(bench, fast=fast, code=trim.NOMINAL_CODE, esr=esr))
+    return read_values(text, ["undershoot_mv", "light_v"]), kept_table(folder, "step.txt", name + ".txt", 2)
 
 
 def waveform_difference(transistors, model):
@@ -405,12 +199,16 @@ def check_model(root):
         raise OutputError(f"{OSDI} is older than {SOURCE}: run make model")
 
 
-def run(root, folder, header, netlist, vdd, vref, temp, ibias, fast):
+def run(root, folder, vdd, vref, temp, ibias, fast):
     check_model(root)
+
+    # the step decks include cells/ and benches/ from the project, and the model from build/
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
+        handle.write(f"set sourcepath = ( {root} )\n")
+        handle.write(f"osdi {os.path.join(root, OSDI)}\n")
 
-    pass_fit, divider, speeds = characterise(folder, header, netlist, vdd, vref, temp)
+    pass_fit, divider, speeds = characterise(folder, vdd, vref, temp)
     card = model_card(pass_fit, divider, speeds, ibias)
     with open(os.path.join(folder, "torva_model.card"), "w") as handle:
         handle.write(card + "\n")
@@ -421,20 +219,15 @@ def run(root, folder, header, netlist, vdd, vref, temp, ibias, fast):
     levels = []
     for esr in ESR_VALUES:
         label = f"esr{esr:g}".replace(".", "p")
-        transistor_text = simulate(folder, f"step_transistors_{label}", step_deck(
-            root, header, netlist, fast, esr, f"step_transistors_{label}.txt"))
-        model_text = simulate(folder, f"step_model_{label}", step_deck(
-            root, header, netlist, fast, esr, f"step_model_{label}.txt", card))
-        transistor_values = read_values(transistor_text, ["undershoot_mv", "light_v"])
-        model_values = read_values(model_text, ["undershoot_mv", "light_v"])
+        transistor_values, transistor_wave = step(folder, f"step_transistors_{label}", "model_step", fast, esr)
+        model_values, model_wave = step(folder, f"step_model_{label}", "model_step_model", fast, esr)
         transistors = transistor_values["undershoot_mv"]
         model = model_values["undershoot_mv"]
         levels.append(1e3 * (model_values["light_v"] - transistor_values["light_v"]))
         if transistors <= 0:
             raise OutputError(f"the transistors show no undershoot ({transistors:.4g} mV) at esr {esr:g}")
         errors.append(100 * abs(model - transistors) / transistors)
-        differences.append(waveform_difference(table(folder, f"step_transistors_{label}.txt", 2),
-                                               table(folder, f"step_model_{label}.txt", 2)))
+        differences.append(waveform_difference(transistor_wave, model_wave))
         result[f"transistors_mv_{label}"] = transistors
         result[f"model_mv_{label}"] = model
 
@@ -461,8 +254,11 @@ def run(root, folder, header, netlist, vdd, vref, temp, ibias, fast):
 def command(prefix, compute, extra=()):
     """Run a command bench: read signoff's environment, call compute(setting) and print its figures."""
     try:
-        setting = {"folder": os.environ["SIGNOFF_DIR"], "header": os.environ["SIGNOFF_HEADER"],
-                   "netlist": os.environ["SIGNOFF_NETLIST"]}
+        # the decks include the header and the netlist from the environment
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if name not in os.environ:
+                raise KeyError(name)
+        setting = {"folder": os.environ["SIGNOFF_DIR"]}
         for name in ("vdd", "temp", "ibias", "vref") + tuple(extra):
             setting[name] = float(os.environ["SIGNOFF_" + name.upper()])
     except KeyError as missing:
@@ -483,8 +279,8 @@ def command(prefix, compute, extra=()):
 
 def main():
     return command("modelbench", lambda setting: run(
-        os.getcwd(), setting["folder"], setting["header"], setting["netlist"], setting["vdd"],
-        setting["vref"], setting["temp"], setting["ibias"], int(setting["fast"])), extra=("fast",))
+        os.getcwd(), setting["folder"], setting["vdd"], setting["vref"], setting["temp"], setting["ibias"],
+        int(setting["fast"])), extra=("fast",))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,46 @@
+torva model characterisation: follower into the pass gate, gate admittance
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.param fast=0 output=1.5
+.csparam input_heavy={vdd-1}
+
+vsupply supply 0 {vdd}
+rsupply supply vin 0.1
+ibias bias_supply ibias {ibias}
+vbias_supply bias_supply 0 {vdd}
+vrange range_drive 0 {vlogic*fast}
+rrange range_drive range 1k
+
+vinput in 0 {vdd-1}
+xbias vin 0 ibias range iota ibuf torva_bias
+xbuffer vin 0 in gate ibuf torva_buffer
+xpass vin gate pass_out torva_pass
+cw_gate gate 0 20f
+vdrain pass_out 0 {output}
+
+* iota held near the ota's diode voltage
+viota iota 0 0.6
+
+* current injection at the gate
+iinject 0 gate dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+* input held at the full-load point
+alter @vinput[dc] = input_heavy
+alter iinject acmag = 1
+ac dec 1 10 100k
+let admittance = 1 / v(gate)
+let conductance = real(admittance[0])
+let capacitance = imag(admittance[4]) / (2 * pi * 100k)
+let gf_us = 1e6 * conductance
+let gate_pf = 1e12 * capacitance
+echo "gf_us = $&gf_us"
+echo "gate_pf = $&gate_pf"
+.endc
+.end

@@ -1,0 +1,69 @@
+torva model characterisation: ota into the follower, output limits and open loop
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.param fast=0 output=1.5
+.csparam level={vdd-0.78}
+.csparam input_source={vref+0.15}
+.csparam input_sink={vref-0.15}
+.csparam input_balance={vref}
+
+vsupply supply 0 {vdd}
+rsupply supply vin 0.1
+ibias bias_supply ibias {ibias}
+vbias_supply bias_supply 0 {vdd}
+vrange range_drive 0 {vlogic*fast}
+rrange range_drive range 1k
+
+vreference reference 0 {vref}
+rreference reference inn 10k
+vpositive positive 0 {vref} ac 0
+rpositive positive inp 10k
+
+xbias vin 0 ibias range iota ibuf torva_bias
+xota vin 0 inp inn ota_out iota torva_ota
+xbuffer vin 0 ota_out gate ibuf torva_buffer
+xpass pass_supply gate pass_out torva_pass
+vpass_supply pass_supply 0 {vdd}
+vdrain pass_out 0 {output}
+cw_ota_out ota_out 0 5f
+cw_gate gate 0 20f
+
+* output held by a source for dc, and through a large inductor for ac
+vhold hold_level 0 {vdd}
+lhold hold_level ota_out 1e12
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+* output current at 150 mv of input each way
+alter @vhold[dc] = level
+alter @vpositive[dc] = input_source
+op
+let source_ua = 1e6 * i(vhold)
+echo "source_ua = $&source_ua"
+alter @vhold[dc] = level
+alter @vpositive[dc] = input_sink
+op
+let sink_ua = 1e6 * i(vhold)
+echo "sink_ua = $&sink_ua"
+
+* quiescent current and bias pin, inputs balanced
+alter @vhold[dc] = level
+alter @vpositive[dc] = input_balance
+op
+let iq_ua = -1e6 * i(vsupply)
+let bias_v = v(ibias)
+echo "iq_ua = $&iq_ua"
+echo "bias_v = $&bias_v"
+
+* open-loop response with the output level held at dc only
+alter vpositive acmag = 1
+ac dec 20 100 1g
+let gain = v(ota_out) / (v(inp) - v(inn))
+wrdata ota_ac.txt real(gain) imag(gain)
+.endc
+.end
