@@ -55,9 +55,9 @@ xpref pref pref VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8
 xiota IOTA pref VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * buffer sink, 8 units eco plus 12 fast
-* eco gives the follower 1.8 ua, because at 1 ua it lifted the pass gate too slowly at power-up and the
-* output overshot by 30 mv at ff_hot into 9 ua. fast stays at 4 ua, because more vsg at ss_cold pushed
-* the ota output into its sink's triode
+* eco gives the follower 1.6 ua, because at 1 ua it lifted the pass gate too slowly at power-up and the
+* output overshot by 30 mv at ff_hot into 9 ua. the output sink drains what is left at no load. fast
+* stays at 4 ua, because more vsg at ss_cold pushed the ota output into its sink's triode
 xbuf1 IBUF IBIAS GND torva_bias_unit
 xbuf2 IBUF IBIAS GND torva_bias_unit
 xbuf3 IBUF IBIAS GND torva_bias_unit
