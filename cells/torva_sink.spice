@@ -17,9 +17,10 @@ xthreshold1 excess IBUF VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218
 xthreshold2 excess IBUF VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output sinks
-* 1:2000 from the drive diode gives 12 to 48 ua with the replica cut off, against 6.1 ua of pass
-* leakage at fs 85 c. l=0.5 keeps their own leakage near 1 na at ff_hot
-xdrive excess excess GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* against the l=16 drive diode they take 19 to 114 ua with the replica cut off, against 6.1 ua of pass
+* leakage at fs 85 c. a drive of l=8 drained the power-up overshoot too slowly there in eco. l=0.5
+* keeps their own leakage near 1 na at ff_hot
+xdrive excess excess GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsink1 VOUT excess GND GND sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
 xsink2 VOUT excess GND GND sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
 xsink3 VOUT excess GND GND sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
@@ -32,8 +33,8 @@ xsink8 VOUT excess GND GND sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885
 * dummies
 xdummy1 GND GND GND GND sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
 xdummy2 GND GND GND GND sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xdummy3 GND GND GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdummy4 GND GND GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdummy3 GND GND GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdummy4 GND GND GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdummy5 GND GND GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdummy6 GND GND GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdummy7 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -405,7 +405,7 @@ def sink(layout):
     sinks = [ground] + [("GND", "excess", "VOUT", None)] * 8 + [ground]
     drive = [ground, ("GND", "excess", "excess", "d"), ground]
     detect = [ground, ("GND", "detect", "detect", "d"), ("GND", "detect", "excess", None), ground]
-    top = stack(sheet, 0, 0, [(sinks, 6.5, 0.5, False), (drive, 0.42, 8, False), (detect, 0.42, 4, False)],
+    top = stack(sheet, 0, 0, [(sinks, 6.5, 0.5, False), (drive, 0.42, 16, False), (detect, 0.42, 4, False)],
                 "n", "GND")
 
     # replica source and threshold units interleaved
