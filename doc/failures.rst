@@ -225,3 +225,43 @@ on the pending list.
 The bias mirror's configuration (signoff/torva_bias.toml) has a row on its fast IOTA,
 bias_iota_fast, which holds it within 10 % of its 1.4 uA design value. The same patch is a fault
 there too, and ``signoff run signoff/torva_bias.toml`` catches it with IOTA at 2.60 to 2.62 uA.
+
+No-load sink threshold
+----------------------
+
+The sink on VOUT compares a replica of the follower, fed like the follower from the buffer's
+IBUF mirror, with a threshold current, and it sinks current from the output once the replica's
+current falls below it. The first threshold, half the replica current, tripped too late at fs,
+85 C and 1.95 V, and a shorter replica than the follower's l = 1.2 um tripped in regulation at
+ff_hot. Two thirds of the replica current, with the replica at the follower's length, hold both.
+
+Sink too weak for the power-up overshoot
+----------------------------------------
+
+With its drive diode at l = 8 um the sink drained the power-up overshoot too slowly at fs, 85 C
+and 1.95 V in eco with 0.47 uF. The output peaked at 1.5509 V 54 us into the start, fell by only
+about 30 mV/ms with the sink fully on, and read 1.5294 V at 0.9 ms, 29.4 mV from 1.5 V against
+22.5 mV (``signoff sim signoff/torva_skew.toml iq noload``, extracted blocks). A drive diode at
+l = 4 um, tried in a copy of that run's netlist, made it worse (43.1 mV), because a shorter diode
+lowers the mirror ratio. At l = 16 um the sink takes 19 to 114 uA with the replica cut off
+(``signoff run signoff/torva_sink.toml``), and the same run reads 17.3 mV.
+
+Phase margin at 0.47 uF
+-----------------------
+
+With the OTA's PMOS loads, output source and fold at l = 1.6 um, the loop had 37.0 deg of phase
+margin at tt, eco, 1.1 mA and 10 mOhm with 0.47 uF, because the crossing moved to about 335 kHz,
+near the OTA's output pole. Shorter PMOS devices lower the OTA's output resistance and move that
+pole up. At l = 1.2 um the worst margin at 0.47 uF was 52.4 deg, but the line step grew to 3.25 mV,
+more than a tenth above the 2.84 mV before. At l = 1.1 um the OTA's own gain fell below the 40 dB
+of ota_gain. At l = 1.3 um the loop holds 45 deg from 0.47 to 2.2 uF and the line step stays within
+its tenth. These figures come from ``signoff sim`` of the loop, line-step and OTA testbenches on
+the extracted blocks.
+
+Eco quiescent current with the output sink
+------------------------------------------
+
+Before the output sink, the eco follower ran at 1.8 uA (nine buffer sink units) so that it lifted
+the pass gate in time at power-up into 9 uA, and iq_eco_stretch read 6.12 uA against 6 uA. With
+the sink draining what the follower leaves at power-up, the buffer sink has eight eco units and
+twelve fast units, so the eco follower runs at 1.6 uA and the fast one stays at 4 uA.
