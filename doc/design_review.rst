@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who saw only the specifica
 plan, and the cases below were then worked through the circuits as built. Each row names the
 testbench or test that covers the case and its figure today. Unless a row says otherwise, figures
 come from ``make signoff`` (``signoff run signoff/torva.toml`` and the drawn blocks' own
-configurations) with the OTA, buffer, bias mirror and pass device simulated from their extracted
-layouts and the divider from its schematic, at tt, ss_cold and ff_hot.
+configurations) with the OTA, buffer, bias mirror, pass device and output sink simulated from
+their extracted layouts and the divider from its schematic, at tt, ss_cold and ff_hot.
 
 Plan review
 -----------
@@ -25,7 +25,7 @@ Plan review
      - serious
      - FB drives INP and VREF drives INN in cells/torva.spice. The planted fault
        tests/faults/ota_inputs_swapped.patch swaps them back.
-     - powerup, function_typical: 3.22 mV at tt (eco). With the fault the output stays at 20 uV,
+     - powerup, function_typical: 4.00 mV at tt (eco). With the fault the output stays at 20 uV,
        an error of 1500 mV, and the faults check of signoff/torva.toml passes.
    * - Pass device below threshold. A pfet_01v8 pass device at ss_cold, VSG = 0.8 V and
        VSD = 0.2 V carries about 1.6 uA per 10 um, so it needs about 9 mm and its gate capacitance
@@ -33,7 +33,7 @@ Plan review
      - serious
      - pfet_01v8_lvt, 67 fingers of 10 um at L = 0.6 um. It carries 1.48 mA at ss, 0 C,
        VSG = 0.8 V, VSD = 0.2 V (pass testbench).
-     - loop, phase_margin: 61.9 deg at tt, eco, 1.1 mA, 10 mOhm. dropout: 1.4961 V at ss_cold,
+     - loop, phase_margin: 69.2 deg at ss_cold, eco, 1.1 mA, 10 mOhm. dropout: 1.4954 V at ss_cold,
        fast, 0 C.
    * - Pass leakage at ff_hot. An lvt pass device at L = 0.35 um leaks 14 uA at VSG = 0, more than
        the 10 uA that the minimum load and the divider draw, so the output rises at 9 uA.
@@ -48,24 +48,25 @@ Plan review
      - serious
      - The OTA's PMOS loads and mirrors are pfet_01v8_lvt. The pair's drains sit at 1.11 V at
        ss_cold in eco (whole-regulator operating point), against the 0.75 V that the plan assumed.
-     - linestep, line_step: 2.84 mV at ss_cold, eco. dropout: 1.4961 V.
+     - linestep, line_step: 3.13 mV at ss_cold, eco. dropout: 1.4954 V.
    * - Line-step capacitor. A capacitor from VIN to the OTA output adds to the output node's
        capacitance, because VIN is AC ground for the loop. At 100 fF the eco margin falls to
        41 degrees.
      - serious if used
      - Not used. The OTA output follows VIN through the ratio of its output resistances, with a
        long NMOS sink (l = 8.5 um).
-     - linestep and loop together: 2.84 mV and 61.9 deg.
+     - linestep and loop together: 3.13 mV and 69.2 deg.
    * - Planted fault in a circuit that the model cannot catch. The model takes its parameters from
        the same faulty blocks, so model and transistors move together.
      - serious
      - The fault is a doubled fast leg of the bias mirror's reference, which moves the quiescent
        current and the OTA's parameters on the transistors and on the model. iq_fast misses it,
-       because the slip reads 37.3 uA against 40 uA, so it is a listed miss on the pending list (the
-       design failures, Doubled RANGE leg not caught by iq_fast).
+       because the slip reads 37.5 uA against 40 uA, so it is a listed miss on the pending list (the
+       design failures, Doubled RANGE leg not caught by iq_fast). Circuit fault 3 (below) is the
+       one that a row of the specification catches.
      - Faults check of signoff/torva.toml (missed under iq_fast), and of
        signoff/torva_bias.toml (caught by bias_iota_fast, 2.62 uA against at most 1.54 uA).
-       model_agreement holds at 0.67 % on the patched copy.
+       model_agreement holds at 0.70 % on the patched copy at tt in fast.
    * - FB floats at power-up. Below a VOUT of about 0.5 V at tt (0.74 V at ss_cold) the tree's
        resistance rises above 1 MOhm (trim testbench). If FB floated above VREF the OTA would hold
        the pass device off.
@@ -76,7 +77,7 @@ Plan review
        with their gates at 0 V and drain FB into the divider. The hazard does not occur in this
        tree. With those PMOS devices removed in a scratch copy, FB floated well above VREF and the
        output stayed at 0 V, so the start-up of the product rests on them.
-     - powerup: the worst of these three starts is 3.22 mV at tt and 8.82 mV at ff_hot.
+     - powerup: the worst of these three starts is 4.00 mV at tt and 11.02 mV at ff_hot.
    * - Quiescent current read low from a ramped transient, because an overshoot drains only
        through the divider.
      - minor
@@ -90,8 +91,8 @@ Plan review
      - minor
      - Every leg is counted. The budget is 5.15 uA in eco. In fast the follower now takes 4 uA in
        place of 8 uA, which brings the fast budget to 23.3 uA.
-     - iq: 6.12 uA in eco and 23.0 uA in fast at tt, with the eco follower at 1.8 uA since the
-       power-up overshoot below was fixed.
+     - iq: 5.99 uA in eco and 23.2 uA in fast at tt, with the eco follower at 1.6 uA and the
+       output sink, which drains the power-up overshoot below.
 
 Second review of the plan
 -------------------------
@@ -109,13 +110,13 @@ Second review of the plan
      - serious
      - The trim reading is taken in eco. The trim testbench holds the code over both RANGE levels
        at every line, load and temperature point (24 operating points) and returns the worst.
-     - trim, accuracy_trimmed: 0.65 % at ff_hot.
+     - trim, accuracy_trimmed: 0.66 % at ff_hot.
    * - No testbench steps through the 16 trim codes, so two swapped taps (steps of 1.0 % and
        -0.5 %) would pass every row and mis-trim a part that needs code 12 or 13.
      - serious
      - The codes testbench steps all 16 codes on the whole regulator at every corner, and three
        rows of the project's own hold the steps and the ratios.
-     - codes, trim_step_max: 0.518 %, trim_step_min: 0.483 %, trim_ratio: 0.0042 %.
+     - codes, trim_step_max: 0.518 %, trim_step_min: 0.483 %, trim_ratio: 0.0047 %.
 
 Review of the first cut
 -----------------------
@@ -139,21 +140,21 @@ ratios only. No branch was added and no block's job changed, so the plan was not
      - The follower is l = 1.2 um in place of 0.5 um, which raises its VSG at ff_hot to 0.25 V,
        and its fast current is 4 uA in place of 8 uA, which keeps the OTA output above its sink's
        saturation voltage at ss_cold. The four attempts are in the design failures.
-     - loop, dc_gain_db at 9 uA in eco: 59.9 dB at ff_hot against 65.1 dB at tt. function_corners
-       11.0 mV (the start into 9 uA), undershoot_fast 2.68 mV.
+     - loop, dc_gain_db at 9 uA in eco: 58.7 dB at ff_hot against 63.3 dB at tt. function_corners
+       11.16 mV (the start into 9 uA), undershoot_fast 3.27 mV.
    * - The load-step undershoot is no droop. In every run the lowest output equals the loaded
        output, so the figure is the static load regulation.
      - minor
      - None in the row. The testbench prints the overshoot above the light-load output before the
        step and the time to return within 1 mV of it after release.
-     - loadstep: overshoot at most 0 mV everywhere, recovery at most 27.7 us (ff_hot, eco).
+     - loadstep: overshoot at most 0 mV everywhere, recovery at most 43.0 us (ff_hot, eco).
    * - The pins were ideal at 1.5 V from the first instant, so the FB-charged start never showed
        the tree fully off.
      - minor
      - A third power-up start pulls every high pin from VOUT and every low pin to GND through
        1 kOhm, with FB charged. RANGE follows the testbench's speed and code 8 has TRIM3 high.
      - powerup, function_typical and function_corners: the third start gives the same figures as
-       the other two (worst 8.82 mV at ff_hot).
+       the other two (worst 11.02 mV at ff_hot).
    * - The loop reader judged the first unity crossing only. A loop with a resonant peak that
        crosses three times read 88.8 deg at its first crossing and -54.8 deg at its last.
      - minor
@@ -193,7 +194,7 @@ ranges (signoff/crossings.toml, recorded in the crossings document).
      - The pass device is L = 0.6 um with 67 fingers in place of L = 0.5 um with 50. It leaks
        6.1 uA there, and the phase margin cost is 4.3 deg (63.5 against 59.2 deg at tt, eco,
        1.1 mA, 10 mOhm, with the pass device still schematic).
-     - regulation_skew in signoff/torva_skew.toml: 12.1 mV at fs_85c_1v95 in eco.
+     - regulation_skew in signoff/torva_skew.toml: 14.5 mV at fs_85c_1v95 in eco.
    * - At sf and 0 C the pass device carries 0.93 mA at VSG = 0.8 V and VSD = 0.2 V, below the
        1.43 mA that the plan asks for at ss. At 1.7 V in fast the OTA output falls to 0.12 V.
      - minor
@@ -222,15 +223,15 @@ Block findings
        pass-gate pole of the follower driving the 67-finger pass device is 1.05 MHz at ff_hot in
        eco.
      - minor
-     - None. The loop keeps 61.9 deg at its worst point.
-     - buffer_pole in signoff/torva_buffer.toml (at least 0.8 MHz): 1.65 MHz at ff_hot in eco,
-       with the eco follower at 1.8 uA. loop, phase_margin: 61.9 deg.
+     - None. The loop keeps 69.2 deg at its worst point at 1 uF and 47.3 deg at 0.47 uF.
+     - buffer_pole in signoff/torva_buffer.toml (at least 0.8 MHz): 1.51 MHz at ff_hot in eco,
+       with the eco follower at 1.6 uA. loop, phase_margin: 69.2 deg.
    * - With no load at ff_hot the pass device's leakage exceeds the divider current, and the
        output rises.
      - minor
-     - None, because the specification's load range starts at 9 uA. The minimum load is stated
-       in the README.
-     - iq at ff_hot, printed only.
+     - The output sink takes the leakage once the follower cuts off (Review of the steps beyond
+       the specification, finding 18).
+     - iq, noload_settled: 13.7 mV at ff_hot in eco.
    * - At ff_hot in eco the buffer's mirror diode sits at 1.72 V, above the compliance window of
        0.9 to 1.5 V assumed for the bias block's IBUF sink.
      - minor
@@ -275,7 +276,114 @@ while running, or the 300 mOhm ESR at power-up.
        drained the overshoot.
      - serious
      - Nine eco and eleven fast units in the bias mirror's buffer sink in place of five and
-       fifteen, so the eco follower runs at 1.8 uA and the fast one stays at 4 uA. The eco
-       quiescent current rises by 0.9 uA. The attempts are in the design failures.
-     - powerup, a fourth start into 9 uA with a 0.2 us step ceiling: function_corners 11.0 mV at
-       ff_hot in eco, and 18.3 mV at fs_85c_1v95 in eco (crossings, outside CI).
+       fifteen, so the eco follower ran at 1.8 uA and the fast one at 4 uA. With the output sink
+       the buffer sink has eight eco and twelve fast units (eco follower at 1.6 uA). The attempts
+       are in the design failures.
+     - powerup, a fourth start into 9 uA with a 0.2 us step ceiling: function_corners 11.16 mV at
+       ff_hot in eco. The crossings run read 18.3 mV at fs_85c_1v95 in eco with the follower at
+       1.8 uA, and it was not repeated.
+
+Review of the steps beyond the specification
+--------------------------------------------
+
+The drawn core, the model and the datasheet were read again after the specification was met, and
+the plan's steps beyond it (no minimum load, the capacitor range, the whole macro drawn, the
+model's supply path and circuit fault 3) were given, with the specification and the design as
+built, to a reviewer with no part in them. Its findings are numbered as in the plan's review. The
+figures in the last column come from ``signoff run signoff/torva.toml`` (9 min on five workers)
+and ``signoff run signoff/torva_skew.toml`` on the extracted blocks, unless the row names another
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, with today's figure
+   * - (17) The loop at a derated capacitor. At tt, eco, 1.1 mA and 10 mOhm the margin was
+       63 deg at 1 uF but 37.0 deg at 0.47 uF, because the crossing moved to about 335 kHz, near
+       the OTA's output pole.
+     - serious
+     - The OTA's PMOS loads, output source and fold are l = 1.3 um in place of 1.6 um, which
+       lowers the OTA's output resistance and moves its pole up (the design failures, Phase margin
+       at 0.47 uF).
+     - loop, phase_margin_capacitor (0.47 and 2.2 uF, both ESR ends, both speeds, 9 uA and
+       1.1 mA): 47.3 deg at tt, eco, 1.1 mA, 10 mOhm, 0.47 uF. phase_margin at 1 uF: 69.2 deg.
+   * - (18) No load. The output rose to 1.796 V at ff_hot and 1.94 V at fs, 85 C, 1.95 V with
+       high resistors, because the pass device leaks more than the divider draws.
+     - serious
+     - torva_sink, a sink on VOUT driven from the loop. A replica of the follower detects the
+       follower's cut-off, and its shortfall drives eight NMOS sinks.
+     - iq, noload_settled: 13.7 mV at ff_hot in eco. noload_settled_skew: 16.7 mV at
+       fs_85c_1v95 in eco. sink_on in signoff/torva_sink.toml: 19.5 uA at ss_cold in eco.
+   * - (19) The model's supply path. On a line step at tt (eco, 1.1 mA, 100 mOhm) the model moved
+       0.24 mV and the transistors 2.34 mV, because the model's OTA output follows VIN exactly.
+     - serious
+     - Open. It is the plan's Model fidelity step, which follows the whole macro drawn.
+     - None yet.
+   * - (20) Circuit fault 2, the doubled fast reference leg, is seen by no locked row
+       (37.5 uA against the 40 uA of iq_fast).
+     - minor
+     - Kept as a listed miss, and circuit fault 3 added, which iq_eco sees.
+     - Faults check of signoff/torva.toml: fault 2 missed and listed, fault 3 caught.
+   * - (21) The skew corners set no resistor corner, so fs, 85 C, 1.95 V ran typical resistors,
+       while a high-resistance divider draws least against the leakage.
+     - minor
+     - fs_85c_1v95 has high resistors and capacitors, and sf_0c_1v70 low ones, which lowers the
+       divider's load at the leaky corner and the pass gate's load at the weak one.
+     - noload_settled_skew and noload_start_skew: 16.7 and 17.3 mV at fs_85c_1v95 in eco.
+   * - (22) The datasheet's description gave the eco quiescent current as about 5 uA, against
+       6.12 uA in its own table.
+     - minor
+     - Every figure in the datasheet's prose and in the README is taken from their tables and
+       names its run.
+     - Reading of the datasheet and README.
+   * - (23) The model testbench wrote its six characterisation decks from Python strings with
+       format fields, where every other testbench is a plain deck.
+     - minor
+     - The decks are benches/model_*.sp, each with a title line and .param or .csparam lines,
+       which torva/modelbench.py sets ahead of the control block. It includes the header and
+       netlist through SIGNOFF_HEADER and SIGNOFF_NETLIST.
+     - model, model_agreement: 0.69 % in eco and 0.72 % in fast at tt, the same figures as the
+       Python decks gave on the same netlists (``signoff sim signoff/torva.toml model --corner tt``
+       with each version of the module).
+   * - (24) Power-up into no load. At ff_hot in eco with 0.47 uF the output overshot, only the
+       divider drained it, and it read 44.6 mV high at 0.9 ms and was still rising.
+     - serious
+     - The sink drains the overshoot as well as the leakage, because the follower is cut off
+       while the output is high. Its drive diode is l = 16 um, so it takes 19 to 114 uA once on
+       (the design failures, Sink too weak for the power-up overshoot).
+     - noload, noload_start (0.9 and 1.9 ms, 0.47 and 1 uF, both speeds): 13.8 mV at ff_hot,
+       eco, 1 uF. noload_start_skew: 17.3 mV at fs_85c_1v95, eco, 0.47 uF.
+   * - (25) Circuit fault 3 as first written strapped a switch in the netlist alone, so every row
+       ran on the drawn bias mirror and only LVS failed.
+     - minor
+     - The reference leg's range switch has its gate on VIN in the schematic and in the layout
+       script (tests/faults/bias_range_switch_on.patch), and the fault builds with
+       ``make layout``.
+     - Faults check of signoff/torva.toml: iq_eco reads 20.50 uA against 10 uA on the patched
+       copy (``signoff sim signoff/torva.toml iq --corner tt``), and the check passes.
+   * - (26) Order of work. A macro drawn before the sink would be drawn twice, and a replica pass
+       finger away from the pass array matches only in simulation.
+     - minor
+     - The sink is drawn before the macro. It holds no replica of a pass finger, because it
+       senses the follower, so its replica sits in its own cell beside the detector.
+     - signoff/torva_sink.toml (DRC, LVS, sink_on).
+   * - (27) Top-level wiring once the macro is drawn. 5 to 10 fF more on the OTA output costs 3 to
+       5 deg at 0.47 uF.
+     - minor
+     - Open until the macro is drawn. The margin at 0.47 uF is 47.3 deg with the estimated wiring
+       loads of cells/torva.spice.
+     - phase_margin_capacitor today. The macro's own row comes with its drawing.
+   * - (28) SENSE left open. FB falls through the lower divider and VOUT goes to VIN.
+     - minor
+     - Open until the macro is drawn, which adds a resistor from VOUT to SENSE inside it.
+     - None yet.
+   * - (29) Quiescent current at hot. A leakage bleed would draw 1.5 to 2 times the leakage at
+       every load.
+     - minor
+     - The sink is driven from the loop, so it draws only what the leakage needs at no load. The
+       datasheet gives the quiescent current at no load at every corner.
+     - iq: 5.99 uA at tt and 7.08 uA at ff_hot in eco.
