@@ -19,18 +19,21 @@ Block diagram
 
 ::
 
-    VIN ──┬──────────────┬──────────────────┬───────────────────┐
-          │              │                  │                   │
-     ┌────┴─────┐  ┌─────┴──────┐   ┌───────┴──────┐   ┌────────┴──────┐
-     │torva_bias│  │ torva_ota  │   │ torva_buffer │   │  torva_pass   │
-     │ IBIAS    │  │ INN ◄ VREF │OUT│ IN       OUT │GATE│ 67 fingers   │
-     │ RANGE    ├──► IOTA   INP ├──►│ IBUF         ├──►│ pfet_01v8_lvt ├──┬── VOUT ── 1 uF + ESR (off chip)
-     │          ├─────────────────► │              │   └───────────────┘  │
-     └──────────┘  └─────▲──────┘   └──────────────┘                      │
-                         │ FB     ┌─────────────────────────────┐         │
-                         └────────┤ torva_trim  divider, 16 taps├─────────┘
-                                  │ 4-level TG tree  TRIM[3:0]  │
-                                  └─────────────────────────────┘
+     VIN ──┬──────────────┬──────────────────┬───────────────────┐
+           │              │                  │                   │
+      ┌────┴─────┐  ┌─────┴──────┐   ┌───────┴──────┐   ┌────────┴──────┐
+      │torva_bias│  │ torva_ota  │   │ torva_buffer │   │  torva_pass   │
+      │ IBIAS    │  │ INN ◄ VREF │OUT│ IN       OUT │GATE│ 67 fingers   │
+      │ RANGE    ├──► IOTA   INP ├──►│ IBUF         ├──►│ pfet_01v8_lvt ├──┬── VOUT ── 1 uF + ESR (off chip)
+      │          ├─────────────────► │              │   └───────────────┘  │
+      └──────────┘  └─────▲──────┘   └──────┬───────┘                      │
+                          │                 │ IN, IBUF    ┌────────────┐   │
+                          │                 └────────────►│ torva_sink ├───┤
+                          │                               └────────────┘   │
+                          │ FB     ┌─────────────────────────────┐         │
+                          └────────┤ torva_trim  divider, 16 taps├─────────┘
+                                   │ 4-level TG tree  TRIM[3:0]  │
+                                   └─────────────────────────────┘
 
 Pins
 ----

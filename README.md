@@ -1,12 +1,21 @@
 # Torva
 
 Torva is a 1.5 V low-dropout regulator hard macro for the always-on domain of a microcontroller on
-SKY130. It runs from a 1.7 to 1.95 V battery rail between 0 and 85 C, supplies 9 uA to 1.1 mA into
-an external 1 uF capacitor (ESR 10 to 300 mOhm), and draws about 6 uA in eco bias. A symmetrical
-three-current-mirror OTA compares a tap of the output divider with the 1.2 V platform reference and
-drives the gate of a PMOS pass device through a PMOS source follower, which keeps the OTA's high
-output resistance away from the pass gate's capacitance. A static RANGE pin selects eco or fast
-bias, and a static 4-bit trim bus moves the output in steps of about 0.5 %.
+SKY130. It runs from a 1.7 to 1.95 V battery rail between 0 and 85 C, supplies 0 to 1.1 mA into
+an external capacitor of 0.47 to 2.2 uF effective (1 uF nominal, ESR 10 to 300 mOhm), and draws
+5.99 uA in eco bias at tt. A symmetrical three-current-mirror OTA compares a tap of the output
+divider with the 1.2 V platform reference and drives the gate of a PMOS pass device through a PMOS
+source follower, which keeps the OTA's high output resistance away from the pass gate's
+capacitance. A static RANGE pin selects eco or fast bias, and a static 4-bit trim bus moves the
+output in steps of about 0.5 %.
+
+At no load the pass device can leak more than the divider draws, at the fast and hot corners, and
+the output would rise. The output sink (torva_sink) holds a replica of the follower, fed like it
+from the buffer's bias, with its gate on the OTA output. Once the OTA output rises far enough to
+cut the follower off, the replica's current falls below two thirds of its own, and the shortfall
+drives eight NMOS sinks on VOUT, which take 19 to 114 uA when fully on. In regulation the sink is
+off and draws about 0.07 uA of detector current. It also drains the overshoot of a power-up into
+no load.
 
 ```
  VIN ──┬──────────────┬──────────────────┬───────────────────┐
@@ -16,7 +25,10 @@ bias, and a static 4-bit trim bus moves the output in steps of about 0.5 %.
   │ IBIAS    │  │ INN ◄ VREF │OUT│ IN       OUT │GATE│ 67 fingers   │
   │ RANGE    ├──► IOTA   INP ├──►│ IBUF         ├──►│ pfet_01v8_lvt ├──┬── VOUT ── 1 uF + ESR (off chip)
   │          ├─────────────────► │              │   └───────────────┘  │
-  └──────────┘  └─────▲──────┘   └──────────────┘                      │
+  └──────────┘  └─────▲──────┘   └──────┬───────┘                      │
+                      │                 │ IN, IBUF    ┌────────────┐   │
+                      │                 └────────────►│ torva_sink ├───┤
+                      │                               └────────────┘   │
                       │ FB     ┌─────────────────────────────┐         │
                       └────────┤ torva_trim  divider, 16 taps├─────────┘
                                │ 4-level TG tree  TRIM[3:0]  │
@@ -29,7 +41,7 @@ bias, and a static 4-bit trim bus moves the output in steps of about 0.5 %.
 |---|---|---|---|
 | VIN | supply | 1.7 to 1.95 V | battery rail, source of the pass device |
 | GND | ground | 0 V | |
-| VOUT | output | 1.5 V | regulated output, 9 uA to 1.1 mA, 1 uF to GND off chip |
+| VOUT | output | 1.5 V | regulated output, 0 to 1.1 mA, 0.47 to 2.2 uF effective to GND off chip (1 uF nominal) |
 | VREF | input | 1.2 V | platform reference, gate load only |
 | IBIAS | input | 500 nA | bias current sunk into the macro |
 | RANGE | input | 0 or 1.5 V | static, high selects fast bias |
@@ -40,38 +52,46 @@ The static pins come from the domain that VOUT supplies, so their high level is 
 ## Results
 
 Figures from `make signoff` (`signoff run` on every configuration in the Makefile) at the tt,
-ss_cold and ff_hot corners of signoff/corners.toml. The OTA, buffer, bias mirror and pass device
-are simulated from their extracted layouts (capacitance only) and the divider from its schematic.
-signoff labels these rows "met on the schematic" because the divider is not drawn. The worst figure
-of every corner and condition is given.
+ss_cold and ff_hot corners of signoff/corners.toml. The OTA, buffer, bias mirror, pass device and
+output sink are simulated from their extracted layouts (capacitance only) and the divider from its
+schematic. signoff labels these rows "met on the schematic" because the divider is not drawn. The
+worst figure of every corner and condition is given, from `signoff run signoff/torva.toml` (9 min
+on five workers).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical | at most 22.5 mV | 3.22 mV | tt, eco | met |
-| function_corners | at most 22.5 mV | 11.0 mV | ff_hot, eco, start into 9 uA | met |
-| accuracy_trimmed | at most 1.5 % | 0.65 % | ff_hot, mismatch sample 7 | met |
-| untrimmed_spread (reported) | none | 3 sigma from -1.01 to +1.30 % | | measured |
-| iq_eco | at most 10 uA | 6.12 uA | tt | met |
-| iq_eco_stretch | at most 6 uA | 6.12 uA | tt | missed (stretch, gates nothing) |
-| iq_fast | at most 40 uA | 23.0 uA | tt | met |
-| dropout | at least 1.47 V | 1.4961 V | ss_cold, fast, 0 C | met |
-| phase_margin | at least 45 deg | 61.9 deg | tt, eco, 1.1 mA, 10 mOhm | met |
-| undershoot_fast | at most 10 mV | 2.68 mV | ff_hot, 10 mOhm | met |
-| undershoot_eco (stretch) | at most 25 mV | 3.68 mV | ff_hot, 10 mOhm | met |
-| line_step | at most 6 mV | 2.84 mV | ss_cold, eco, 10 mOhm | met |
-| model_agreement | at most 20 % | 1.21 % | tt, eco | met |
+| function_typical | at most 22.5 mV | 4.00 mV | tt, eco | met |
+| function_corners | at most 22.5 mV | 11.16 mV | ff_hot, eco, start into 9 uA | met |
+| accuracy_trimmed | at most 1.5 % | 0.66 % | ff_hot, mismatch sample 17 | met |
+| untrimmed_spread (reported) | none | 3 sigma from -0.90 to +1.25 % | | measured |
+| iq_eco | at most 10 uA | 5.99 uA | tt | met |
+| iq_eco_stretch | at most 6 uA | 5.99 uA | tt | met (stretch) |
+| iq_fast | at most 40 uA | 23.2 uA | tt | met |
+| dropout | at least 1.47 V | 1.4954 V | ss_cold, fast, 0 C | met |
+| phase_margin | at least 45 deg | 69.2 deg | ss_cold, eco, 1.1 mA, 10 mOhm | met |
+| undershoot_fast | at most 10 mV | 3.27 mV | ff_hot, 10 mOhm | met |
+| undershoot_eco (stretch) | at most 25 mV | 4.60 mV | ff_hot, 10 mOhm | met |
+| line_step | at most 6 mV | 3.13 mV | ss_cold, eco, 10 mOhm | met |
+| model_agreement | at most 20 % | 0.72 % | tt, fast | met |
 | trim_step_max | at most 0.8 % | 0.518 % | ff_hot | met |
 | trim_step_min | at least 0.25 % | 0.483 % | ff_hot | met |
-| trim_ratio | at most 0.15 % | 0.0042 % | ff_hot | met |
+| trim_ratio | at most 0.15 % | 0.0047 % | ff_hot | met |
+| noload_settled | at most 22.5 mV | 13.7 mV | ff_hot, eco | met |
+| noload_start | at most 22.5 mV | 13.8 mV | ff_hot, eco, 1 uF | met |
+| phase_margin_light | at least 45 deg | 88.3 deg | ff_hot, fast, 1 uA, 10 mOhm | met |
+| phase_margin_capacitor | at least 45 deg | 47.3 deg | tt, eco, 1.1 mA, 10 mOhm, 0.47 uF | met |
 
 The power-up testbench starts four times, three times at 1.1 mA and once into 9 uA from the first
-instant, and function_corners is worst on the start into 9 uA. iq_eco_stretch is missed, because
-the eco follower runs at 1.8 uA so that it lifts the pass gate fast enough in that start (the
-design failures, Power-up overshoot into the minimum load). It is a stretch row and gates nothing.
+instant, and function_corners is worst on the start into 9 uA.
 
-The last three rows are the project's own. They step all 16 trim codes on the whole regulator and
-hold each code's output to the divider's nominal ratio, which is the ratio that the trim procedure
-uses. Everything not built yet is listed in signoff/pending, which CI prints.
+The last seven rows are the project's own. trim_step_max, trim_step_min and trim_ratio step all
+16 trim codes on the whole regulator and hold each code's output to the divider's nominal ratio,
+which is the ratio that the trim procedure uses. noload_settled holds the settled output at no
+load at every corner, and noload_start the output 0.9 and 1.9 ms after a power-up into no load
+(VIN from 0 in 50 us) with 0.47 and 1 uF. phase_margin_light holds the loop at no load, 1 uA and
+9 uA, across the sink's handover, and phase_margin_capacitor at 0.47 and 2.2 uF, both ESR ends,
+both speeds, 9 uA and 1.1 mA. Everything not built yet is listed in signoff/pending, which CI
+prints.
 
 The drawn blocks each have a configuration of kind analog with one row on the block alone from
 its block testbench, on its extracted layout. Each passes DRC (the kit's KLayout deck and Magic's
@@ -79,24 +99,31 @@ full rules) and LVS, and ends SIGNOFF PASS.
 
 | Block | Row | Limit | Worst | Area |
 |---|---|---|---|---|
-| torva_ota | ota_gain | at least 40 dB | 43.0 dB (ss_cold, eco) | 4018 um2 |
-| torva_buffer | buffer_pole | at least 0.8 MHz | 1.65 MHz (ff_hot, eco) | 626 um2 |
+| torva_ota | ota_gain | at least 40 dB | 41.3 dB (ss_cold, eco) | 4018 um2 |
+| torva_buffer | buffer_pole | at least 0.8 MHz | 1.51 MHz (ff_hot, eco) | 626 um2 |
 | torva_bias | bias_iota_spread | at most 2 % | 0.40 % (ss_cold, eco) | 10365 um2 |
 | torva_bias | bias_iota_fast | 1.26 to 1.54 uA | 1.402 to 1.415 uA | |
 | torva_pass | pass_on | at least 1.43 mA | 1.48 mA (ss_cold) | 886 um2 |
+| torva_sink | sink_on | at least 9 uA | 19.5 uA (ss_cold, eco) | 2462 um2 |
 
-Three faults are planted as patches in tests/faults/, each applied by signoff to a copy of the
+Four faults are planted as patches in tests/faults/, each applied by signoff to a copy of the
 project. Swapping the OTA inputs at the top level fails function_typical, and leaving out the diode
-strap of one OTA load in the layout script fails LVS of torva_ota. Doubling the fast leg of the
-bias mirror's reference moves the model's quiescent current and OTA parameters as well, and raises
-iq_fast from 23.0 to 37.3 uA, which the specification's 40 uA does not catch. That miss is listed
-in signoff/pending, and the bias mirror's own row bias_iota_fast catches the same slip.
+strap of one OTA load in the layout script fails LVS of torva_ota. Holding the bias mirror's
+reference-leg range switch on, in the schematic and the layout script, runs the OTA at its fast
+current in eco, and iq_eco reads 20.50 uA against 10 uA. Doubling the fast leg of the bias
+mirror's reference moves the model's quiescent current and OTA parameters as well, and raises
+iq_fast from 23.2 to 37.5 uA, which the specification's 40 uA does not catch. That miss is listed
+in signoff/pending, and the bias mirror's own row bias_iota_fast catches the same slip. Each
+patch gives the run behind its figures.
 
 The ranges were also crossed outside CI (slow and cold at both supplies, fast and hot at 1.7 V,
 passives against transistors, and the skewed corners), as the crossings document records. At fs,
-85 C and 1.95 V the lvt pass device leaks most, and at sf and 0 C it carries least. Both cases are
-rows of signoff/torva_skew.toml, which CI runs. The settled output there is at worst 14.9 mV from
-1.5 V (sf, 0 C, 1.7 V, fast), and the dropout output 1.4851 V.
+85 C and 1.95 V with high resistors the lvt pass device leaks most against the least divider
+current, and at sf and 0 C with low resistors it carries least. Both cases are rows of
+signoff/torva_skew.toml, which CI runs. In `signoff run signoff/torva_skew.toml` the settled
+output at 9 uA and 1.1 mA is at worst 16.0 mV from 1.5 V (sf, 0 C, 1.7 V, fast), the dropout
+output 1.4840 V, the settled output at no load 16.7 mV and the output after a power-up into no
+load 17.3 mV (both fs, 85 C, 1.95 V, eco, the latter with 0.47 uF).
 
 The product datasheet in doc/ gives the electrical characteristics at every corner, with the run
 that made each figure, and the typical curves, which `make datasheet` draws.
@@ -104,9 +131,6 @@ that made each figure, and the typical curves, which `make datasheet` draws.
 The trim yield document in doc/ records `make yield`, which trims 3000 mismatch samples of the
 Verilog-A model with the production procedure and holds them over line, load, temperature and speed.
 Every part stayed within 1.5 %, and the worst ended 0.77 % low (model, one `make yield` run).
-
-The regulator needs its 9 uA minimum load. With no load at ff_hot the pass device leaks more than
-the divider draws, and the output rises to 1.80 V (iq testbench at ff_hot, printed only).
 
 ## Trim
 
@@ -137,8 +161,9 @@ blended by the RANGE pin.
 | supply | a constant VIN current a speed, and the IBIAS pin as a resistor | iq, rbias |
 
 Every parameter comes from block simulations that the model testbench (torva/modelbench.py, the
-model bench of signoff/torva.toml) runs at the corner that it is given, through the sign-off's
-header and netlists, so the drawn blocks are their extractions. The pass device is fitted to a gate
+model bench of signoff/torva.toml) runs at the corner that it is given. Its decks are plain
+ngspice decks, benches/model_*.sp, which include the sign-off's header and netlists, so the drawn
+blocks are their extractions, and the module sets their .param lines for each run. The pass device is fitted to a gate
 sweep at the regulating drain voltage and to two drain sweeps. The follower and pass device
 together give the OTA output levels for 9 uA and 1 mA, and the OTA is then held at each level
 to find its balance input, so rout reproduces the block's own static gain between the two. The
@@ -152,7 +177,8 @@ The model does not limit the follower's pull-up to its current source, so it is 
 transistors slew the pass gate upward (the overshoot at power-up and after a load release). It
 also leaves out the couplings through device capacitance to VIN, noise, and any dependence on
 temperature or supply beyond that of the pass device, because each parameter set belongs to one
-corner.
+corner. The output sink is not modelled, so at no load the model's output is held only by the
+divider.
 
 ## Running
 
@@ -167,7 +193,7 @@ pending list.
 |---|---|
 | `make sim` | installs numpy, draws the layouts, compiles the model, then runs the regulator's testbenches at tt, printing every figure |
 | `make test` | installs numpy, scipy, pytest and matplotlib, runs the unit tests, draws the layouts, compiles the model and runs `signoff run` on every configuration in CONFIGS |
-| `make layout` | writes build/gds/CELL.gds for the OTA, buffer, bias mirror and pass device |
+| `make layout` | writes build/gds/CELL.gds for the OTA, buffer, bias mirror, pass device and output sink |
 | `make model` | compiles model/torva.va into build/model/torva.osdi with OpenVAF |
 | `make figures` | redraws the layout pictures in doc/ |
 | `make datasheet` | installs numpy and matplotlib, draws the layouts, runs the datasheet testbenches of signoff/datasheet.toml one at a time at tt, ss_cold and ff_hot, prints their figures and redraws the datasheet curves in doc/ (about 8 minutes on one core) |
@@ -182,7 +208,7 @@ which holds only the datasheet's testbenches, nor signoff/yield.toml, which only
 |---|---|
 | cells/ | one SPICE subcircuit a block, and torva.spice, the top level |
 | benches/ | ngspice testbenches, one a figure group, and one a block |
-| layout/ | the klayout.db script that draws the four drawn blocks |
+| layout/ | the klayout.db script that draws the five drawn blocks |
 | model/ | the Verilog-A model of the regulator |
 | torva/ | the trim procedure, the trim testbench, the loop-gain reader, the model testbench and its parameter extraction, the trim yield sweep and the datasheet script |
 | signoff/ | the sign-off configurations, the locked limits and corners, and the pending list |
