@@ -5,14 +5,21 @@ Description
 -----------
 
 Torva is a 1.5 V low-dropout regulator hard macro on SKY130 for the always-on domain of a
-microcontroller. It runs from a 1.7 to 1.95 V battery rail between 0 and 85 C and supplies 9 uA to
-1.1 mA into an external 1 uF capacitor with an ESR of 10 to 300 mOhm. A symmetrical OTA with three
-current mirrors compares a tap of the output divider with the platform's 1.2 V reference. It drives
-the gate of a PMOS pass device (67 fingers of pfet_01v8_lvt) through a PMOS source follower, which
-keeps the OTA's high output resistance away from the pass gate's capacitance. The external
-capacitor sets the dominant pole. A static RANGE pin selects eco bias (about 5 uA of quiescent
-current) or fast bias (about 23 uA), and a static 4-bit trim bus moves the output in steps of about
-0.5 %. The macro contains no logic.
+microcontroller. It runs from a 1.7 to 1.95 V battery rail between 0 and 85 C and supplies 0 to
+1.1 mA into an external capacitor of 0.47 to 2.2 uF effective with an ESR of 10 to 300 mOhm. A
+symmetrical OTA with three current mirrors compares a tap of the output divider with the
+platform's 1.2 V reference. It drives the gate of a PMOS pass device (67 fingers of
+pfet_01v8_lvt) through a PMOS source follower, which keeps the OTA's high output resistance away
+from the pass gate's capacitance. The external capacitor sets the dominant pole. A static RANGE
+pin selects eco bias (5.99 uA of quiescent current at tt) or fast bias (23.25 uA at tt), as the
+electrical characteristics give them (datasheet, iq), and a static 4-bit trim bus moves the output
+in steps of 0.483 to 0.518 % (sign-off, trim_step_min and trim_step_max). The macro contains no
+logic.
+
+At no load the pass device can leak more than the divider draws at the fast, hot corners. An
+output sink then holds the output. A replica of the follower, with its gate on the OTA output,
+detects when the follower cuts off, and its shortfall drives NMOS sinks on VOUT. In regulation
+the sink is off, and it also drains the overshoot of a power-up into no load.
 
 Block diagram
 -------------
@@ -109,14 +116,14 @@ Recommended operating conditions
      - 85
      - C
    * - Load current
-     - 0.009
+     - 0
      -
      - 1.1
      - mA
-   * - Output capacitor
-     -
+   * - Output capacitor, effective at its bias
+     - 0.47
      - 1
-     -
+     - 2.2
      - uF
    * - ESR of the output capacitor
      - 10
@@ -139,8 +146,8 @@ Recommended operating conditions
      -
      - V
 
-The 9 uA minimum load is required. The pass device leaks more than the divider draws at the fast,
-hot corner, and with no load the output rises (see the output at no load below).
+No minimum load is needed. The output capacitor's effective value must include its tolerance and
+its loss at the 1.5 V bias.
 
 Electrical characteristics
 --------------------------
@@ -150,13 +157,16 @@ capacitance) and ff_hot (ff, 1.95 V, 85 C, low resistance and capacitance). Typi
 tt. Min and max are taken over the three corners and, where the run has samples, over 20 fixed-seed
 mismatch samples at each corner. VREF = 1.2 V, IBIAS = 500 nA and code 8 apply unless stated.
 
-Every figure comes from the extracted layouts of the OTA, the buffer, the bias mirror and the pass
-device (capacitance only), with the divider and trim tree from their schematic, because they are
-not drawn. No figure of this table comes from the model. The run column names the run that made the figure:
+Every figure comes from the extracted layouts of the OTA, the buffer, the bias mirror, the pass
+device and the output sink (capacitance only), with the divider and trim tree from their
+schematic, because they are not drawn. No figure of this table comes from the model. The run
+column names the run that made the figure:
 
-- "sign-off, ROW" is the specification's row ROW in ``make signoff`` (``signoff run
-  signoff/torva.toml``), as its results table in the README gives it. Only the worst case of those
-  runs is quoted, in the column that bounds it.
+- "sign-off, ROW" is the row ROW of the specification or of the project in ``make signoff``
+  (``signoff run signoff/torva.toml``), as its results table in the README gives it. Only the
+  worst case of those runs is quoted, in the column that bounds it. "skew, ROW" is the row ROW of
+  ``signoff run signoff/torva_skew.toml`` at fs, 85 C, 1.95 V and sf, 0 C, 1.7 V, and "sink, ROW"
+  the row of ``signoff run signoff/torva_sink.toml``.
 - "datasheet, BENCH" is the testbench BENCH of signoff/datasheet.toml, run by ``make datasheet``
   with ``signoff sim signoff/datasheet.toml BENCH --corner tt,ss_cold,ff_hot -j 1`` and the sweeps
   given in the conditions.
@@ -174,30 +184,30 @@ not drawn. No figure of this table comes from the model. The run column names th
      - Run
    * - Output voltage, untrimmed
      - code 8, 100 uA, eco
-     - 1.4986
-     - 1.5021
-     - 1.5071
+     - 1.4983
+     - 1.5026
+     - 1.5088
      - V
      - datasheet, trim_sweep
    * - Output error, untrimmed, after power-up
      - code 8, 9 uA and 1.1 mA, both speeds
      -
-     - 3.22
-     - 11.0
+     - 4.00
+     - 11.16
      - mV
      - sign-off, function_typical and function_corners
    * - Output spread before trim
      - code 8, 27 C, 1.8 V, mismatch, 3 sigma
-     - -1.01
+     - -0.90
      -
-     - +1.30
+     - +1.25
      - %
      - sign-off, untrimmed_spread
    * - Output error after trim
      - 1.7 to 1.95 V, 9 uA to 1.1 mA, 0 to 85 C, both speeds, mismatch
      -
      -
-     - 0.65
+     - 0.66
      - %
      - sign-off, accuracy_trimmed
    * - Trim step
@@ -209,190 +219,281 @@ not drawn. No figure of this table comes from the model. The run column names th
      - sign-off, trim_step_min and trim_step_max
    * - Output at code 0
      - 100 uA, eco
-     - 1.4409
-     - 1.4443
-     - 1.4491
+     - 1.4407
+     - 1.4448
+     - 1.4508
      - V
      - datasheet, trim_sweep
    * - Output at code 15
      - 100 uA, eco
-     - 1.5529
-     - 1.5565
-     - 1.5617
+     - 1.5526
+     - 1.5571
+     - 1.5635
      - V
      - datasheet, trim_sweep
    * - Quiescent current, eco
      - no load, VIN and IBIAS together
-     - 3.57
-     - 6.12
-     - 6.12
+     - 5.89
+     - 5.99
+     - 7.08
      - uA
      - datasheet, iq
    * - Quiescent current, fast
      - no load, VIN and IBIAS together
-     - 11.5
-     - 23.0
-     - 23.0
+     - 23.15
+     - 23.25
+     - 23.70
      - uA
      - datasheet, iq
    * - Output at no load
      - both speeds
-     - 1.4993
-     - 1.5042
-     - 1.7963
+     - 1.4991
+     - 1.5052
+     - 1.5137
      - V
      - datasheet, iq
+   * - Output error at no load, settled
+     - both speeds
+     -
+     -
+     - 13.7
+     - mV
+     - sign-off, noload_settled
+   * - Output error at no load, settled
+     - both speeds, fs, 85 C, 1.95 V
+     -
+     -
+     - 16.7
+     - mV
+     - skew, noload_settled_skew
+   * - Output error 0.9 and 1.9 ms after a power-up into no load
+     - VIN from 0 in 50 us, 0.47 and 1 uF, both speeds
+     -
+     -
+     - 13.8
+     - mV
+     - sign-off, noload_start
+   * - Output error 0.9 and 1.9 ms after a power-up into no load
+     - as above, fs, 85 C, 1.95 V
+     -
+     -
+     - 17.3
+     - mV
+     - skew, noload_start_skew
+   * - Output sink current, follower cut off
+     - VOUT = 1.5 V, both speeds
+     - 19.5
+     -
+     - 113.8
+     - uA
+     - sink, sink_on
    * - Output in dropout
      - VIN = 1.7 V, 1.1 mA, both speeds, 0 and 85 C at each corner
-     - 1.4961
+     - 1.4954
      -
      -
      - V
      - sign-off, dropout
    * - Output in dropout
      - VIN = 1.7 V, 1.1 mA, both speeds
-     - 1.4961
-     - 1.4995
-     - 1.5028
+     - 1.4954
+     - 1.4994
+     - 1.5035
      - V
      - datasheet, dropout_load
    * - Phase margin
      - 9 uA and 1.1 mA, ESR 10 and 300 mOhm, both speeds
-     - 61.9
+     - 69.2
      -
      -
      - deg
      - sign-off, phase_margin
    * - Phase margin
+     - 0.47 and 2.2 uF, 9 uA and 1.1 mA, ESR 10 and 300 mOhm, both speeds
+     - 47.3
+     -
+     -
+     - deg
+     - sign-off, phase_margin_capacitor
+   * - Phase margin
+     - 0, 1 and 9 uA, 1 uF, ESR 10 and 300 mOhm, both speeds
+     - 88.3
+     -
+     -
+     - deg
+     - sign-off, phase_margin_light
+   * - Phase margin
      - 1.1 mA, ESR 100 mOhm, eco
-     - 67.5
-     - 67.5
-     - 69.1
+     - 73.7
+     - 74.1
+     - 76.0
      - deg
      - datasheet, loop
    * - Phase margin
      - 1.1 mA, ESR 100 mOhm, fast
-     - 79.9
-     - 79.9
-     - 88.9
+     - 83.7
+     - 83.7
+     - 89.1
      - deg
      - datasheet, loop
    * - Unity-gain frequency
      - 1.1 mA, ESR 100 mOhm, eco
-     - 154
-     - 178
-     - 178
+     - 126
+     - 149
+     - 149
      - kHz
      - datasheet, loop
    * - Unity-gain frequency
      - 9 uA, ESR 100 mOhm, eco
-     - 1.6
-     - 3.5
-     - 3.6
+     - 1.3
+     - 2.9
+     - 3.0
      - kHz
      - datasheet, loop
    * - Load-step undershoot, fast
      - 9 uA to 1 mA, 1 us edges, ESR 10 and 300 mOhm
      -
      -
-     - 2.68
+     - 3.27
      - mV
      - sign-off, undershoot_fast
    * - Load-step undershoot, eco
      - 9 uA to 1 mA, 1 us edges, ESR 10 and 300 mOhm
      -
      -
-     - 3.68
+     - 4.60
      - mV
      - sign-off, undershoot_eco
    * - Line-step output change
      - VIN 1.7 to 1.95 V and back, 1 us edges, 1.1 mA, both speeds, ESR 10 and 300 mOhm
      -
      -
-     - 2.84
+     - 3.13
      - mV
      - sign-off, line_step
    * - Supply rejection at 1 kHz
      - 1.1 mA, ESR 100 mOhm, eco
-     - 38.8
-     - 40.9
-     - 41.6
+     - 37.5
+     - 39.2
+     - 39.8
      - dB
      - datasheet, supply_rejection
    * - Supply rejection at 1 kHz
      - 1.1 mA, ESR 100 mOhm, fast
-     - 30.0
-     - 44.9
-     - 45.8
+     - 29.5
+     - 43.0
+     - 43.8
      - dB
      - datasheet, supply_rejection
    * - Supply rejection at 100 kHz
      - 1.1 mA, ESR 100 mOhm, eco
-     - 39.1
-     - 41.1
-     - 41.9
+     - 38.2
+     - 40.0
+     - 40.9
      - dB
      - datasheet, supply_rejection
    * - Supply rejection at 100 kHz
      - 1.1 mA, ESR 100 mOhm, fast
-     - 35.7
-     - 45.1
-     - 46.1
+     - 35.6
+     - 43.5
+     - 44.5
      - dB
      - datasheet, supply_rejection
    * - Output noise, 10 Hz to 100 kHz
      - 1.1 mA, eco, .noise
-     - 48.4
-     - 50.8
-     - 56.5
+     - 48.2
+     - 50.4
+     - 55.6
      - uV rms
      - datasheet, noise
    * - Output noise, 10 Hz to 100 kHz
      - 1.1 mA, fast, .noise
-     - 28.8
-     - 35.2
-     - 37.3
+     - 29.1
+     - 35.5
+     - 37.5
      - uV rms
      - datasheet, noise
 
 The sign-off rows of the quiescent current (iq_eco and iq_fast) hold at tt only, where they read
-6.12 uA and 23.0 uA. The datasheet's iq run repeats the same testbench at every corner, and its
-figures are given below. With no load at ff_hot the pass device leaks more than the divider draws,
-the output rises to about 1.80 V and the loop is out of regulation, so the low quiescent current
-there is not that of a regulating part. The minimum load of 9 uA avoids this condition.
+5.99 uA and 23.25 uA. The datasheet's iq run repeats the same testbench at every corner, and the
+skew configuration at its two crossings (skew, iq). The second column of currents comes from the
+same testbench on a copy of the netlist without the output sink (``signoff sim signoff/torva.toml
+iq --corner tt,ss_cold,ff_hot``). At tt and ss_cold the difference is the sink's detector
+current, because the sink is off. At ff_hot the pass device leaks more than the divider draws, and
+the sink takes the excess. The copy without the sink is out of regulation there (1.7965 V in eco),
+with its follower cut off, so the difference at ff_hot holds the follower's current as well as the
+sink's.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 10 18 18
+   :widths: 18 8 14 14 12 14
 
    * - Corner
      - Speed
      - Quiescent current (uA)
+     - Without the sink (uA)
+     - Difference (uA)
      - Output at no load (V)
    * - tt
      - eco
-     - 6.12
-     - 1.5042
+     - 5.99
+     - 5.93
+     - 0.06
+     - 1.5052
    * - tt
      - fast
-     - 23.03
-     - 1.5015
+     - 23.25
+     - 23.11
+     - 0.14
+     - 1.5019
    * - ss_cold
      - eco
-     - 6.06
-     - 1.5006
+     - 5.89
+     - 5.85
+     - 0.04
+     - 1.5008
    * - ss_cold
      - fast
-     - 22.98
-     - 1.4993
+     - 23.15
+     - 23.05
+     - 0.10
+     - 1.4991
    * - ff_hot
      - eco
-     - 3.57
-     - 1.7963
+     - 7.08
+     - 3.53
+     - 3.55
+     - 1.5137
    * - ff_hot
      - fast
-     - 11.49
-     - 1.7951
+     - 23.70
+     - 11.50
+     - 12.21
+     - 1.5078
+   * - fs, 85 C, 1.95 V
+     - eco
+     - 12.56
+     -
+     -
+     - 1.5167
+   * - fs, 85 C, 1.95 V
+     - fast
+     - 30.23
+     -
+     -
+     - 1.5103
+   * - sf, 0 C, 1.7 V
+     - eco
+     - 6.20
+     -
+     -
+     - 1.4999
+   * - sf, 0 C, 1.7 V
+     - fast
+     - 23.59
+     -
+     -
+     - 1.4986
 
 The quiescent current is the mean current of VIN and IBIAS over the last 0.5 ms of a 1 ms transient
 started from the operating point, and the output is read at its end. In every run the output
@@ -417,7 +518,8 @@ model/torva.va is a continuous Verilog-A model of the macro with the same pins, 
 OpenVAF (``make model``). The README's model section gives its equations. Its parameters are taken
 at each corner from block simulations of the extracted OTA, buffer, bias mirror and pass device and
 the schematic divider, by the model testbench of signoff/torva.toml, which then runs the
-specification's load step (9 uA to 1 mA, 1 us edges) on the model and on the transistors. The
+specification's load step (9 uA to 1 mA, 1 us edges) on the model and on the transistors, with
+the extracted output sink in place. The
 figures below come from that testbench in ``make signoff``. The undershoot is the larger of the
 10 mOhm and 300 mOhm runs, and the waveform figure is the largest distance between the two outputs
 over the step, each from its own light-load level.
@@ -435,53 +537,54 @@ over the step, each from its own light-load level.
      - OTA gain (dB)
    * - tt
      - eco
-     - 2.729
-     - 2.696
-     - 1.21
-     - 0.077
-     - 43.4
+     - 3.325
+     - 3.302
+     - 0.69
+     - 0.079
+     - 41.6
    * - tt
      - fast
-     - 1.662
-     - 1.650
+     - 2.081
+     - 2.066
      - 0.72
-     - 0.046
-     - 47.7
+     - 0.048
+     - 45.7
    * - ss_cold
      - eco
-     - 2.667
-     - 2.657
-     - 0.37
-     - 0.058
-     - 43.1
+     - 3.167
+     - 3.175
+     - 0.25
+     - 0.057
+     - 41.5
    * - ss_cold
      - fast
-     - 2.393
-     - 2.407
-     - 0.59
-     - 0.218
-     - 43.9
+     - 2.788
+     - 2.805
+     - 0.61
+     - 0.224
+     - 42.6
    * - ff_hot
      - eco
-     - 3.676
-     - 3.674
-     - 0.11
-     - 0.102
-     - 42.2
+     - 4.596
+     - 4.604
+     - 0.17
+     - 0.128
+     - 40.3
    * - ff_hot
      - fast
-     - 2.676
-     - 2.678
-     - 0.07
-     - 0.138
-     - 45.2
+     - 3.269
+     - 3.272
+     - 0.09
+     - 0.151
+     - 43.5
 
 The specification's limit on the error is 20 % (model_agreement). The OTA gain is the model's
 static gain between the light-load and full-load output levels, which sets the undershoot, because
 the lowest output of this step is the settled full-load output. The agreement therefore checks the
 static chain of OTA, follower and pass device more than the loop's dynamics. The model leaves out
 the follower's limited pull-up current, so it does not show the overshoot of a power-up into 9 uA
-or the slow return after a load release. The trim yield document records ``make yield``, which
+or the slow return after a load release. It also leaves out the output sink, so it does not hold
+the output at no load where the pass device leaks. The trim yield document records ``make yield``, which
 runs the production trim procedure on 1000 model parts at each corner.
 
 Typical characteristics
@@ -559,8 +662,9 @@ sweep of the load from 9 uA to 2 mA.
 Layout
 ------
 
-The four drawn blocks, written by ``make figures`` from the layout script. Each passes DRC (the
-kit's KLayout deck and Magic's full rules) and LVS.
+The five drawn blocks, written by ``make figures`` from the layout script. Each passes DRC (the
+kit's KLayout deck and Magic's full rules) and LVS (``make signoff``, each block's own
+configuration).
 
 .. list-table::
    :header-rows: 1
@@ -576,6 +680,8 @@ kit's KLayout deck and Magic's full rules) and LVS.
      - 10365
    * - torva_pass
      - 886
+   * - torva_sink
+     - 2462
 
 .. image:: layout_torva_ota.png
 
@@ -584,3 +690,5 @@ kit's KLayout deck and Magic's full rules) and LVS.
 .. image:: layout_torva_bias.png
 
 .. image:: layout_torva_pass.png
+
+.. image:: layout_torva_sink.png
