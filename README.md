@@ -13,9 +13,9 @@ At no load the pass device can leak more than the divider draws, at the fast and
 the output would rise. The output sink (torva_sink) holds a replica of the follower, fed like it
 from the buffer's bias, with its gate on the OTA output. Once the OTA output rises far enough to
 cut the follower off, the replica's current falls below two thirds of its own, and the shortfall
-drives eight NMOS sinks on VOUT, which take 19 to 114 uA when fully on. In regulation the sink is
-off and draws about 0.07 uA of detector current. It also drains the overshoot of a power-up into
-no load.
+drives eight NMOS sinks on VOUT, which take 19.5 to 113.8 uA when fully on (sink_on, below). In
+regulation the sink is off, and its detector draws 0.06 uA in eco and 0.14 uA in fast at tt (the
+datasheet's quiescent current table). It also drains the overshoot of a power-up into no load.
 
 ```
  VIN ──┬──────────────┬──────────────────┬───────────────────┐
