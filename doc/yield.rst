@@ -64,9 +64,9 @@ with its measured mean and sigma.
 =========  ====================  =====================  ===========  ================  =================
 Corner     Offset sigma, eco     Offset sigma, fast     Correlation  Ratio error mean  Ratio error sigma
 =========  ====================  =====================  ===========  ================  =================
-tt         3.916 mV              2.980 mV               0.9895       -0.0071 %         0.0511 %
-ss_cold    3.969 mV              3.098 mV               0.9919       -0.0072 %         0.0514 %
-ff_hot     3.983 mV              2.912 mV               0.9860       -0.0060 %         0.0507 %
+tt         3.683 mV              3.106 mV               0.9921       -0.0071 %         0.0511 %
+ss_cold    3.693 mV              3.194 mV               0.9940       -0.0072 %         0.0514 %
+ff_hot     3.754 mV              3.057 mV               0.9891       -0.0060 %         0.0507 %
 =========  ====================  =====================  ===========  ================  =================
 
 Model cards
@@ -89,9 +89,11 @@ Results
 -------
 
 All figures below come from the model, characterised from the extracted drawn blocks and the
-schematic divider, in one ``make yield`` run on the design with nine eco and eleven fast buffer
-sink units. The script took 931 s on two cores while other runs shared the machine. The script prints the same tables and writes them to build/yield/yield.txt, with every part in
-build/yield/parts.csv.
+schematic divider, in one ``make yield`` run on the design with the OTA's PMOS devices at
+l = 1.3 um and eight eco and twelve fast buffer sink units. The model has no output sink, which
+draws current only when the pass device leaks more than the load takes. The script took 702 s on two cores
+while other runs shared the machine. It prints the same tables and writes them to
+build/yield/yield.txt, with every part in build/yield/parts.csv.
 
 =========  =====  ======  ==================  ==================  =========
 Corner     Parts  Passed  Failed at trim      Failed when held    Yield
@@ -102,27 +104,27 @@ ff_hot     1000   1000    0                   0                   100.00 %
 All        3000   3000    0                   0                   100.00 %
 =========  =====  ======  ==================  ==================  =========
 
-No part failed. The worst held part of each corner is given below. Every one reads about 0.77 %
-high, takes code 6, and is lowest at 0 C, 1.7 V, 1.1 mA and fast bias.
+No part failed. The worst held part of each corner is given below. Every one is lowest at 0 C,
+1.7 V, 1.1 mA and fast bias.
 
 =========  ====  =============  ==============  ============  ==========  ====  ========
 Corner     Part  Offset, eco    Offset, fast    Ratio error   Reading     Code  Worst
 =========  ====  =============  ==============  ============  ==========  ====  ========
-tt         44    +8.672 mV      +5.100 mV       +0.0655 %     1.511924 V  6     -0.765 %
-ss_cold    720   +8.275 mV      +6.011 mV       -0.0581 %     1.511697 V  6     -0.687 %
-ff_hot     712   +5.597 mV      +2.928 mV       -0.0436 %     1.511289 V  6     -0.768 %
+tt         44    +8.157 mV      +5.530 mV       +0.0655 %     1.511808 V  6     -0.762 %
+ss_cold    83    +1.546 mV      +0.222 mV       -0.0778 %     1.503751 V  7     -0.702 %
+ff_hot     712   +5.275 mV      +3.225 mV       -0.0436 %     1.511808 V  6     -0.760 %
 =========  ====  =============  ==============  ============  ==========  ====  ========
 
-The worst part of the whole sweep is ff_hot part 712, at -0.768 %, which leaves 0.73 % of the
+The worst part of the whole sweep is tt part 44, at -0.762 %, which leaves 0.74 % of the
 window. Before trim, the readings lie this far from 1.5 V:
 
 =========  =========  ==========  ==================
 Corner     Mean       Sigma       Range
 =========  =========  ==========  ==================
-tt         +0.150 %   0.337 %     -0.908 to +1.344 %
-ss_cold    +0.042 %   0.325 %     -1.212 to +1.043 %
-ff_hot     +0.259 %   0.334 %     -0.772 to +1.184 %
-All        +0.151 %   0.344 %     -1.212 to +1.344 %
+tt         +0.185 %   0.318 %     -0.812 to +1.307 %
+ss_cold    +0.054 %   0.303 %     -1.112 to +0.985 %
+ff_hot     +0.320 %   0.315 %     -0.653 to +1.189 %
+All        +0.186 %   0.330 %     -1.112 to +1.307 %
 =========  =========  ==========  ==================
 
 The trim codes chosen are given below. Other stands for codes 0 to 4 and 12 to 15 and for parts
@@ -131,13 +133,13 @@ with no code.
 =========  ====  ====  ====  ====  ====  ====  ====  =====
 Corner     5     6     7     8     9     10    11    Other
 =========  ====  ====  ====  ====  ====  ====  ====  =====
-tt         1     36    342   502   118   1     0     0
-ss_cold    0     13    248   564   166   9     0     0
-ff_hot     0     72    455   405   67    1     0     0
-All        1     121   1045  1471  351   11    0     0
+tt         1     37    375   499   87    1     0     0
+ss_cold    0     10    253   584   150   3     0     0
+ff_hot     0     91    508   372   29    0     0     0
+All        1     138   1136  1455  266   4     0     0
 =========  ====  ====  ====  ====  ====  ====  ====  =====
 
-Codes 6 to 9 cover 99.6 % of the parts, and no part needs a code below 5 or above 10.
+Codes 6 to 9 cover 99.8 % of the parts, and no part needs a code below 5 or above 10.
 
 Limits of the sweep
 -------------------
