@@ -11,7 +11,7 @@ symmetrical OTA with three current mirrors compares a tap of the output divider 
 platform's 1.2 V reference. It drives the gate of a PMOS pass device (67 fingers of
 pfet_01v8_lvt) through a PMOS source follower, which keeps the OTA's high output resistance away
 from the pass gate's capacitance. The external capacitor sets the dominant pole. A static RANGE
-pin selects eco bias (5.99 uA of quiescent current at tt) or fast bias (23.25 uA at tt), as the
+pin selects eco bias (5.98 uA of quiescent current at tt) or fast bias (23.25 uA at tt), as the
 electrical characteristics give them (datasheet, iq), and a static 4-bit trim bus moves the output
 in steps of 0.483 to 0.518 % (sign-off, trim_step_min and trim_step_max). The macro contains no
 logic.
@@ -193,7 +193,7 @@ column names the run that made the figure:
      - code 8, 9 uA and 1.1 mA, both speeds
      -
      - 4.00
-     - 11.16
+     - 11.34
      - mV
      - sign-off, function_typical and function_corners
    * - Output spread before trim
@@ -233,58 +233,58 @@ column names the run that made the figure:
      - datasheet, trim_sweep
    * - Quiescent current, eco
      - no load, VIN and IBIAS together
-     - 5.89
-     - 5.99
-     - 7.08
+     - 5.90
+     - 5.98
+     - 6.56
      - uA
      - datasheet, iq
    * - Quiescent current, fast
      - no load, VIN and IBIAS together
-     - 23.15
+     - 22.83
      - 23.25
-     - 23.70
+     - 23.25
      - uA
      - datasheet, iq
    * - Output at no load
      - both speeds
      - 1.4991
      - 1.5052
-     - 1.5137
+     - 1.5146
      - V
      - datasheet, iq
    * - Output error at no load, settled
      - both speeds
      -
      -
-     - 13.7
+     - 14.6
      - mV
      - sign-off, noload_settled
    * - Output error at no load, settled
      - both speeds, fs, 85 C, 1.95 V
      -
      -
-     - 16.7
+     - 18.6
      - mV
      - skew, noload_settled_skew
    * - Output error 0.9 and 1.9 ms after a power-up into no load
      - VIN from 0 in 50 us, 0.47 and 1 uF, both speeds
      -
      -
-     - 13.8
+     - 14.8
      - mV
      - sign-off, noload_start
    * - Output error 0.9 and 1.9 ms after a power-up into no load
      - as above, fs, 85 C, 1.95 V
      -
      -
-     - 17.3
+     - 20.3
      - mV
      - skew, noload_start_skew
    * - Output sink current, follower cut off
      - VOUT = 1.5 V, both speeds
-     - 19.5
+     - 23.1
      -
-     - 113.8
+     - 93.2
      - uA
      - sink, sink_on
    * - Output in dropout
@@ -317,7 +317,7 @@ column names the run that made the figure:
      - sign-off, phase_margin_capacitor
    * - Phase margin
      - 0, 1 and 9 uA, 1 uF, ESR 10 and 300 mOhm, both speeds
-     - 88.3
+     - 87.6
      -
      -
      - deg
@@ -415,7 +415,7 @@ column names the run that made the figure:
      - datasheet, noise
 
 The sign-off rows of the quiescent current (iq_eco and iq_fast) hold at tt only, where they read
-5.99 uA and 23.25 uA. The datasheet's iq run repeats the same testbench at every corner, and the
+5.98 uA and 23.25 uA. The datasheet's iq run repeats the same testbench at every corner, and the
 skew configuration at its two crossings (skew, iq). The second column of currents comes from the
 same testbench on a copy of the netlist without the output sink (``signoff sim signoff/torva.toml
 iq --corner tt,ss_cold,ff_hot``). At tt and ss_cold the difference is the sink's detector
@@ -436,7 +436,7 @@ sink's.
      - Output at no load (V)
    * - tt
      - eco
-     - 5.99
+     - 5.98
      - 5.93
      - 0.06
      - 1.5052
@@ -444,44 +444,44 @@ sink's.
      - fast
      - 23.25
      - 23.11
-     - 0.14
+     - 0.13
      - 1.5019
    * - ss_cold
      - eco
-     - 5.89
+     - 5.90
      - 5.85
-     - 0.04
+     - 0.05
      - 1.5008
    * - ss_cold
      - fast
-     - 23.15
+     - 23.17
      - 23.05
-     - 0.10
+     - 0.12
      - 1.4991
    * - ff_hot
      - eco
-     - 7.08
+     - 6.56
      - 3.53
-     - 3.55
-     - 1.5137
+     - 3.03
+     - 1.5146
    * - ff_hot
      - fast
-     - 23.70
+     - 22.83
      - 11.50
-     - 12.21
-     - 1.5078
+     - 11.33
+     - 1.5086
    * - fs, 85 C, 1.95 V
      - eco
-     - 12.56
+     - 11.74
      -
      -
-     - 1.5167
+     - 1.5186
    * - fs, 85 C, 1.95 V
      - fast
-     - 30.23
+     - 28.70
      -
      -
-     - 1.5103
+     - 1.5119
    * - sf, 0 C, 1.7 V
      - eco
      - 6.20
@@ -681,7 +681,7 @@ configuration).
    * - torva_pass
      - 886
    * - torva_sink
-     - 2462
+     - 2488
 
 .. image:: layout_torva_ota.png
 

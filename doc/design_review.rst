@@ -91,7 +91,7 @@ Plan review
      - minor
      - Every leg is counted. The budget is 5.15 uA in eco. In fast the follower now takes 4 uA in
        place of 8 uA, which brings the fast budget to 23.3 uA.
-     - iq: 5.99 uA in eco and 23.2 uA in fast at tt, with the eco follower at 1.6 uA and the
+     - iq: 5.98 uA in eco and 23.2 uA in fast at tt, with the eco follower at 1.6 uA and the
        output sink, which drains the power-up overshoot below.
 
 Second review of the plan
@@ -141,7 +141,7 @@ ratios only. No branch was added and no block's job changed, so the plan was not
        and its fast current is 4 uA in place of 8 uA, which keeps the OTA output above its sink's
        saturation voltage at ss_cold. The four attempts are in the design failures.
      - loop, dc_gain_db at 9 uA in eco: 58.7 dB at ff_hot against 63.3 dB at tt. function_corners
-       11.16 mV (the start into 9 uA), undershoot_fast 3.27 mV.
+       11.34 mV (the start into 9 uA), undershoot_fast 3.27 mV.
    * - The load-step undershoot is no droop. In every run the lowest output equals the loaded
        output, so the figure is the static load regulation.
      - minor
@@ -194,7 +194,7 @@ ranges (signoff/crossings.toml, recorded in the crossings document).
      - The pass device is L = 0.6 um with 67 fingers in place of L = 0.5 um with 50. It leaks
        6.1 uA there, and the phase margin cost is 4.3 deg (63.5 against 59.2 deg at tt, eco,
        1.1 mA, 10 mOhm, with the pass device still schematic).
-     - regulation_skew in signoff/torva_skew.toml: 14.5 mV at fs_85c_1v95 in eco.
+     - regulation_skew in signoff/torva_skew.toml: 15.0 mV at fs_85c_1v95 in eco.
    * - At sf and 0 C the pass device carries 0.93 mA at VSG = 0.8 V and VSD = 0.2 V, below the
        1.43 mA that the plan asks for at ss. At 1.7 V in fast the OTA output falls to 0.12 V.
      - minor
@@ -231,7 +231,7 @@ Block findings
      - minor
      - The output sink takes the leakage once the follower cuts off (Review of the steps beyond
        the specification, finding 18).
-     - iq, noload_settled: 13.7 mV at ff_hot in eco.
+     - iq, noload_settled: 14.6 mV at ff_hot in eco.
    * - At ff_hot in eco the buffer's mirror diode sits at 1.72 V, above the compliance window of
        0.9 to 1.5 V assumed for the bias block's IBUF sink.
      - minor
@@ -279,7 +279,7 @@ while running, or the 300 mOhm ESR at power-up.
        fifteen, so the eco follower ran at 1.8 uA and the fast one at 4 uA. With the output sink
        the buffer sink has eight eco and twelve fast units (eco follower at 1.6 uA). The attempts
        are in the design failures.
-     - powerup, a fourth start into 9 uA with a 0.2 us step ceiling: function_corners 11.16 mV at
+     - powerup, a fourth start into 9 uA with a 0.2 us step ceiling: function_corners 11.34 mV at
        ff_hot in eco. The crossings run read 18.3 mV at fs_85c_1v95 in eco with the follower at
        1.8 uA, and it was not repeated.
 
@@ -290,7 +290,7 @@ The drawn core, the model and the datasheet were read again after the specificat
 the plan's steps beyond it (no minimum load, the capacitor range, the whole macro drawn, the
 model's supply path and circuit fault 3) were given, with the specification and the design as
 built, to a reviewer with no part in them. Its findings are numbered as in the plan's review. The
-figures in the last column come from ``signoff run signoff/torva.toml`` (9 min on five workers)
+figures in the last column come from ``signoff run signoff/torva.toml`` (7.5 min on five workers)
 and ``signoff run signoff/torva_skew.toml`` on the extracted blocks, unless the row names another
 run.
 
@@ -316,8 +316,8 @@ run.
      - serious
      - torva_sink, a sink on VOUT driven from the loop. A replica of the follower detects the
        follower's cut-off, and its shortfall drives eight NMOS sinks.
-     - iq, noload_settled: 13.7 mV at ff_hot in eco. noload_settled_skew: 16.7 mV at
-       fs_85c_1v95 in eco. sink_on in signoff/torva_sink.toml: 19.5 uA at ss_cold in eco.
+     - iq, noload_settled: 14.6 mV at ff_hot in eco. noload_settled_skew: 18.6 mV at
+       fs_85c_1v95 in eco. sink_on in signoff/torva_sink.toml: 23.1 uA at ss_cold in eco.
    * - (19) The model's supply path. On a line step at tt (eco, 1.1 mA, 100 mOhm) the model moved
        0.24 mV and the transistors 2.34 mV, because the model's OTA output follows VIN exactly.
      - serious
@@ -333,7 +333,7 @@ run.
      - minor
      - fs_85c_1v95 has high resistors and capacitors, and sf_0c_1v70 low ones, which lowers the
        divider's load at the leaky corner and the pass gate's load at the weak one.
-     - noload_settled_skew and noload_start_skew: 16.7 and 17.3 mV at fs_85c_1v95 in eco.
+     - noload_settled_skew and noload_start_skew: 18.6 and 20.3 mV at fs_85c_1v95 in eco.
    * - (22) The datasheet's description gave the eco quiescent current as about 5 uA, against
        6.12 uA in its own table.
      - minor
@@ -353,10 +353,10 @@ run.
        divider drained it, and it read 44.6 mV high at 0.9 ms and was still rising.
      - serious
      - The sink drains the overshoot as well as the leakage, because the follower is cut off
-       while the output is high. Its drive diode is l = 16 um, so it takes 19 to 114 uA once on
+       while the output is high. Its drive diode is l = 16 um, so it takes 23 to 93 uA once on
        (the design failures, Sink too weak for the power-up overshoot).
-     - noload, noload_start (0.9 and 1.9 ms, 0.47 and 1 uF, both speeds): 13.8 mV at ff_hot,
-       eco, 1 uF. noload_start_skew: 17.3 mV at fs_85c_1v95, eco, 0.47 uF.
+     - noload, noload_start (0.9 and 1.9 ms, 0.47 and 1 uF, both speeds): 14.8 mV at ff_hot,
+       eco, 0.47 uF. noload_start_skew: 20.3 mV at fs_85c_1v95, eco, 0.47 uF.
    * - (25) Circuit fault 3 as first written strapped a switch in the netlist alone, so every row
        ran on the drawn bias mirror and only LVS failed.
      - minor
@@ -386,4 +386,79 @@ run.
      - minor
      - The sink is driven from the loop, so it draws only what the leakage needs at no load. The
        datasheet gives the quiescent current at no load at every corner.
-     - iq: 5.99 uA at tt and 7.08 uA at ff_hot in eco.
+     - Datasheet, iq: 5.98 uA at tt and 6.56 uA at ff_hot in eco, and 11.74 uA at fs, 85 C,
+       1.95 V (``signoff run signoff/torva_skew.toml``).
+
+Review of the output sink
+-------------------------
+
+The output sink was reviewed before the macro is drawn, by a reviewer with no part in its design,
+with the specification and the plan. It read the sink's netlist and layout and ran the regulator's
+testbenches and its own copies of them (with a probe in the sink's VOUT lead, a load of 0 added to
+the trim testbench, and the corners fs, 85 C, 1.95 V and ff, 85 C, 1.7 V added) on the extracted
+blocks, about 190 runs in all, with the sink's drive diode still at l = 8 um. It reported only what
+it could show failing. The resized detector was then run again through the rows it touches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, with today's figure
+   * - The sink conducts in regulation at fs, 85 C, 1.95 V in eco. The trip lay 158 to 243 mV
+       below VIN over 20 mismatch samples (sigma 32.5 mV), because every detector device was of
+       minimum width, and at 9 uA the loop holds the OTA output about 207 mV below VIN. The sink
+       drew 0.52 uA at 9 uA without mismatch and up to 3.86 uA over 10 samples.
+     - medium
+     - The detector's mirror units are w = 0.63 um, l = 6 um in place of 0.42 um and 4 um, which
+       halves the trip spread. It is not closed, because at that corner the pass device is nearly
+       off at 9 uA and the OTA output sits near the trip whatever the spread. A trip moved further
+       from VIN drained the power-up overshoot too slowly there (attempts in the design
+       failures).
+     - Review runs with 20 mismatch samples at fs, 85 C, 1.95 V (outside CI): trip sigma
+       15.3 mV, and at 9 uA 15 samples under 1.7 nA and 5 at 0.27 to 0.55 uA. At 30 uA at most
+       0.32 nA.
+   * - The load-step testbench gives no figure at fs, 85 C, 1.95 V, because the output needs 466 us
+       (eco) and 356 us (fast) to return within 1 mV after the release, past the testbench's
+       window. The loop's gain at no load there is 45.3 dB in eco.
+     - medium
+     - None in this cut. The corner lies outside the specification's three, and the undershoot
+       itself (6.59 mV in fast and 7.65 mV in eco, from the run's log) is inside both limits. It
+       is the light-load regime of the first cut's review, at the leakiest corner.
+     - Review run of the load-step testbench at fs_85c_1v95 with a 3 ms window (outside CI).
+   * - Accuracy at no load at fs, 85 C, 1.95 V under mismatch. The worst trimmed output over
+       10 samples was 1.363 % from 1.5 V (20.4 mV), against 0.82 % at 9 uA and above.
+     - medium
+     - The tighter trip spread above removes the late-tripping tail that set it. Not run again
+       after the resize.
+     - Review run of the trim testbench with a load of 0, 10 samples (outside CI).
+   * - sink_on missed under mismatch at ss_cold, where the sink is not needed. The least of
+       20 samples was 8.26 uA in eco against the row's 9 uA.
+     - low
+     - The drive diode at l = 16 um doubled the sink current, for the power-up at fs, 85 C.
+     - sink_on in signoff/torva_sink.toml: 23.1 uA at ss_cold in eco, without samples.
+   * - The current that the macro takes when VOUT is held above its set point was not given.
+     - low
+     - The datasheet gives the sink's current with the follower cut off, which is what a source
+       holding VOUT high draws.
+     - Datasheet, output sink current (sink, sink_on).
+   * - signoff/pending still listed iq_eco_stretch as missed at 6.12 uA, and the bias mirror's
+       comment gave the eco follower 1.8 uA.
+     - low
+     - The pending row is gone and the comment gives 1.6 uA.
+     - iq_eco_stretch: 5.98 uA at tt.
+
+The reviewer found no fault in these runs, on the design with the drive diode at l = 8 um: the
+loop across the sink's handover at fs, 85 C, 1.95 V in eco at 0, 2, 4 and 9 uA with 0.47 and 1 uF
+(phase margin 89.0 to 90.3 deg, one crossing), the loop at 0.47 uF at 0, 1 and 9 uA at ff_hot and
+fs (88.8 to 90.1 deg), load steps from 1.1 mA to 0 and back with 0.47 uF (no ringing, the output
+never above its settled no-load level), line steps at no load with 0.47 uF at ff, 85 C, 1.7 V and
+fs (at most 3.56 mV), line_step at 0.47 uF and 300 mOhm (1.86 to 3.16 mV), RANGE switched at no
+load (no overshoot), power-up into no load with 2.2 uF (0.64 to 17.2 mV), VIN at 1.5 V with VOUT
+held at 1.4 to 1.5 V (at most 0.7 nA of sink current), the sink's off current over 20 samples
+(at most 1.16 nA), and the trip at tt over 20 samples (401 to 487 mV below VIN, against 697 mV in
+regulation at no load). It did not run the whole macro extracted, DRC and LVS of the sink, start-up
+or load steps with mismatch, mismatch in fast at fs, the sf, 0 C, 1.7 V corner, trim codes 0 and
+15, slow VIN ramps, VOUT above VIN, disturbances on the OTA output or IBUF, or the model.

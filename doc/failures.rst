@@ -244,7 +244,7 @@ about 30 mV/ms with the sink fully on, and read 1.5294 V at 0.9 ms, 29.4 mV from
 22.5 mV (``signoff sim signoff/torva_skew.toml iq noload``, extracted blocks). A drive diode at
 l = 4 um, tried in a copy of that run's netlist, made it worse (43.1 mV), because a shorter diode
 lowers the mirror ratio. At l = 16 um the sink takes 19 to 114 uA with the replica cut off
-(``signoff run signoff/torva_sink.toml``), and the same run reads 17.3 mV.
+(``signoff run signoff/torva_sink.toml``), and the skew run then read 17.3 mV.
 
 Phase margin at 0.47 uF
 -----------------------
@@ -265,3 +265,26 @@ Before the output sink, the eco follower ran at 1.8 uA (nine buffer sink units) 
 the pass gate in time at power-up into 9 uA, and iq_eco_stretch read 6.12 uA against 6 uA. With
 the sink draining what the follower leaves at power-up, the buffer sink has eight eco units and
 twelve fast units, so the eco follower runs at 1.6 uA and the fast one stays at 4 uA.
+
+Sink trip spread at fs, 85 C
+----------------------------
+
+With every detector device at w = 0.42 um the sink's trip lay 158 to 243 mV below VIN at fs, 85 C
+and 1.95 V over 20 mismatch samples (sigma 32.5 mV), while a 9 uA load holds the OTA output about
+207 mV below VIN there, so some parts sank up to 3.86 uA in regulation. Larger devices cut the
+spread but moved the trip towards VIN, which left the power-up overshoot less time to drain. The
+figures below come from the sink testbench and an operating point with a probe in the sink's lead,
+each with 20 samples at that corner, and from ``signoff sim`` of the no-load testbenches.
+
+==========================================  ===========  ================================  ======================
+Detector sizes                              Trip sigma   Sink current at 9 uA              Worst no-load start
+==========================================  ===========  ================================  ======================
+units w = 0.42 l = 4, replica w = 0.42      32.5 mV      up to 3.86 uA (10 samples)        17.3 mV (fs, 0.47 uF)
+units w = 1.26 l = 12, replica w = 1.68     12.8 mV      at most 0.28 nA                   26.96 mV (ff_hot)
+units w = 0.84 l = 8, replica w = 0.42      16.3 mV      at most 0.87 nA                   25.81 mV (fs, 0.47 uF)
+units w = 0.63 l = 6, replica w = 0.42      15.3 mV      5 samples at 0.27 to 0.55 uA      20.34 mV (fs, 0.47 uF)
+==========================================  ===========  ================================  ======================
+
+The last is the design. The replica keeps the follower's l = 1.2 um, and at w = 0.42 um it alone
+gives about 14 mV of the spread. At this corner the pass device is nearly off at 9 uA, so the OTA
+output sits close to the trip whatever the spread, and some current in the sink there remains.

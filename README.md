@@ -3,7 +3,7 @@
 Torva is a 1.5 V low-dropout regulator hard macro for the always-on domain of a microcontroller on
 SKY130. It runs from a 1.7 to 1.95 V battery rail between 0 and 85 C, supplies 0 to 1.1 mA into
 an external capacitor of 0.47 to 2.2 uF effective (1 uF nominal, ESR 10 to 300 mOhm), and draws
-5.99 uA in eco bias at tt. A symmetrical three-current-mirror OTA compares a tap of the output
+5.98 uA in eco bias at tt. A symmetrical three-current-mirror OTA compares a tap of the output
 divider with the 1.2 V platform reference and drives the gate of a PMOS pass device through a PMOS
 source follower, which keeps the OTA's high output resistance away from the pass gate's
 capacitance. A static RANGE pin selects eco or fast bias, and a static 4-bit trim bus moves the
@@ -13,7 +13,7 @@ At no load the pass device can leak more than the divider draws, at the fast and
 the output would rise. The output sink (torva_sink) holds a replica of the follower, fed like it
 from the buffer's bias, with its gate on the OTA output. Once the OTA output rises far enough to
 cut the follower off, the replica's current falls below two thirds of its own, and the shortfall
-drives eight NMOS sinks on VOUT, which take 19.5 to 113.8 uA when fully on (sink_on, below). In
+drives eight NMOS sinks on VOUT, which take 23.1 to 93.2 uA when fully on (sink_on, below). In
 regulation the sink is off, and its detector draws 0.06 uA in eco and 0.14 uA in fast at tt (the
 datasheet's quiescent current table). It also drains the overshoot of a power-up into no load.
 
@@ -55,17 +55,17 @@ Figures from `make signoff` (`signoff run` on every configuration in the Makefil
 ss_cold and ff_hot corners of signoff/corners.toml. The OTA, buffer, bias mirror, pass device and
 output sink are simulated from their extracted layouts (capacitance only) and the divider from its
 schematic. signoff labels these rows "met on the schematic" because the divider is not drawn. The
-worst figure of every corner and condition is given, from `signoff run signoff/torva.toml` (9 min
+worst figure of every corner and condition is given, from `signoff run signoff/torva.toml` (7.5 min
 on five workers).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_typical | at most 22.5 mV | 4.00 mV | tt, eco | met |
-| function_corners | at most 22.5 mV | 11.16 mV | ff_hot, eco, start into 9 uA | met |
+| function_corners | at most 22.5 mV | 11.34 mV | ff_hot, eco, start into 9 uA | met |
 | accuracy_trimmed | at most 1.5 % | 0.66 % | ff_hot, mismatch sample 17 | met |
 | untrimmed_spread (reported) | none | 3 sigma from -0.90 to +1.25 % | | measured |
-| iq_eco | at most 10 uA | 5.99 uA | tt | met |
-| iq_eco_stretch | at most 6 uA | 5.99 uA | tt | met (stretch) |
+| iq_eco | at most 10 uA | 5.98 uA | tt | met |
+| iq_eco_stretch | at most 6 uA | 5.98 uA | tt | met (stretch) |
 | iq_fast | at most 40 uA | 23.2 uA | tt | met |
 | dropout | at least 1.47 V | 1.4954 V | ss_cold, fast, 0 C | met |
 | phase_margin | at least 45 deg | 69.2 deg | ss_cold, eco, 1.1 mA, 10 mOhm | met |
@@ -76,9 +76,9 @@ on five workers).
 | trim_step_max | at most 0.8 % | 0.518 % | ff_hot | met |
 | trim_step_min | at least 0.25 % | 0.483 % | ff_hot | met |
 | trim_ratio | at most 0.15 % | 0.0047 % | ff_hot | met |
-| noload_settled | at most 22.5 mV | 13.7 mV | ff_hot, eco | met |
-| noload_start | at most 22.5 mV | 13.8 mV | ff_hot, eco, 1 uF | met |
-| phase_margin_light | at least 45 deg | 88.3 deg | ff_hot, fast, 1 uA, 10 mOhm | met |
+| noload_settled | at most 22.5 mV | 14.6 mV | ff_hot, eco | met |
+| noload_start | at most 22.5 mV | 14.8 mV | ff_hot, eco, 0.47 uF | met |
+| phase_margin_light | at least 45 deg | 87.6 deg | ff_hot, fast, 1 uA, 10 mOhm | met |
 | phase_margin_capacitor | at least 45 deg | 47.3 deg | tt, eco, 1.1 mA, 10 mOhm, 0.47 uF | met |
 
 The power-up testbench starts four times, three times at 1.1 mA and once into 9 uA from the first
@@ -104,7 +104,7 @@ full rules) and LVS, and ends SIGNOFF PASS.
 | torva_bias | bias_iota_spread | at most 2 % | 0.40 % (ss_cold, eco) | 10365 um2 |
 | torva_bias | bias_iota_fast | 1.26 to 1.54 uA | 1.402 to 1.415 uA | |
 | torva_pass | pass_on | at least 1.43 mA | 1.48 mA (ss_cold) | 886 um2 |
-| torva_sink | sink_on | at least 9 uA | 19.5 uA (ss_cold, eco) | 2462 um2 |
+| torva_sink | sink_on | at least 9 uA | 23.1 uA (ss_cold, eco) | 2488 um2 |
 
 Four faults are planted as patches in tests/faults/, each applied by signoff to a copy of the
 project. Swapping the OTA inputs at the top level fails function_typical, and leaving out the diode
@@ -122,8 +122,8 @@ passives against transistors, and the skewed corners), as the crossings document
 current, and at sf and 0 C with low resistors it carries least. Both cases are rows of
 signoff/torva_skew.toml, which CI runs. In `signoff run signoff/torva_skew.toml` the settled
 output at 9 uA and 1.1 mA is at worst 16.0 mV from 1.5 V (sf, 0 C, 1.7 V, fast), the dropout
-output 1.4840 V, the settled output at no load 16.7 mV and the output after a power-up into no
-load 17.3 mV (both fs, 85 C, 1.95 V, eco, the latter with 0.47 uF).
+output 1.4840 V, the settled output at no load 18.6 mV and the output after a power-up into no
+load 20.3 mV (both fs, 85 C, 1.95 V, eco, the latter with 0.47 uF).
 
 The product datasheet in doc/ gives the electrical characteristics at every corner, with the run
 that made each figure, and the typical curves, which `make datasheet` draws.
