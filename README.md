@@ -197,7 +197,7 @@ pending list.
 | `make model` | compiles model/torva.va into build/model/torva.osdi with OpenVAF |
 | `make figures` | redraws the layout pictures in doc/ |
 | `make datasheet` | installs numpy and matplotlib, draws the layouts, runs the datasheet testbenches of signoff/datasheet.toml one at a time at tt, ss_cold and ff_hot, prints their figures and redraws the datasheet curves in doc/ (about 8 minutes on one core) |
-| `make yield` | installs numpy, draws the layouts, builds the model, runs the mismatch spread and the model cards of signoff/yield.toml, then trims and holds 1000 model parts at each of tt, ss_cold and ff_hot and prints the trim yield, the worst part and the code histogram (about 13 to 16 minutes on two cores) |
+| `make yield` | installs numpy, draws the layouts, builds the model, runs the mismatch spread and the model cards of signoff/yield.toml, then trims and holds 1000 model parts at each of tt, ss_cold and ff_hot and prints the trim yield, the worst part and the code histogram (about 12 to 16 minutes on two cores) |
 
 `make test` is what CI runs (`.ci/run`). On 8 cores a whole `.ci/run` in a fresh clone took 5 minutes
 31 seconds, 244 s of it in the rows of signoff/torva.toml. signoff/crossings.toml
