@@ -16,13 +16,28 @@ xu9 n8 n9 GND torva_trim_unit
 xu10 n9 bottom GND torva_trim_unit
 .ends torva_trim_string10
 
+.subckt torva_trim_dummies13 GND
+xd1 GND GND GND torva_trim_unit
+xd2 GND GND GND torva_trim_unit
+xd3 GND GND GND torva_trim_unit
+xd4 GND GND GND torva_trim_unit
+xd5 GND GND GND torva_trim_unit
+xd6 GND GND GND torva_trim_unit
+xd7 GND GND GND torva_trim_unit
+xd8 GND GND GND torva_trim_unit
+xd9 GND GND GND torva_trim_unit
+xd10 GND GND GND torva_trim_unit
+xd11 GND GND GND torva_trim_unit
+xd12 GND GND GND torva_trim_unit
+xd13 GND GND GND torva_trim_unit
+.ends torva_trim_dummies13
+
 .subckt torva_trim_mux IN0 IN1 SEL SELB OUT VOUT GND
 * minimum devices, the tree carries no dc current and measures 73 kohm at tt
 xn0 IN0 SELB OUT GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp0 IN0 SEL OUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn1 IN1 SEL OUT GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp1 IN1 SELB OUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cw_out OUT GND 1f
 .ends torva_trim_mux
 
 .subckt torva_trim_inverter IN OUT VOUT GND
@@ -105,25 +120,24 @@ xmux3_0 sel2_0 sel2_1 TRIM2 trim2_b sel3_0 VOUT GND torva_trim_mux
 xmux3_1 sel2_2 sel2_3 TRIM2 trim2_b sel3_1 VOUT GND torva_trim_mux
 xmux4 sel3_0 sel3_1 TRIM3 trim3_b FB VOUT GND torva_trim_mux
 
-* wire estimates
-cw_trim0_b trim0_b GND 3f
-cw_trim1_b trim1_b GND 2f
-cw_trim2_b trim2_b GND 2f
-cw_trim3_b trim3_b GND 2f
-cw_tap0 tap0 GND 2f
-cw_tap1 tap1 GND 2f
-cw_tap2 tap2 GND 2f
-cw_tap3 tap3 GND 2f
-cw_tap4 tap4 GND 2f
-cw_tap5 tap5 GND 2f
-cw_tap6 tap6 GND 2f
-cw_tap7 tap7 GND 2f
-cw_tap8 tap8 GND 2f
-cw_tap9 tap9 GND 2f
-cw_tap10 tap10 GND 2f
-cw_tap11 tap11 GND 2f
-cw_tap12 tap12 GND 2f
-cw_tap13 tap13 GND 2f
-cw_tap14 tap14 GND 2f
-cw_tap15 tap15 GND 2f
+* drawn dummies, both heads and the body on gnd: a row above and below the array
+* and one unit at each end of the five active rows
+xdummy_top1 GND torva_trim_dummies13
+xdummy_top2 GND torva_trim_dummies13
+xdummy_top3 GND torva_trim_dummies13
+xdummy_top4 GND torva_trim_dummies13
+xdummy_bottom1 GND torva_trim_dummies13
+xdummy_bottom2 GND torva_trim_dummies13
+xdummy_bottom3 GND torva_trim_dummies13
+xdummy_bottom4 GND torva_trim_dummies13
+xdummy_end1 GND GND GND torva_trim_unit
+xdummy_end2 GND GND GND torva_trim_unit
+xdummy_end3 GND GND GND torva_trim_unit
+xdummy_end4 GND GND GND torva_trim_unit
+xdummy_end5 GND GND GND torva_trim_unit
+xdummy_end6 GND GND GND torva_trim_unit
+xdummy_end7 GND GND GND torva_trim_unit
+xdummy_end8 GND GND GND torva_trim_unit
+xdummy_end9 GND GND GND torva_trim_unit
+xdummy_end10 GND GND GND torva_trim_unit
 .ends torva_trim

@@ -9,7 +9,7 @@ GRID = 0.005
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
-    "met2": (69, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "met2": (69, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "polyres": (66, 13), "rpm": (86, 20),
     "met1_label": (68, 5), "met2_label": (69, 5),
 }
 
@@ -420,12 +420,231 @@ def sink(layout):
     return sheet.cell
 
 
+# divider string, by snake position: the upper section at both ends of the snake, the taps in
+# the middle of the middle row, the lower section between them
+TRIM_ROWS, TRIM_COLUMNS = 5, 50
+TRIM_CUTS = {(20, 21), (116, 117), (132, 133), (228, 229)}
+UNIT_PITCH, UNIT_WIDTH, UNIT_BODY, UNIT_HEAD = 0.56, 0.35, 5.06, 2.08
+ROUTE_PITCH = 0.46
+
+
+def trim(layout):
+    sheet = Sheet(layout, "torva_trim")
+    ground, supply = ("GND", "GND", "GND", "s"), ("VOUT", "VOUT", "VOUT", "s")
+
+    # tree: one row per stage and polarity, the tap stage next to the divider's taps
+    first_n, first_p, later_n, later_p = [], [], [], []
+    for j in range(8):
+        first_n += [(f"tap{2 * j}", "trim0_b", f"sel1_{j}", None), (f"tap{2 * j + 1}", "TRIM0", f"sel1_{j}", None)]
+        first_p += [(f"tap{2 * j}", "TRIM0", f"sel1_{j}", None), (f"tap{2 * j + 1}", "trim0_b", f"sel1_{j}", None)]
+    for stage, count in ((2, 4), (3, 2), (4, 1)):
+        for j in range(count):
+            out = "FB" if stage == 4 else f"sel{stage}_{j}"
+            low, high = f"sel{stage - 1}_{2 * j}", f"sel{stage - 1}_{2 * j + 1}"
+            select, inverse = f"TRIM{stage - 1}", f"trim{stage - 1}_b"
+            later_n += [(low, inverse, out, None), (high, select, out, None)]
+            later_p += [(low, select, out, None), (high, inverse, out, None)]
+    inverters_n = [("GND", f"TRIM{k}", f"trim{k}_b", None) for k in range(4)]
+    inverters_p = [("VOUT", f"TRIM{k}", f"trim{k}_b", None) for k in range(4)]
+
+    n_rows = [([ground] + later_n + inverters_n + [ground], 0.42, 0.15, False),
+              ([ground] + first_n + [ground], 0.42, 0.15, False)]
+    n_box = stack(sheet, 0, 0, n_rows, "n", "GND")
+
+    # the divider's tap wires pass between the two stacks
+    row_gaps = [0.8, 0.8, 4.0, 4.0, 0.8, 0.8]
+    pitch = UNIT_BODY + 2 * UNIT_HEAD
+    middle_top = n_box[3] + 0.73
+    bottoms = {2: middle_top - UNIT_BODY}
+    for row in range(1, -2, -1):
+        bottoms[row] = bottoms[row + 1] + pitch + row_gaps[row + 1]
+    for row in range(3, 6):
+        bottoms[row] = bottoms[row - 1] - pitch - row_gaps[row]
+    band = [middle_top + 0.4 + ROUTE_PITCH * k for k in range(17)]
+
+    p_floor = band[-1] + 1.0
+    p_rows = [([supply] + first_p + [supply], 0.42, 0.35, True),
+              ([supply] + later_p + [supply], 0.42, 0.35, True),
+              ([supply] + inverters_p + [supply], 0.42, 0.35, False)]
+    p_box = stack(sheet, 0, p_floor, p_rows, "p", "VOUT")
+
+    # columns -1 and TRIM_COLUMNS are dummies, rows -1 and TRIM_ROWS too
+    width = (TRIM_COLUMNS + 2) * UNIT_PITCH + 3.2
+    x0 = min(n_box[0], p_box[0]) - GROUP_SPACE - RING - width
+
+    def column_x(column):
+        return x0 + 1.1 + (column + 1) * UNIT_PITCH + UNIT_WIDTH / 2
+
+    def head(row, side):
+        if side == "top":
+            low = bottoms[row] + UNIT_BODY
+            return low, low + UNIT_HEAD
+        return bottoms[row] - UNIT_HEAD, bottoms[row]
+
+    def contact_y(row, side):
+        return sum(head(row, side)) / 2
+
+    def gap_y(row):
+        """Middle of the gap below a row."""
+        return (bottoms[row] - UNIT_HEAD + bottoms[row + 1] + UNIT_BODY + UNIT_HEAD) / 2
+
+    def mcon(x, y):
+        sheet.cut("mcon", x, y)
+
+    def vertical(x, y1, y2):
+        sheet.box("met1", x - 0.13, min(y1, y2) - 0.16, x + 0.13, max(y1, y2) + 0.16)
+
+    def horizontal(y, x1, x2):
+        sheet.box("met2", min(x1, x2) - 0.16, y - 0.15, max(x1, x2) + 0.16, y + 0.15)
+
+    def via(x, y):
+        sheet.cut("via", x, y)
+
+    def jumper(row, first, second, side):
+        low, high = head(row, side)
+        x1, x2 = sorted((column_x(first), column_x(second)))
+        sheet.box("li", x1 - UNIT_WIDTH / 2, low, x2 + UNIT_WIDTH / 2, high)
+
+    # units
+    for row in range(-1, TRIM_ROWS + 1):
+        for column in range(-1, TRIM_COLUMNS + 1):
+            x = column_x(column)
+            bottom, top = bottoms[row], bottoms[row] + UNIT_BODY
+            sheet.box("poly", x - UNIT_WIDTH / 2, bottom - UNIT_HEAD, x + UNIT_WIDTH / 2, top + UNIT_HEAD)
+            sheet.box("polyres", x - UNIT_WIDTH / 2, bottom, x + UNIT_WIDTH / 2, top)
+            sheet.box("licon", x - 0.095, top, x + 0.095, top + 2.0)
+            sheet.box("licon", x - 0.095, bottom - 2.0, x + 0.095, bottom)
+            for side in ("top", "bottom"):
+                low, high = head(row, side)
+                sheet.box("li", x - UNIT_WIDTH / 2, low, x + UNIT_WIDTH / 2, high)
+    left, right = column_x(-1) - UNIT_WIDTH / 2, column_x(TRIM_COLUMNS) + UNIT_WIDTH / 2
+    floor, roof = bottoms[TRIM_ROWS] - UNIT_HEAD, bottoms[-1] + UNIT_BODY + UNIT_HEAD
+    for layer, margin in (("rpm", 0.2), ("psdm", 0.2), ("npc", 0.1)):
+        sheet.box(layer, left - margin, floor - margin, right + margin, roof + margin)
+
+    # dummies shorted to ground by the column lines
+    for row in (-1, TRIM_ROWS):
+        for side in ("top", "bottom"):
+            jumper(row, -1, TRIM_COLUMNS, side)
+    for column in (-1, TRIM_COLUMNS):
+        x = column_x(column)
+        vertical(x, contact_y(-1, "top"), contact_y(TRIM_ROWS, "bottom"))
+        for row in range(-1, TRIM_ROWS + 1):
+            for side in ("top", "bottom"):
+                mcon(x, contact_y(row, side))
+
+    # the snake, cut between sections
+    def place(position):
+        row, index = divmod(position, TRIM_COLUMNS)
+        return row, index if row % 2 == 0 else TRIM_COLUMNS - 1 - index
+
+    for position in range(TRIM_ROWS * TRIM_COLUMNS - 1):
+        if (position, position + 1) in TRIM_CUTS:
+            continue
+        row, column = place(position)
+        next_row, next_column = place(position + 1)
+        if row == next_row:
+            jumper(row, column, next_column, "bottom" if position % 2 == 0 else "top")
+        else:
+            # row ends meet on the top heads, over the last unit of the row
+            x = column_x(column)
+            mcon(x, contact_y(row, "top"))
+            mcon(x, contact_y(next_row, "top"))
+            vertical(x, contact_y(row, "top"), contact_y(next_row, "top"))
+
+    # routes between sections, through the gaps and lanes beside the array
+    lane_left = column_x(-1) - 0.7
+    lanes = [column_x(TRIM_COLUMNS) + 0.7 + 0.6 * k for k in range(3)]
+
+    def route(points):
+        """Head contacts joined by met1 stubs and lanes and met2 along the gaps."""
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            if x1 == x2:
+                vertical(x1, y1, y2)
+            else:
+                horizontal(y1, x1, x2)
+
+    def stub(row, column, side, track_y):
+        x, y = column_x(column), contact_y(row, side)
+        mcon(x, y)
+        vertical(x, y, track_y)
+        via(x, track_y)
+        return x
+
+    # upper section, end of row 0 to the end of row 4
+    top_track, low_track = gap_y(0) + ROUTE_PITCH / 2, gap_y(3)
+    start = stub(0, 20, "bottom", top_track)
+    end = stub(4, 49, "top", low_track)
+    route([(start, top_track), (lanes[0], top_track), (lanes[0], low_track), (end, low_track)])
+    for y in (top_track, low_track):
+        via(lanes[0], y)
+
+    # upper section into the taps, also tap0
+    bottom_track, middle_track = gap_y(4) - ROUTE_PITCH / 2, gap_y(2) - ROUTE_PITCH
+    start = stub(4, 29, "bottom", bottom_track)
+    end = stub(2, 17, "bottom", middle_track)
+    route([(start, bottom_track), (lanes[2], bottom_track), (lanes[2], band[0])])
+    horizontal(middle_track, end, lanes[2])
+    for y in (bottom_track, middle_track, band[0]):
+        via(lanes[2], y)
+
+    # last tap unit back to the lower section in row 2
+    track = gap_y(2)
+    stub(2, 32, "bottom", track)
+    stub(2, 16, "bottom", track)
+    horizontal(track, column_x(16), column_x(32))
+
+    # lower section, row 0 to row 2
+    upper, lower = gap_y(0) - ROUTE_PITCH / 2, gap_y(2) + ROUTE_PITCH
+    start = stub(0, 21, "bottom", upper)
+    end = stub(2, 33, "bottom", lower)
+    route([(start, upper), (lanes[1], upper), (lanes[1], lower), (end, lower)])
+    for y in (upper, lower):
+        via(lanes[1], y)
+
+    # bottom of the string to the dummy line
+    track = gap_y(4) + ROUTE_PITCH / 2
+    stub(4, 28, "bottom", track)
+    horizontal(track, column_x(-1), column_x(28))
+    via(column_x(-1), track)
+
+    # top of the string down the left lane to the band
+    track = gap_y(-1)
+    start = stub(0, 0, "top", track)
+    route([(start, track), (lane_left, track), (lane_left, band[16])])
+    via(lane_left, track)
+    via(lane_left, band[16])
+
+    # taps: odd ones from the top jumpers, even ones from the bottom jumpers over the row
+    ring_left, ring_right = lane_left - 0.7, lanes[-1] + 0.7
+    sheet.buses.append(["tap0", band[0], lanes[2] - 0.16, ring_right, [lanes[2]]])
+    for k in range(1, 16):
+        x = (column_x(16 + k) + column_x(17 + k)) / 2
+        y = contact_y(2, "top" if k % 2 else "bottom")
+        mcon(x, y)
+        vertical(x, y, band[k])
+        sheet.buses.append([f"tap{k}", band[k], x - 0.16, ring_right, [x]])
+    sheet.buses.append(["VOUT", band[16], lane_left - 0.16, ring_right, [lane_left]])
+
+    # ground ring around the array, tied to the dummy lines
+    inner = (ring_left, floor - 0.6, ring_right, roof + 0.6)
+    ring(sheet, *inner, "p")
+    for y in (contact_y(-1, "top"), contact_y(TRIM_ROWS, "bottom")):
+        sheet.box("met1", inner[0], y - 0.13, column_x(-1), y + 0.13)
+        sheet.box("met1", column_x(TRIM_COLUMNS), y - 0.13, inner[2], y + 0.13)
+
+    trunks = [f"tap{k}" for k in range(16)] + [f"sel1_{j}" for j in range(8)] + [f"sel2_{j}" for j in range(4)]
+    trunks += ["sel3_0", "sel3_1", "FB", "VOUT"] + [f"TRIM{k}" for k in range(4)] + [f"trim{k}_b" for k in range(4)]
+    finish(sheet, trunks, ["VOUT", "GND", "FB", "TRIM0", "TRIM1", "TRIM2", "TRIM3"])
+    return sheet.cell
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/gds")
     # doc/layout_*.png come from here, with --png doc
     parser.add_argument("--png", help="also write a picture of each cell into this folder")
-    parser.add_argument("cells", nargs="*", default=["torva_buffer", "torva_bias", "torva_ota", "torva_pass", "torva_sink"])
+    parser.add_argument("cells", nargs="*", default=["torva_buffer", "torva_bias", "torva_ota", "torva_pass", "torva_sink", "torva_trim"])
     arguments = parser.parse_args()
 
     pathlib.Path(arguments.out).mkdir(parents=True, exist_ok=True)
@@ -433,7 +652,7 @@ def main():
         layout = db.Layout()
         layout.dbu = 0.001
         cells = {"torva_buffer": buffer, "torva_bias": bias, "torva_ota": ota, "torva_pass": pass_device,
-                 "torva_sink": sink}
+                 "torva_sink": sink, "torva_trim": trim}
         cells[name](layout)
         gds = os.path.join(arguments.out, name + ".gds")
         options = db.SaveLayoutOptions()
