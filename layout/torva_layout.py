@@ -468,6 +468,12 @@ def trim(layout):
               ([supply] + inverters_p + [supply], 0.42, 0.35, False)]
     p_box = stack(sheet, 0, p_floor, p_rows, "p", "VOUT")
 
+    # a 0.15 um gate is narrower than its contact, so every gate contact gets a poly pad
+    poly = db.Region(sheet.cell.begin_shapes_rec(layout.layer(*LAYERS["poly"])))
+    cuts = db.Region(sheet.cell.begin_shapes_rec(layout.layer(*LAYERS["licon"])))
+    pads = cuts.interacting(poly).with_bbox_width(170, False).with_bbox_height(170, False).sized(80)
+    sheet.cell.shapes(layout.layer(*LAYERS["poly"])).insert(pads)
+
     # columns -1 and TRIM_COLUMNS are dummies, rows -1 and TRIM_ROWS too
     width = (TRIM_COLUMNS + 2) * UNIT_PITCH + 3.2
     x0 = min(n_box[0], p_box[0]) - GROUP_SPACE - RING - width
@@ -627,7 +633,7 @@ def trim(layout):
     sheet.buses.append(["VOUT", band[16], lane_left - 0.16, ring_right, [lane_left]])
 
     # ground ring around the array, tied to the dummy lines
-    inner = (ring_left, floor - 0.6, ring_right, roof + 0.6)
+    inner = (ring_left, floor - 1.0, ring_right, roof + 1.0)
     ring(sheet, *inner, "p")
     for y in (contact_y(-1, "top"), contact_y(TRIM_ROWS, "bottom")):
         sheet.box("met1", inner[0], y - 0.13, column_x(-1), y + 0.13)
