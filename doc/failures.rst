@@ -288,3 +288,20 @@ units w = 0.63 l = 6, replica w = 0.42      15.3 mV      5 samples at 0.27 to 0.
 The last is the design. The replica keeps the follower's l = 1.2 um, and at w = 0.42 um it alone
 gives about 14 mV of the spread. At this corner the pass device is nearly off at 9 uA, so the OTA
 output sits close to the trip whatever the spread, and some current in the sink there remains.
+
+Divider layout traps
+--------------------
+
+Four faults held up the first drawn divider, each found by ``signoff extract`` or ``signoff run
+signoff/torva_trim.toml``:
+
+- The shared transistor drawing puts a gate contact on poly only as wide as the gate, so the tree's
+  nfet_01v8 at l = 0.15 um failed Magic's licon.1 and licon.8, which the KLayout deck does not
+  check. The divider's drawing adds a poly pad 0.08 um around every 0.17 um gate contact.
+- KLayout's ``Region.with_bbox_width(a, b)`` takes its second argument as an inverse flag, not as
+  an upper bound, so the first filter for those pads selected nothing without a warning.
+- A p-tap ring 0.6 um outside the resistor array's psdm left 0.275 um between the two psdm shapes
+  against the 0.38 um of psdm.1. The ring sits 1.0 um out.
+- Magic recognises a res_high_po only with poly, the poly resistor marker (66/13), rpm, psdm and
+  npc over its body, and it reports the marker's length as l. The marker is drawn 5.06 um long,
+  with 2.08 um of poly beyond it at each head for the 0.19 by 2.0 um contact slot.
