@@ -2,8 +2,8 @@
 xcore VIN GND VOUT VOUT VREF IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3 torva_core
 .ends torva
 
-* SENSE is the top of the divider, apart from VOUT only so that the loop
-* testbench can break the loop there
+* SENSE is the top of the divider, joined to VOUT at the load, which keeps the output wiring's
+* drop out of regulation and gives the loop testbench its break point
 .subckt torva_core VIN GND VOUT SENSE VREF IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3
 
 * feedback on the non-inverting input, because the follower and the pass device invert once
@@ -14,9 +14,12 @@ xpass VIN gate VOUT torva_pass
 xsink VIN GND VOUT ota_out ibuf torva_sink
 xtrim SENSE GND fb TRIM0 TRIM1 TRIM2 TRIM3 torva_trim
 
-* top-level routing
-cw_fb fb GND 5f
-cw_ota_out ota_out GND 5f
-cw_gate gate GND 20f
-cw_vout VOUT GND 50f
+* five divider units from VOUT to SENSE hold the loop if SENSE is left open. 30 kohm on the
+* 1.5 mohm divider puts the output 2 % high, inside the trim range, and units of the divider's own
+* size keep that ratio at every resistor corner
+xsense1 VOUT sense1 GND sky130_fd_pr__res_high_po w=0.35 l=5.06
+xsense2 sense1 sense2 GND sky130_fd_pr__res_high_po w=0.35 l=5.06
+xsense3 sense2 sense3 GND sky130_fd_pr__res_high_po w=0.35 l=5.06
+xsense4 sense3 sense4 GND sky130_fd_pr__res_high_po w=0.35 l=5.06
+xsense5 sense4 SENSE GND sky130_fd_pr__res_high_po w=0.35 l=5.06
 .ends torva_core
