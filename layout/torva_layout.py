@@ -674,10 +674,11 @@ def nearest(region, point):
 
 
 class Leaf:
-    def __init__(self, macro, cell, left, bottom, flip=False):
+    def __init__(self, macro, cell, left, bottom, flip=False, mirror=False):
         layout = macro.sheet.layout
         box = cell.dbbox()
-        mirror = db.DTrans(db.DTrans.M0 if flip else db.DTrans.R0)
+        mirror = db.DTrans({(False, False): db.DTrans.R0, (True, False): db.DTrans.M0,
+                            (False, True): db.DTrans.M90, (True, True): db.DTrans.R180}[flip, mirror])
         turned = mirror * box
         self.trans = db.DTrans(db.DVector(snap(left - turned.left), snap(bottom - turned.bottom))) * mirror
         macro.sheet.cell.insert(db.DCellInstArray(cell.cell_index(), self.trans))
@@ -743,7 +744,10 @@ class Macro:
         """Points on met3 pads, joined by one straight spine: ("h", y) on met3 or ("v", x) on met4."""
         direction, place = spine
         for x, y in points:
-            if direction == "h" and abs(y - place) > 1e-6:
+            if direction == "h" and abs(y - place) < STRAP:
+                # too close for a jog of its own: widen the pad to the spine
+                self.strap(net, "met3", x, y, x, place)
+            elif direction == "h":
                 self.strap(net, "met4", x, y, x, place)
                 self.sheet.cut("via3", x, y)
                 self.sheet.cut("via3", x, place)
@@ -825,8 +829,8 @@ def sense_resistor(macro, left, bottom, units=5, pitch=1.0):
 
 def core(layout, leaves):
     macro = Macro(layout, "torva_core")
-    trim_cell = leaves.get("torva_trim")
-    trim_box = trim_cell.dbbox() if trim_cell else db.DBox(0, 0, 70, 60)
+    trim_cell = leaves["torva_trim"]
+    trim_box = trim_cell.dbbox()
     ota_cell, buffer_cell, bias_cell = leaves["torva_ota"], leaves["torva_buffer"], leaves["torva_bias"]
 
     # bottom row: the pass device along the bottom edge with its gate bar up, the SENSE resistor at its left
@@ -835,18 +839,20 @@ def core(layout, leaves):
     pass_leaf = Leaf(macro, leaves["torva_pass"], pass_left, EDGE, flip=True)
     taps, resistor_ground, resistor = sense_resistor(macro, pass_left - 14, EDGE + 1.5)
 
-    # middle row: trim, then the OTA upside down (IOTA up) with the buffer and the sink abutting, so
-    # their substrate rings merge and the OTA output reaches the buffer's input on one straight strap
+    # the divider upside down in the bottom left corner, so that FB comes out at its top near the OTA
+    trim_leaf = Leaf(macro, trim_cell, EDGE, EDGE, flip=True)
+
+    # middle row: the OTA upside down (IOTA up) with the buffer and the sink abutting, so their
+    # substrate rings merge and the OTA output reaches the buffer's input on one straight strap
     floor = pass_leaf.box.top + 1.5
     buffer_in = label_y(buffer_cell, "IN") - buffer_cell.dbbox().bottom
     ota_out = ota_cell.dbbox().top - label_y(ota_cell, "OUT")
     ota_leaf = Leaf(macro, ota_cell, ota_left, floor + buffer_in - ota_out, flip=True)
     buffer_leaf = Leaf(macro, buffer_cell, ota_leaf.box.right - ABUT, floor)
-    sink_leaf = Leaf(macro, leaves["torva_sink"], buffer_leaf.box.right - ABUT, floor)
-    trim_leaf = Leaf(macro, trim_cell, EDGE, floor) if trim_cell else None
+    sink_leaf = Leaf(macro, leaves["torva_sink"], buffer_leaf.box.right - ABUT, floor, mirror=True)
 
     # top row: the bias mirror, right-aligned
-    tops = [leaf.box.top for leaf in (ota_leaf, sink_leaf, trim_leaf) if leaf]
+    tops = [leaf.box.top for leaf in (ota_leaf, sink_leaf, trim_leaf)]
     bias_leaf = Leaf(macro, bias_cell, sink_leaf.box.right - bias_cell.dbbox().width(), max(tops) + 1.5)
     right = max(bias_leaf.box.right, sink_leaf.box.right, pass_leaf.box.right) + EDGE
     height = bias_leaf.box.top + EDGE
@@ -866,8 +872,8 @@ def core(layout, leaves):
     buffer_point = macro.rise("ota_out", buffer_leaf, "IN", (buffer_leaf.box.left, 0))
     spine = buffer_point[1]
     points = [macro.rise("ota_out", ota_leaf, "OUT", (ota_leaf.box.right, spine)), buffer_point,
-              macro.rise("ota_out", sink_leaf, "IN", (sink_leaf.box.right, spine))]
-    macro.join("ota_out", points, ("h", spine))
+              macro.rise("ota_out", sink_leaf, "IN", (sink_leaf.box.left, spine))]
+    macro.join("ota_out", points, ("h", spine), 0.3)
 
     # pass gate
     point = macro.rise("gate", buffer_leaf, "OUT", (buffer_leaf.box.right, floor))
@@ -875,7 +881,7 @@ def core(layout, leaves):
 
     # VOUT: the resistor and the sink to the pass device's strap
     macro.join("VOUT", [taps["VOUT"], supply["VOUT"]], ("h", taps["VOUT"][1]))
-    point = macro.rise("VOUT", sink_leaf, "VOUT", (sink_leaf.box.right, floor))
+    point = macro.rise("VOUT", sink_leaf, "VOUT", (sink_leaf.box.left, floor))
     macro.join("VOUT", [point, macro.rise("VOUT", pass_leaf, "VOUT", (point[0], 5))], ("v", point[0]))
 
     # bias currents
@@ -897,15 +903,28 @@ def core(layout, leaves):
 
     # GND down the OTA's right side to the resistor's ring and the pin
     line = resistor_ground[0]
-    points = [resistor_ground, macro.rise("GND", ota_leaf, "GND", (line, 0)), macro.rise("GND", bias_leaf, "GND", (line, 0))]
+    points = [resistor_ground, macro.rise("GND", ota_leaf, "GND", (line, 0)), macro.rise("GND", bias_leaf, "GND", (line, 0)),
+              macro.rise("GND", trim_leaf, "GND", (line, floor))]
     macro.join("GND", points, ("v", line), SUPPLY_STRAP)
     macro.pin("GND", "met3", line - 1, 0, line + 1, 2)
     macro.box("GND", "met3", line - 1, 0, line + 1, resistor_ground[1])
 
-    # SENSE to the bottom edge
+    # SENSE to the bottom edge and the top of the divider
     x, y = taps["SENSE"]
     macro.box("SENSE", "met3", x - STRAP / 2, 0, x + STRAP / 2, y)
     macro.pin("SENSE", "met3", x - STRAP / 2, 0, x + STRAP / 2, 2)
+    macro.join("SENSE", [taps["SENSE"], macro.rise("SENSE", trim_leaf, "VOUT", (trim_leaf.box.right, y))], ("h", y))
+
+    # feedback
+    point = macro.rise("fb", ota_leaf, "INP", (ota_leaf.box.right, ota_leaf.box.center().y + 15))
+    macro.join("fb", [macro.rise("fb", trim_leaf, "FB", (trim_leaf.box.right, point[1])), point], ("h", point[1]))
+
+    # trim code pins along the left edge
+    for index in range(4):
+        net = f"TRIM{index}"
+        x, y = macro.rise(net, trim_leaf, net, (0, trim_leaf.box.top - 20 + 1.2 * index))
+        macro.strap(net, "met3", 0, y, x, y)
+        macro.pin(net, "met3", 0, y - STRAP / 2, 2, y + STRAP / 2)
 
     # reference and bias pins
     point = macro.rise("VREF", ota_leaf, "INN", (ota_leaf.box.right, ota_leaf.box.center().y + 8))
@@ -948,22 +967,52 @@ def main():
     parser.add_argument("--out", default="build/gds")
     # doc/layout_*.png come from here, with --png doc
     parser.add_argument("--png", help="also write a picture of each cell into this folder")
-    parser.add_argument("cells", nargs="*", default=["torva_buffer", "torva_bias", "torva_ota", "torva_pass", "torva_sink", "torva_trim"])
+    parser.add_argument("cells", nargs="*", default=["torva_buffer", "torva_bias", "torva_ota", "torva_pass", "torva_sink",
+                                                     "torva_trim", "torva_core"])
     arguments = parser.parse_args()
 
     pathlib.Path(arguments.out).mkdir(parents=True, exist_ok=True)
+    cells = {"torva_buffer": buffer, "torva_bias": bias, "torva_ota": ota, "torva_pass": pass_device,
+             "torva_sink": sink, "torva_trim": trim}
     for name in arguments.cells:
         layout = db.Layout()
         layout.dbu = 0.001
-        cells = {"torva_buffer": buffer, "torva_bias": bias, "torva_ota": ota, "torva_pass": pass_device,
-                 "torva_sink": sink, "torva_trim": trim}
-        cells[name](layout)
+        if name == "torva_core":
+            top, macro = core(layout, {leaf: draw(layout) for leaf, draw in cells.items()})
+            write_lef(macro, os.path.join(arguments.out, name + ".lef"))
+        else:
+            cells[name](layout)
         gds = os.path.join(arguments.out, name + ".gds")
         options = db.SaveLayoutOptions()
         options.gds2_write_timestamps = False
         layout.write(gds, options)
         if arguments.png:
             picture(gds, os.path.join(arguments.png, "layout_" + name + ".png"))
+
+
+def write_lef(macro, path):
+    """The macro's abstract from the shapes just drawn: pins at the edge, the rest as obstruction."""
+    def rect(box):
+        return f"RECT {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} ;"
+
+    outline = macro.outline
+    name = macro.sheet.cell.name
+    lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", f"MACRO {name}", "  CLASS BLOCK ;",
+             f"  FOREIGN {name} 0 0 ;", "  ORIGIN 0 0 ;", f"  SIZE {outline.width():.3f} BY {outline.height():.3f} ;"]
+    for net, (direction, use) in CORE_PINS.items():
+        layer, box = macro.pins[net]
+        lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT",
+                  f"      LAYER {layer} ;", f"        {rect(box)}", "    END", f"  END {net}"]
+
+    # leaves use li and the two lower metals all over, so those are blocked whole
+    lines += ["  OBS"]
+    for layer in ("li1", "met1", "met2"):
+        lines += [f"    LAYER {layer} ;", f"      {rect(outline)}"]
+    for layer in ("met3", "met4"):
+        boxes = [box for (net, on), found in macro.wires.items() if on == layer for box in found]
+        lines += [f"    LAYER {layer} ;"] + [f"      {rect(box)}" for box in boxes]
+    lines += ["  END", f"END {name}", "", "END LIBRARY", ""]
+    pathlib.Path(path).write_text("\n".join(lines))
 
 
 def picture(gds, png):
