@@ -755,6 +755,7 @@ class Macro:
                 self.strap(net, "met3", x, y, x, place)
             elif direction == "h":
                 self.strap(net, "met4", x, y, x, place)
+                self.strap(net, "met3", x, place, x, place)
                 self.sheet.cut("via3", x, y)
                 self.sheet.cut("via3", x, place)
             elif direction == "v":
@@ -888,7 +889,10 @@ def core(layout, leaves):
     # VOUT: the resistor and the sink to the pass device's strap
     macro.join("VOUT", [taps["VOUT"], supply["VOUT"]], ("h", taps["VOUT"][1]))
     point = macro.rise("VOUT", sink_leaf, "VOUT", (sink_leaf.box.left, floor))
-    macro.join("VOUT", [point, macro.rise("VOUT", pass_leaf, "VOUT", (point[0], 5))], ("v", point[0]))
+    below = (point[0], supply["VOUT"][1])
+    if abs(point[0] - supply["VOUT"][0]) > OUTPUT_STRAP / 2:
+        below = macro.rise("VOUT", pass_leaf, "VOUT", (point[0], 5))
+    macro.join("VOUT", [point, below], ("v", point[0]))
 
     # bias currents
     points = [macro.rise("iota", bias_leaf, "IOTA", (bias_leaf.box.right, height)),
