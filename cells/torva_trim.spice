@@ -120,18 +120,6 @@ xmux3_0 sel2_0 sel2_1 TRIM2 trim2_b sel3_0 VOUT GND torva_trim_mux
 xmux3_1 sel2_2 sel2_3 TRIM2 trim2_b sel3_1 VOUT GND torva_trim_mux
 xmux4 sel3_0 sel3_1 TRIM3 trim3_b FB VOUT GND torva_trim_mux
 
-* tree dummies at the row ends
-xdummy_n1 GND GND GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdummy_n2 GND GND GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdummy_n3 GND GND GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdummy_n4 GND GND GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdummy_p1 VOUT VOUT VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdummy_p2 VOUT VOUT VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdummy_p3 VOUT VOUT VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdummy_p4 VOUT VOUT VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdummy_p5 VOUT VOUT VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdummy_p6 VOUT VOUT VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * divider dummies, both heads and the body on gnd: a row above and below the array
 * and one unit at each end of the five active rows
 xdummy_top1 GND torva_trim_dummies13

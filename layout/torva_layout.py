@@ -430,31 +430,11 @@ ROUTE_PITCH = 0.46
 
 def trim(layout):
     sheet = Sheet(layout, "torva_trim")
-    ground, supply = ("GND", "GND", "GND", "s"), ("VOUT", "VOUT", "VOUT", "s")
 
-    # tree: one row per stage and polarity, the tap stage next to the divider's taps
-    first_n, first_p, later_n, later_p = [], [], [], []
-    for j in range(8):
-        first_n += [(f"tap{2 * j}", "trim0_b", f"sel1_{j}", None), (f"tap{2 * j + 1}", "TRIM0", f"sel1_{j}", None)]
-        first_p += [(f"tap{2 * j}", "TRIM0", f"sel1_{j}", None), (f"tap{2 * j + 1}", "trim0_b", f"sel1_{j}", None)]
-    for stage, count in ((2, 4), (3, 2), (4, 1)):
-        for j in range(count):
-            out = "FB" if stage == 4 else f"sel{stage}_{j}"
-            low, high = f"sel{stage - 1}_{2 * j}", f"sel{stage - 1}_{2 * j + 1}"
-            select, inverse = f"TRIM{stage - 1}", f"trim{stage - 1}_b"
-            later_n += [(low, inverse, out, None), (high, select, out, None)]
-            later_p += [(low, select, out, None), (high, inverse, out, None)]
-    inverters_n = [("GND", f"TRIM{k}", f"trim{k}_b", None) for k in range(4)]
-    inverters_p = [("VOUT", f"TRIM{k}", f"trim{k}_b", None) for k in range(4)]
-
-    n_rows = [([ground] + later_n + inverters_n + [ground], 0.42, 0.15, False),
-              ([ground] + first_n + [ground], 0.42, 0.15, False)]
-    n_box = stack(sheet, 0, 0, n_rows, "n", "GND")
-
-    # the divider's tap wires pass between the two stacks
+    # the divider's tap wires leave the array on met2, in a band over the top of the middle row
     row_gaps = [0.8, 0.8, 4.0, 4.0, 0.8, 0.8]
     pitch = UNIT_BODY + 2 * UNIT_HEAD
-    middle_top = n_box[3] + 0.73
+    middle_top = 40.0
     bottoms = {2: middle_top - UNIT_BODY}
     for row in range(1, -2, -1):
         bottoms[row] = bottoms[row + 1] + pitch + row_gaps[row + 1]
@@ -462,21 +442,8 @@ def trim(layout):
         bottoms[row] = bottoms[row - 1] - pitch - row_gaps[row]
     band = [middle_top + 0.4 + ROUTE_PITCH * k for k in range(17)]
 
-    p_floor = band[-1] + 1.0
-    p_rows = [([supply] + first_p + [supply], 0.42, 0.35, True),
-              ([supply] + later_p + [supply], 0.42, 0.35, True),
-              ([supply] + inverters_p + [supply], 0.42, 0.35, False)]
-    p_box = stack(sheet, 0, p_floor, p_rows, "p", "VOUT")
-
-    # a 0.15 um gate is narrower than its contact, so every gate contact gets a poly pad
-    poly = db.Region(sheet.cell.begin_shapes_rec(layout.layer(*LAYERS["poly"])))
-    cuts = db.Region(sheet.cell.begin_shapes_rec(layout.layer(*LAYERS["licon"])))
-    pads = cuts.interacting(poly).with_bbox_width(170, False).with_bbox_height(170, False).sized(80)
-    sheet.cell.shapes(layout.layer(*LAYERS["poly"])).insert(pads)
-
     # columns -1 and TRIM_COLUMNS are dummies, rows -1 and TRIM_ROWS too
-    width = (TRIM_COLUMNS + 2) * UNIT_PITCH + 3.2
-    x0 = min(n_box[0], p_box[0]) - GROUP_SPACE - RING - width
+    x0 = 0.0
 
     def column_x(column):
         return x0 + 1.1 + (column + 1) * UNIT_PITCH + UNIT_WIDTH / 2
@@ -623,14 +590,14 @@ def trim(layout):
 
     # taps: odd ones from the top jumpers, even ones from the bottom jumpers over the row
     ring_left, ring_right = lane_left - 0.7, lanes[-1] + 0.7
-    sheet.buses.append(["tap0", band[0], lanes[2] - 0.16, ring_right, [lanes[2]]])
+    tap_x = {0: lanes[2]}
     for k in range(1, 16):
         x = (column_x(16 + k) + column_x(17 + k)) / 2
         y = contact_y(2, "top" if k % 2 else "bottom")
         mcon(x, y)
         vertical(x, y, band[k])
-        sheet.buses.append([f"tap{k}", band[k], x - 0.16, ring_right, [x]])
-    sheet.buses.append(["VOUT", band[16], lane_left - 0.16, ring_right, [lane_left]])
+        via(x, band[k])
+        tap_x[k] = x
 
     # ground ring around the array, tied to the dummy lines
     inner = (ring_left, floor - 1.0, ring_right, roof + 1.0)
@@ -639,10 +606,129 @@ def trim(layout):
         sheet.box("met1", inner[0], y - 0.13, column_x(-1), y + 0.13)
         sheet.box("met1", column_x(TRIM_COLUMNS), y - 0.13, inner[2], y + 0.13)
 
-    trunks = [f"tap{k}" for k in range(16)] + [f"sel1_{j}" for j in range(8)] + [f"sel2_{j}" for j in range(4)]
-    trunks += ["sel3_0", "sel3_1", "FB", "VOUT"] + [f"TRIM{k}" for k in range(4)] + [f"trim{k}_b" for k in range(4)]
+    trim_tree(sheet, band, tap_x, lane_left, ring_right + 2 * RING + 1.0)
+
+    # a 0.15 um gate is narrower than its contact, so every gate contact gets a poly pad
+    poly = db.Region(sheet.cell.begin_shapes_rec(layout.layer(*LAYERS["poly"])))
+    cuts = db.Region(sheet.cell.begin_shapes_rec(layout.layer(*LAYERS["licon"])))
+    pads = cuts.interacting(poly).with_bbox_width(170, False).with_bbox_height(170, False).sized(80)
+    sheet.cell.shapes(layout.layer(*LAYERS["poly"])).insert(pads)
+
+    trunks = ["FB", "VOUT"] + [f"TRIM{k}" for k in range(4)] + [f"trim{k}_b" for k in range(4)]
     finish(sheet, trunks, ["VOUT", "GND", "FB", "TRIM0", "TRIM1", "TRIM2", "TRIM3"])
     return sheet.cell
+
+
+# the tree runs stage by stage away from the tap band. Each mux takes its inputs on band tracks
+# a and b and drives its output on track a, where the next stage picks it up further right.
+MUX_PITCH, MUX_OUTPUT, MUX_SECOND = 2.8, 1.265, 1.6
+INVERTER_PITCH = 1.9
+TREE_MARGIN = 0.8
+N_LENGTH, P_LENGTH, SWITCH_WIDTH = 0.15, 0.35, 0.42
+
+
+def trim_tree(sheet, band, tap_x, vout_x, left):
+    """Nfets above the band and pfets below it, sharing their input columns through the band."""
+    local_n, local_p = band[16] + ROUTE_PITCH, band[0] - ROUTE_PITCH
+    n_y, p_y = local_n + 0.4, local_p - 0.4
+    selects = [name for k in range(4) for name in (f"TRIM{k}", f"trim{k}_b")]
+    n_gates = {net: n_y + SWITCH_WIDTH + 1.0 + ROUTE_PITCH * k for k, net in enumerate(selects)}
+    p_gates = {net: p_y - SWITCH_WIDTH - 1.0 - ROUTE_PITCH * k for k, net in enumerate(selects)}
+    reach = {}
+    first_gate = {}
+
+    def switch(x, source, gate, drain, kind, below):
+        if kind == "n":
+            mos(sheet, x, n_y, SWITCH_WIDTH, N_LENGTH, (source, gate, drain, None), 1, below, n_gates, reach)
+            gate_x = x + SD + N_LENGTH / 2
+        else:
+            mos(sheet, x, p_y, SWITCH_WIDTH, P_LENGTH, (source, gate, drain, None), -1, below, p_gates, reach)
+            gate_x = x + SD + P_LENGTH / 2
+        first_gate.setdefault((gate, kind), gate_x)
+
+    # band track of every net, the taps first
+    tracks = {f"tap{k}": k for k in range(16)}
+    ends = {}
+    x = left + TREE_MARGIN
+    muxes = [(1, j, f"tap{2 * j}", f"tap{2 * j + 1}", f"sel1_{j}") for j in range(8)]
+    for stage, count in ((2, 4), (3, 2), (4, 1)):
+        for j in range(count):
+            out = "FB" if stage == 4 else f"sel{stage}_{j}"
+            muxes.append((stage, j, f"sel{stage - 1}_{2 * j}", f"sel{stage - 1}_{2 * j + 1}", out))
+    starts = {f"tap{k}": tap_x[k] for k in range(16)}
+    for stage, j, low, high, out in muxes:
+        select, inverse = f"TRIM{stage - 1}", f"trim{stage - 1}_b"
+        second = x + MUX_SECOND
+        a, b = tracks[low], tracks[high]
+
+        # low input on the left device, the output strapped beside the band on both sides
+        switch(x, low, inverse, out, "n", {low: band[a], out: local_n})
+        switch(x, low, select, out, "p", {low: band[a], out: local_p})
+        switch(second, high, select, out, "n", {high: band[b], out: local_n})
+        switch(second, high, inverse, out, "p", {high: band[b], out: local_p})
+        for y, offset in ((local_n, SD + N_LENGTH + 0.145), (local_p, SD + P_LENGTH + 0.145)):
+            sheet.box("met2", x + offset - 0.16, y - 0.15, second + offset + 0.16, y + 0.15)
+        out_x = x + MUX_OUTPUT
+        sheet.box("met1", out_x - 0.13, local_p - 0.16, out_x + 0.13, local_n + 0.16)
+        for y in (local_n, band[a], local_p):
+            sheet.cut("via", out_x, y)
+
+        ends[low] = x + 0.145
+        ends[high] = second + 0.145
+        starts[out] = out_x
+        tracks[out] = a
+        x += MUX_PITCH
+
+    for net, start in starts.items():
+        if net == "FB":
+            continue
+        y = band[tracks[net]]
+        sheet.box("met2", min(start, ends[net]) - 0.16, y - 0.15, max(start, ends[net]) + 0.16, y + 0.15)
+    sheet.buses.append(["FB", band[0], starts["FB"] - 0.16, starts["FB"] + 0.16, []])
+    last_mux = x - MUX_PITCH + MUX_SECOND + 2 * SD + P_LENGTH
+
+    # inverters, the pfet flipped and shifted so that the output shares one column through the band
+    x = last_mux + 1.0
+    first_inverter = x
+    for k in range(4):
+        output = f"trim{k}_b"
+        track = band[4 + 2 * k]
+        switch(x, "GND", f"TRIM{k}", output, "n", {"GND": local_n, output: track})
+        switch(x + SD + N_LENGTH, output, f"TRIM{k}", "VOUT", "p", {output: track, "VOUT": local_p})
+        sheet.buses.append([output, track, x + SD + N_LENGTH + 0.145 - 0.16, x + 0.8, []])
+        x += INVERTER_PITCH
+    right = x - INVERTER_PITCH + SD + N_LENGTH + 2 * SD + P_LENGTH
+    sheet.buses.append(["GND", local_n, first_inverter + 0.145 - 0.16, right, []])
+    sheet.buses.append(["VOUT", local_p, first_inverter + 2 * SD + N_LENGTH + P_LENGTH - 0.015, right, []])
+    sheet.buses.append(["VOUT", band[16], vout_x - 0.16, right, [vout_x]])
+
+    # select lines along both rows
+    for (net, kind), gate_x in first_gate.items():
+        track = n_gates[net] if kind == "n" else p_gates[net]
+        sheet.buses.append([net, track, gate_x - 0.16, right, []])
+
+    # implants, lvt on the tree pfets only
+    sheet.box("nsdm", left + TREE_MARGIN - 0.125, n_y - 0.125, right + 0.125, n_y + SWITCH_WIDTH + 0.125)
+    sheet.box("psdm", left + TREE_MARGIN - 0.125, p_y - SWITCH_WIDTH - 0.125, right + 0.125, p_y + 0.125)
+    sheet.box("lvtn", left + TREE_MARGIN - 0.2, p_y - SWITCH_WIDTH - 0.2, last_mux + 0.2, p_y + 0.2)
+
+    # well tap under the pfets, on VOUT
+    stripe_top = p_gates[selects[-1]] - 0.75
+    stripe = (left + TREE_MARGIN, stripe_top - RING, right, stripe_top)
+    tap(sheet, *stripe, "n")
+    sheet.box("met1", *stripe)
+    stripe_y = stripe_top - RING / 2
+    for contact_x in contact_column(stripe[0] + 0.1, stripe[2] - stripe[0] - 0.2):
+        sheet.cut("mcon", contact_x, stripe_y)
+    sheet.buses.append(["VOUT", stripe_y, stripe[0], stripe[2], [stripe[0] + 0.2, stripe[2] - 0.2]])
+    sheet.box("nwell", left + TREE_MARGIN - 0.4, stripe[1] - 0.4, right + 0.4, p_y + 0.3)
+
+    # substrate ring round the tree, on GND
+    inner = (left, stripe[1] - 1.0, right + TREE_MARGIN, n_gates[selects[-1]] + 0.75)
+    ring(sheet, *inner, "p")
+    ring_y = inner[3] + RING / 2
+    sheet.buses.append(["GND", ring_y, inner[0] - RING / 2 - 0.16, inner[2], [inner[0] - RING / 2]])
+    sheet.groups.append(("GND", inner[2] + RING / 2, inner))
 
 
 def main():
