@@ -426,6 +426,11 @@ TRIM_ROWS, TRIM_COLUMNS = 5, 50
 TRIM_CUTS = {(20, 21), (116, 117), (132, 133), (228, 229)}
 UNIT_PITCH, UNIT_WIDTH, UNIT_BODY, UNIT_HEAD = 0.56, 0.35, 5.06, 2.08
 ROUTE_PITCH = 0.46
+MUX_PITCH, MUX_OUTPUT, MUX_SECOND = 2.8, 1.265, 1.6
+INVERTER_PITCH = 1.9
+TREE_MARGIN = 0.8
+DROP_PITCH = 0.5
+N_LENGTH, P_LENGTH, SWITCH_WIDTH = 0.15, 0.35, 0.42
 
 
 def trim(layout):
@@ -606,7 +611,151 @@ def trim(layout):
         sheet.box("met1", inner[0], y - 0.13, column_x(-1), y + 0.13)
         sheet.box("met1", column_x(TRIM_COLUMNS), y - 0.13, inner[2], y + 0.13)
 
-    trim_tree(sheet, band, tap_x, lane_left, ring_right + 2 * RING + 1.0)
+    # the tree sits in two tiers beside the array. The first stage takes the taps straight off the band
+    # in the upper tier, and its outputs drop to the lower tier, where the later stages run right to left.
+    class Tier:
+        """Nfets above a band of met2 tracks and pfets below it, joined by met1 columns through the band."""
+
+        def __init__(self, band, selects):
+            self.band = band
+            self.local_n, self.local_p = band[-1] + ROUTE_PITCH, band[0] - ROUTE_PITCH
+            self.n_y, self.p_y = self.local_n + 0.4, self.local_p - 0.4
+            self.n_gates = {net: self.n_y + SWITCH_WIDTH + 1.0 + ROUTE_PITCH * k for k, net in enumerate(selects)}
+            self.p_gates = {net: self.p_y - SWITCH_WIDTH - 1.0 - ROUTE_PITCH * k for k, net in enumerate(selects)}
+            self.top, self.bottom = max(self.n_gates.values()), min(self.p_gates.values())
+            self.tracks, self.vias, self.gates, self.reach = {}, {}, {}, {}
+            self.left, self.right = None, None
+
+        def switch(self, x, source, gate, drain, kind, below):
+            sign, y, length, gates = (1, self.n_y, N_LENGTH, self.n_gates) if kind == "n" else \
+                (-1, self.p_y, P_LENGTH, self.p_gates)
+            end = mos(sheet, x, y, SWITCH_WIDTH, length, (source, gate, drain, None), sign, below, gates, self.reach)
+            self.gates.setdefault((gate, kind), x + SD + length / 2)
+            self.left = x if self.left is None else min(self.left, x)
+            self.right = end if self.right is None else max(self.right, end)
+
+        def on_track(self, net, track, x):
+            self.tracks[net] = track
+            self.vias.setdefault(net, []).append(x)
+
+        def mux(self, x, left_input, right_input, out, out_track, stage, low):
+            """Inputs as (net, track), and the output strapped beside the band on both sides."""
+            band = self.band
+            select, inverse = f"TRIM{stage - 1}", f"trim{stage - 1}_b"
+            second = x + MUX_SECOND
+            for device_x, (net, track) in ((x, left_input), (second, right_input)):
+                n_gate, p_gate = (inverse, select) if net == low else (select, inverse)
+                self.switch(device_x, net, n_gate, out, "n", {net: band[track], out: self.local_n})
+                self.switch(device_x, net, p_gate, out, "p", {net: band[track], out: self.local_p})
+                self.on_track(net, track, device_x + 0.145)
+            for y, offset in ((self.local_n, SD + N_LENGTH + 0.145), (self.local_p, SD + P_LENGTH + 0.145)):
+                sheet.box("met2", x + offset - 0.16, y - 0.15, second + offset + 0.16, y + 0.15)
+            out_x = x + MUX_OUTPUT
+            sheet.box("met1", out_x - 0.13, self.local_p - 0.16, out_x + 0.13, self.local_n + 0.16)
+            for y in (self.local_n, band[out_track], self.local_p):
+                sheet.cut("via", out_x, y)
+            self.on_track(out, out_track, out_x)
+            return x + MUX_PITCH
+
+        def inverter(self, x, k, output_track, ground_track, supply_track):
+            """The pfet is flipped and shifted so that the output shares one column through the band."""
+            output, band = f"trim{k}_b", self.band
+            self.switch(x, "GND", f"TRIM{k}", output, "n", {"GND": band[ground_track], output: band[output_track]})
+            shifted = x + SD + N_LENGTH
+            below = {output: band[output_track], "VOUT": band[supply_track]}
+            self.switch(shifted, output, f"TRIM{k}", "VOUT", "p", below)
+            self.on_track(output, output_track, shifted + 0.145)
+            self.on_track("GND", ground_track, x + 0.145)
+            self.on_track("VOUT", supply_track, shifted + SD + P_LENGTH + 0.145)
+            return x + INVERTER_PITCH
+
+        def wires(self, outward, right):
+            """Band segments between their vias, and the outward nets as buses for the trunks."""
+            for net, xs in self.vias.items():
+                y = self.band[self.tracks[net]]
+                if net in outward:
+                    sheet.buses.append([net, y, min(xs) - 0.16, max(xs) + 0.16, []])
+                else:
+                    sheet.box("met2", min(xs) - 0.16, y - 0.15, max(xs) + 0.16, y + 0.15)
+            for (net, kind), gate_x in self.gates.items():
+                track = self.n_gates[net] if kind == "n" else self.p_gates[net]
+                sheet.buses.append([net, track, gate_x - 0.16, right, []])
+
+        def wells(self, lvt):
+            """Implants, lvt over the given span, and the n-well with its tap under the pfets, on VOUT."""
+            left, right = self.left, self.right
+            sheet.box("nsdm", left - 0.125, self.n_y - 0.125, right + 0.125, self.n_y + SWITCH_WIDTH + 0.125)
+            sheet.box("psdm", left - 0.125, self.p_y - SWITCH_WIDTH - 0.125, right + 0.125, self.p_y + 0.125)
+            sheet.box("lvtn", lvt[0] - 0.2, self.p_y - SWITCH_WIDTH - 0.2, lvt[1] + 0.2, self.p_y + 0.2)
+            stripe = (left, self.bottom - 0.75 - RING, right, self.bottom - 0.75)
+            strap(stripe, "n", "VOUT")
+            sheet.box("nwell", left - 0.4, stripe[1] - 0.4, right + 0.4, self.p_y + 0.3)
+            return stripe[1] - 0.4
+
+
+    def strap(stripe, tap_type, net):
+        """A tap stripe with first metal, on a met2 bus."""
+        tap(sheet, *stripe, tap_type)
+        sheet.box("met1", *stripe)
+        y = (stripe[1] + stripe[3]) / 2
+        for contact_x in contact_column(stripe[0] + 0.1, stripe[2] - stripe[0] - 0.2):
+            sheet.cut("mcon", contact_x, y)
+        sheet.buses.append([net, y, stripe[0], stripe[2], [stripe[0] + 0.2, stripe[2] - 0.2]])
+
+    left = ring_right + 2 * RING + 1.0
+    outward = {"FB", "GND", "VOUT"} | {f"trim{k}_b" for k in range(4)}
+
+    # upper tier, the first stage on the taps' own tracks
+    upper = Tier(band, ["TRIM0", "trim0_b"])
+    for k in range(16):
+        upper.on_track(f"tap{k}", k, tap_x[k])
+    x = left + TREE_MARGIN
+    for j in range(8):
+        low, high = f"tap{2 * j}", f"tap{2 * j + 1}"
+        x = upper.mux(x, (low, 2 * j), (high, 2 * j + 1), f"sel1_{j}", 2 * j, 1, low)
+    well_floor = upper.wells((upper.left, upper.right))
+
+    # lower tier under a ground stripe, its tracks from the top down
+    selects = ["TRIM0", "TRIM1", "trim1_b", "TRIM2", "trim2_b", "TRIM3", "trim3_b"]
+    ceiling = well_floor - 0.6
+    top_track = ceiling - RING - 0.75 - ROUTE_PITCH * (len(selects) - 1) - SWITCH_WIDTH - 1.0 - 0.4 - ROUTE_PITCH
+    lower = Tier([top_track - ROUTE_PITCH * (14 - k) for k in range(15)], selects)
+
+    # inverters at the left end, the stages from the right, each output leaving to the left
+    x = left + TREE_MARGIN
+    for k in range(4):
+        x = lower.inverter(x, k, 3 + 2 * k, 11, 13)
+    x = lower.right + 1.0
+    first_mux = x
+    x = lower.mux(x, ("sel3_1", 8), ("sel3_0", 0), "FB", 1, 4, "sel3_0")
+    for j in range(2):
+        low, high = f"sel2_{2 * j}", f"sel2_{2 * j + 1}"
+        x = lower.mux(x, (high, 8 * j + 4), (low, 8 * j), f"sel3_{j}", 8 * j, 3, low)
+    for j in range(4):
+        low, high = f"sel1_{2 * j}", f"sel1_{2 * j + 1}"
+        x = lower.mux(x, (high, 4 * j + 2), (low, 4 * j), f"sel2_{j}", 4 * j, 2, low)
+    well_bottom = lower.wells((first_mux, lower.right))
+    strap((lower.left, ceiling - RING, lower.right, ceiling), "p", "GND")
+
+    # first-stage outputs drop from the upper band to the lower one, right of both tiers
+    drop_x = max(upper.right, lower.right) + TREE_MARGIN
+    for j in range(8):
+        x = drop_x + DROP_PITCH * j
+        sheet.box("met1", x - 0.13, lower.band[2 * j] - 0.16, x + 0.13, band[2 * j] + 0.16)
+        for tier in (upper, lower):
+            sheet.cut("via", x, tier.band[2 * j])
+            tier.on_track(f"sel1_{j}", 2 * j, x)
+    right = drop_x + DROP_PITCH * 7 + 0.4
+    upper.wires(outward, right)
+    lower.wires(outward, right)
+    sheet.buses.append(["VOUT", band[16], lane_left - 0.16, right, [lane_left]])
+
+    # substrate ring round the tree, on GND
+    inner = (left, well_bottom - 0.6, right + TREE_MARGIN, upper.top + 0.75)
+    ring(sheet, *inner, "p")
+    ring_y = inner[3] + RING / 2
+    sheet.buses.append(["GND", ring_y, inner[0] - RING / 2 - 0.16, inner[2], [inner[0] - RING / 2]])
+    sheet.groups.append(("GND", inner[2] + RING / 2, inner))
 
     # a 0.15 um gate is narrower than its contact, so every gate contact gets a poly pad
     poly = db.Region(sheet.cell.begin_shapes_rec(layout.layer(*LAYERS["poly"])))
@@ -617,118 +766,6 @@ def trim(layout):
     trunks = ["FB", "VOUT"] + [f"TRIM{k}" for k in range(4)] + [f"trim{k}_b" for k in range(4)]
     finish(sheet, trunks, ["VOUT", "GND", "FB", "TRIM0", "TRIM1", "TRIM2", "TRIM3"])
     return sheet.cell
-
-
-# the tree runs stage by stage away from the tap band. Each mux takes its inputs on band tracks
-# a and b and drives its output on track a, where the next stage picks it up further right.
-MUX_PITCH, MUX_OUTPUT, MUX_SECOND = 2.8, 1.265, 1.6
-INVERTER_PITCH = 1.9
-TREE_MARGIN = 0.8
-N_LENGTH, P_LENGTH, SWITCH_WIDTH = 0.15, 0.35, 0.42
-
-
-def trim_tree(sheet, band, tap_x, vout_x, left):
-    """Nfets above the band and pfets below it, sharing their input columns through the band."""
-    local_n, local_p = band[16] + ROUTE_PITCH, band[0] - ROUTE_PITCH
-    n_y, p_y = local_n + 0.4, local_p - 0.4
-    selects = [name for k in range(4) for name in (f"TRIM{k}", f"trim{k}_b")]
-    n_gates = {net: n_y + SWITCH_WIDTH + 1.0 + ROUTE_PITCH * k for k, net in enumerate(selects)}
-    p_gates = {net: p_y - SWITCH_WIDTH - 1.0 - ROUTE_PITCH * k for k, net in enumerate(selects)}
-    reach = {}
-    first_gate = {}
-
-    def switch(x, source, gate, drain, kind, below):
-        if kind == "n":
-            mos(sheet, x, n_y, SWITCH_WIDTH, N_LENGTH, (source, gate, drain, None), 1, below, n_gates, reach)
-            gate_x = x + SD + N_LENGTH / 2
-        else:
-            mos(sheet, x, p_y, SWITCH_WIDTH, P_LENGTH, (source, gate, drain, None), -1, below, p_gates, reach)
-            gate_x = x + SD + P_LENGTH / 2
-        first_gate.setdefault((gate, kind), gate_x)
-
-    # band track of every net, the taps first
-    tracks = {f"tap{k}": k for k in range(16)}
-    ends = {}
-    x = left + TREE_MARGIN
-    muxes = [(1, j, f"tap{2 * j}", f"tap{2 * j + 1}", f"sel1_{j}") for j in range(8)]
-    for stage, count in ((2, 4), (3, 2), (4, 1)):
-        for j in range(count):
-            out = "FB" if stage == 4 else f"sel{stage}_{j}"
-            muxes.append((stage, j, f"sel{stage - 1}_{2 * j}", f"sel{stage - 1}_{2 * j + 1}", out))
-    starts = {f"tap{k}": tap_x[k] for k in range(16)}
-    for stage, j, low, high, out in muxes:
-        select, inverse = f"TRIM{stage - 1}", f"trim{stage - 1}_b"
-        second = x + MUX_SECOND
-        a, b = tracks[low], tracks[high]
-
-        # low input on the left device, the output strapped beside the band on both sides
-        switch(x, low, inverse, out, "n", {low: band[a], out: local_n})
-        switch(x, low, select, out, "p", {low: band[a], out: local_p})
-        switch(second, high, select, out, "n", {high: band[b], out: local_n})
-        switch(second, high, inverse, out, "p", {high: band[b], out: local_p})
-        for y, offset in ((local_n, SD + N_LENGTH + 0.145), (local_p, SD + P_LENGTH + 0.145)):
-            sheet.box("met2", x + offset - 0.16, y - 0.15, second + offset + 0.16, y + 0.15)
-        out_x = x + MUX_OUTPUT
-        sheet.box("met1", out_x - 0.13, local_p - 0.16, out_x + 0.13, local_n + 0.16)
-        for y in (local_n, band[a], local_p):
-            sheet.cut("via", out_x, y)
-
-        ends[low] = x + 0.145
-        ends[high] = second + 0.145
-        starts[out] = out_x
-        tracks[out] = a
-        x += MUX_PITCH
-
-    for net, start in starts.items():
-        if net == "FB":
-            continue
-        y = band[tracks[net]]
-        sheet.box("met2", min(start, ends[net]) - 0.16, y - 0.15, max(start, ends[net]) + 0.16, y + 0.15)
-    sheet.buses.append(["FB", band[0], starts["FB"] - 0.16, starts["FB"] + 0.16, []])
-    last_mux = x - MUX_PITCH + MUX_SECOND + 2 * SD + P_LENGTH
-
-    # inverters, the pfet flipped and shifted so that the output shares one column through the band
-    x = last_mux + 1.0
-    first_inverter = x
-    for k in range(4):
-        output = f"trim{k}_b"
-        track = band[4 + 2 * k]
-        switch(x, "GND", f"TRIM{k}", output, "n", {"GND": local_n, output: track})
-        switch(x + SD + N_LENGTH, output, f"TRIM{k}", "VOUT", "p", {output: track, "VOUT": local_p})
-        sheet.buses.append([output, track, x + SD + N_LENGTH + 0.145 - 0.16, x + 0.8, []])
-        x += INVERTER_PITCH
-    right = x - INVERTER_PITCH + SD + N_LENGTH + 2 * SD + P_LENGTH
-    sheet.buses.append(["GND", local_n, first_inverter + 0.145 - 0.16, right, []])
-    sheet.buses.append(["VOUT", local_p, first_inverter + 2 * SD + N_LENGTH + P_LENGTH - 0.015, right, []])
-    sheet.buses.append(["VOUT", band[16], vout_x - 0.16, right, [vout_x]])
-
-    # select lines along both rows
-    for (net, kind), gate_x in first_gate.items():
-        track = n_gates[net] if kind == "n" else p_gates[net]
-        sheet.buses.append([net, track, gate_x - 0.16, right, []])
-
-    # implants, lvt on the tree pfets only
-    sheet.box("nsdm", left + TREE_MARGIN - 0.125, n_y - 0.125, right + 0.125, n_y + SWITCH_WIDTH + 0.125)
-    sheet.box("psdm", left + TREE_MARGIN - 0.125, p_y - SWITCH_WIDTH - 0.125, right + 0.125, p_y + 0.125)
-    sheet.box("lvtn", left + TREE_MARGIN - 0.2, p_y - SWITCH_WIDTH - 0.2, last_mux + 0.2, p_y + 0.2)
-
-    # well tap under the pfets, on VOUT
-    stripe_top = p_gates[selects[-1]] - 0.75
-    stripe = (left + TREE_MARGIN, stripe_top - RING, right, stripe_top)
-    tap(sheet, *stripe, "n")
-    sheet.box("met1", *stripe)
-    stripe_y = stripe_top - RING / 2
-    for contact_x in contact_column(stripe[0] + 0.1, stripe[2] - stripe[0] - 0.2):
-        sheet.cut("mcon", contact_x, stripe_y)
-    sheet.buses.append(["VOUT", stripe_y, stripe[0], stripe[2], [stripe[0] + 0.2, stripe[2] - 0.2]])
-    sheet.box("nwell", left + TREE_MARGIN - 0.4, stripe[1] - 0.4, right + 0.4, p_y + 0.3)
-
-    # substrate ring round the tree, on GND
-    inner = (left, stripe[1] - 1.0, right + TREE_MARGIN, n_gates[selects[-1]] + 0.75)
-    ring(sheet, *inner, "p")
-    ring_y = inner[3] + RING / 2
-    sheet.buses.append(["GND", ring_y, inner[0] - RING / 2 - 0.16, inner[2], [inner[0] - RING / 2]])
-    sheet.groups.append(("GND", inner[2] + RING / 2, inner))
 
 
 def main():
