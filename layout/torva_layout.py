@@ -1050,14 +1050,24 @@ def core(layout, leaves):
 
     # feedback
     point = macro.rise("fb", ota_leaf, "INP", (ota_leaf.box.right, ota_leaf.box.center().y + 15))
-    macro.join("fb", [macro.rise("fb", trim_leaf, "FB", (trim_leaf.box.right, point[1])), point], ("h", point[1]))
+    feedback = macro.rise("fb", trim_leaf, "FB", (trim_leaf.box.right, point[1]))
+    macro.join("fb", [feedback, point], ("h", point[1]))
 
-    # trim code pins along the left edge
+    # trim code pins along the left edge, each code trunk of the divider reached at its own height,
+    # clear of the last one's strap and of the feedback pad that the straps pass
+    level = max(net_span(trim_leaf, f"TRIM{index}")[0] for index in range(4))
     for index in range(4):
         net = f"TRIM{index}"
-        x, y = macro.rise(net, trim_leaf, net, (0, trim_leaf.box.top - 20 + 1.2 * index))
+        target = level
+        while target < level + 20:
+            spot = trim_leaf.reach(net, (trim_leaf.box.right, target))[2]
+            if spot >= level and abs(spot - feedback[1]) > 1.0:
+                break
+            target += 0.5
+        x, y = macro.rise(net, trim_leaf, net, (trim_leaf.box.right, target))
         macro.strap(net, "met3", 0, y, x, y)
         macro.pin(net, "met3", 0, y - STRAP / 2, 2, y + STRAP / 2)
+        level = y + 1.3
 
     # reference and bias pins
     point = macro.rise("VREF", ota_leaf, "INN", (ota_leaf.box.right, ota_leaf.box.center().y + 8))
