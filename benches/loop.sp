@@ -8,9 +8,8 @@ vsupply supply 0 {vdd}
 xdut vin 0 vout sense vref ibias range trim0 trim1 trim2 trim3 torva_core
 iload vout 0 {iload}
 
-* the voltage source breaks the only path from VOUT to FB. The macro's resistor from VOUT to
-* SENSE lies across it, but it moves no node voltage under the voltage injection and carries no
-* current under the current injection, so the reading is the same with it
+* the voltage source breaks the loop at SENSE. the macro's resistor from VOUT to SENSE lies across
+* it, but it moves no node under the voltage injection and is shorted under the current injection
 vinject sense vout dc 0 ac 1
 iinject 0 sense dc 0 ac 0
 
