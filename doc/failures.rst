@@ -305,3 +305,37 @@ signoff/torva_trim.toml``:
 - Magic recognises a res_high_po only with poly, the poly resistor marker (66/13), rpm, psdm and
   npc over its body, and it reports the marker's length as l. The marker is drawn 5.06 um long,
   with 2.08 um of poly beyond it at each head for the 0.19 by 2.0 um contact slot.
+
+Long tap wires in the first divider layout
+------------------------------------------
+
+The first drawn divider ran its 16 tap wires from the array's middle row to about 40 met1 trunks
+at the cell's far right, which took most of its 10,913 um2 and put 28 to 37 fF on each tap node
+(``signoff extract signoff/torva_trim.toml torva_trim``). On the drawn macro that loading left the
+phase margin at 0.47 uF at 45.15 deg. The tree was folded into two tiers, its first stage beside
+the tap band and the later stages and inverters in a second tier, which leaves ten trunks over the
+tree's height. The cell is 6,890 um2, the tap nodes carry 8 to 14 fF, and the macro's margin at
+0.47 uF is 46.69 deg (``signoff run signoff/torva_core.toml``). Every tap still runs 10 to 30 um,
+because the taps lie in the middle columns of the array and the array keeps its common centroid.
+
+Macro straps
+------------
+
+The first drawn macro had 42.3 deg of phase margin at 0.47 uF, because the OTA output strap
+reached the sink's input on its far side and carried 13.4 fF. The sink is mirrored so that its
+input faces the buffer, and the strap is 0.3 um wide, which leaves 5.4 fF. Four DRC and LVS
+faults in the straps were found by ``signoff extract`` and ``signoff run
+signoff/torva_core.toml``:
+
+- A via2 needs more room along a 0.3 um bus than across it. A trunk port hemmed in by buses is
+  reached on the net's own met2 through the trunk's vias, with a pad only as a fallback.
+- Two via3 cuts overlapped (via3.1_b) where a landing sat 0.03 um off its line. Such a landing
+  now widens its pad to the line, and the first version of that fix dropped the via3 onto a met4
+  line and opened the pass gate, which LVS caught.
+- The sink's output drop landed inside the via2 array of the VOUT edge strap (via2.2). It now ends
+  on that strap's met3.
+- The 0.3 um line gave a via3 too little enclosure (via3.4, via3.5). A met3 pad sits under each
+  jog's via.
+- With the compact divider the trim code pins first clashed with each other and with the feedback
+  pad on met3, because the code trunks are shorter. Each code trunk is now reached at its own
+  height, clear of the last strap and of the feedback pad.
