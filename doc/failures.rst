@@ -323,9 +323,8 @@ Macro straps
 
 The first drawn macro had 42.3 deg of phase margin at 0.47 uF, because the OTA output strap
 reached the sink's input on its far side and carried 13.4 fF. The sink is mirrored so that its
-input faces the buffer, and the strap is 0.3 um wide, which leaves 5.4 fF. Four DRC and LVS
-faults in the straps were found by ``signoff extract`` and ``signoff run
-signoff/torva_core.toml``:
+input faces the buffer, and the strap is 0.3 um wide, which leaves 5.4 fF. The DRC and LVS faults
+below were found in the straps by ``signoff extract`` and ``signoff run signoff/torva_core.toml``:
 
 - A via2 needs more room along a 0.3 um bus than across it. A trunk port hemmed in by buses is
   reached on the net's own met2 through the trunk's vias, with a pad only as a fallback.
