@@ -64,7 +64,11 @@ Pins
    * - VOUT
      - output
      - 1.5 V
-     - regulated output, 9 uA to 1.1 mA, 1 uF to GND off chip
+     - regulated output, 0 to 1.1 mA, 0.47 to 2.2 uF effective to GND off chip (1 uF nominal)
+   * - SENSE
+     - input
+     - 1.5 V
+     - top of the divider, joined to VOUT at the load
    * - VREF
      - input
      - 1.2 V
@@ -83,6 +87,74 @@ Pins
      - static trim code, code 8 is nominal
 
 The static pins are driven from the domain that VOUT supplies, so their high level is 1.5 V.
+
+SENSE must be joined to VOUT at the load, so that the drop in the output wiring is regulated out.
+It carries only the divider's current of about 1 uA. A 30 kOhm resistor inside the macro (five
+divider units) joins SENSE to VOUT, so that with SENSE left open the loop stays closed and the
+output sits about 2 % high (sign-off, sense_open, below).
+
+Macro outline
+-------------
+
+torva_core is 221.505 um wide and 151.950 um high (33,658 um2), with its origin at the lower
+left corner. Every pin is a rectangle on the macro's edge, as the LEF abstract gives it, and
+li1, met1 and met2 are obstructed over the whole macro, met3 and met4 where the straps run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 40
+
+   * - Pin
+     - Edge
+     - Metal
+     - Rectangle (um)
+   * - VIN
+     - bottom
+     - met3
+     - 201.820, 0.000 to 209.820, 2.000
+   * - VOUT
+     - bottom
+     - met3
+     - 158.140, 0.000 to 166.140, 2.000
+   * - SENSE
+     - bottom
+     - met3
+     - 141.785, 0.000 to 142.385, 2.000
+   * - GND
+     - bottom
+     - met3
+     - 139.345, 0.000 to 141.345, 2.000
+   * - VREF
+     - left
+     - met3
+     - 0.000, 66.385 to 2.000, 66.985
+   * - TRIM0
+     - left
+     - met3
+     - 0.000, 48.030 to 2.000, 48.630
+   * - TRIM1
+     - left
+     - met3
+     - 0.000, 49.330 to 2.000, 49.930
+   * - TRIM2
+     - left
+     - met3
+     - 0.000, 50.630 to 2.000, 51.230
+   * - TRIM3
+     - left
+     - met3
+     - 0.000, 56.930 to 2.000, 57.530
+   * - RANGE
+     - top
+     - met4
+     - 211.515, 149.950 to 212.115, 151.950
+   * - IBIAS
+     - top
+     - met4
+     - 213.685, 149.950 to 214.285, 151.950
+
+VIN and VOUT are 8 um wide for the 1.1 mA load current. ``make layout`` writes the macro's GDS and
+LEF abstract (build/gds/torva_core.gds and torva_core.lef).
 
 Absolute maximum ratings
 ------------------------

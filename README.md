@@ -42,12 +42,36 @@ datasheet's quiescent current table). It also drains the overshoot of a power-up
 | VIN | supply | 1.7 to 1.95 V | battery rail, source of the pass device |
 | GND | ground | 0 V | |
 | VOUT | output | 1.5 V | regulated output, 0 to 1.1 mA, 0.47 to 2.2 uF effective to GND off chip (1 uF nominal) |
+| SENSE | input | 1.5 V | top of the divider, joined to VOUT at the load |
 | VREF | input | 1.2 V | platform reference, gate load only |
 | IBIAS | input | 500 nA | bias current sunk into the macro |
 | RANGE | input | 0 or 1.5 V | static, high selects fast bias |
 | TRIM[3:0] | input | 0 or 1.5 V | static, code 8 is nominal, one code is about 0.5 % of VOUT |
 
-The static pins come from the domain that VOUT supplies, so their high level is 1.5 V.
+The static pins come from the domain that VOUT supplies, so their high level is 1.5 V. SENSE is
+joined to VOUT at the load, so that the drop in the output wiring is regulated out, and carries
+only the divider's 1 uA. Inside the macro five divider units (30 kOhm) join SENSE to VOUT, so that
+with SENSE left open the output sits about 2 % high rather than at VIN (the sense_open row below).
+torva in cells/torva.spice joins the two pins for the testbenches.
+
+## Macro
+
+torva_core is drawn whole by layout/torva_layout.py from its leaf cells, with straight straps and
+no router. The pass device lies along the bottom edge with 8 um straps to the VIN and VOUT pins,
+the buffer abuts the OTA and the sink abuts the buffer, so the OTA output strap is short, the bias
+mirror runs along the top and the divider sits in the lower left corner. VIN, VOUT, SENSE and GND
+are on met3 at the bottom edge, VREF and TRIM0 to TRIM3 on met3 at the left edge, and IBIAS and
+RANGE on met4 at the top edge. The macro is 221.505 by 151.950 um (33,658 um2). The datasheet
+gives every pin's rectangle.
+
+| View | Where | Made by |
+|---|---|---|
+| GDS | build/gds/torva_core.gds, with every leaf as build/gds/CELL.gds | `make layout` |
+| LEF abstract | build/gds/torva_core.lef (the size, each pin on its metal, the rest as obstruction) | `make layout` |
+| SPICE | cells/torva.spice (torva_core and torva) with the leaves' cells/CELL.spice | committed |
+| Model | build/model/torva.osdi from model/torva.va, with the pins of torva | `make model` |
+
+Neither the GDS nor the LEF is committed, because the layout script builds both in seconds.
 
 ## Results
 
