@@ -368,19 +368,25 @@ run.
    * - (26) Order of work. A macro drawn before the sink would be drawn twice, and a replica pass
        finger away from the pass array matches only in simulation.
      - minor
-     - The sink is drawn before the macro. It holds no replica of a pass finger, because it
-       senses the follower, so its replica sits in its own cell beside the detector.
-     - signoff/torva_sink.toml (DRC, LVS, sink_on).
+     - The sink was drawn before the macro, and the macro was drawn once from the final leaves.
+       The sink holds no replica of a pass finger, because it senses the follower, so its replica
+       sits in its own cell beside the detector.
+     - signoff/torva_sink.toml (DRC, LVS, sink_on) and signoff/torva_core.toml.
    * - (27) Top-level wiring once the macro is drawn. 5 to 10 fF more on the OTA output costs 3 to
        5 deg at 0.47 uF.
      - minor
-     - Open until the macro is drawn. The margin at 0.47 uF is 47.3 deg with the estimated wiring
-       loads of cells/torva.spice.
-     - phase_margin_capacitor today. The macro's own row comes with its drawing.
+     - The buffer abuts the OTA and the sink abuts the buffer, with the sink mirrored so that its
+       input faces the buffer. The OTA output strap is 0.3 um wide and carries 5.4 fF. torva_core
+       lost its cw_* estimates, and its own configuration simulates the whole macro extracted
+       flat.
+     - phase_margin_macro in signoff/torva_core.toml (0.47 and 1 uF, both ESR ends, both speeds,
+       9 uA and 1.1 mA): 46.7 deg at tt, eco, 1.1 mA, 10 mOhm, 0.47 uF, against 49.5 deg for
+       phase_margin_capacitor at the same point without the top-level wiring.
    * - (28) SENSE left open. FB falls through the lower divider and VOUT goes to VIN.
      - minor
-     - Open until the macro is drawn, which adds a resistor from VOUT to SENSE inside it.
-     - None yet.
+     - Five divider units (30 kOhm) from VOUT to SENSE inside the macro. With SENSE open the
+       output sits about 2 % high, and the units track the divider at every resistor corner.
+     - sense_open (benches/sense_open.sp): at most 1.541 V at ff_hot, eco, 9 uA, against 1.6 V.
    * - (29) Quiescent current at hot. A leakage bleed would draw 1.5 to 2 times the leakage at
        every load.
      - minor
@@ -462,3 +468,39 @@ held at 1.4 to 1.5 V (at most 0.7 nA of sink current), the sink's off current ov
 regulation at no load). It did not run the whole macro extracted, DRC and LVS of the sink, start-up
 or load steps with mismatch, mismatch in fast at fs, the sf, 0 C, 1.7 V corner, trim codes 0 and
 15, slow VIN ramps, VOUT above VIN, disturbances on the OTA output or IBUF, or the model.
+
+Top-level wiring of the drawn macro
+-----------------------------------
+
+The estimated wire loads of torva_core's schematic were replaced by the extraction of the drawn
+macro. The figures below are the sum of every capacitor on each net in ``signoff extract
+signoff/torva_core.toml torva_core``, less the leaves' own capacitance on their ports in
+``signoff extract signoff/torva.toml`` of the six leaves, so they hold the top-level straps alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Net
+     - Old estimate (fF)
+     - Extracted straps (fF)
+     - Whole net in the macro (fF)
+   * - fb
+     - 5
+     - 8.5
+     - 26.3
+   * - OTA output
+     - 5
+     - 5.4
+     - 20.8
+   * - pass gate
+     - 20
+     - 1.6
+     - 121.6
+   * - VOUT
+     - 50
+     - 8.7
+     - 171.5
+
+The OTA output and FB came close to their estimates, and the pass gate and VOUT carry much less,
+because the pass device abuts the buffer and the VOUT strap runs 8 um wide straight to the pin.

@@ -76,26 +76,28 @@ Neither the GDS nor the LEF is committed, because the layout script builds both 
 ## Results
 
 Figures from `make signoff` (`signoff run` on every configuration in the Makefile) at the tt,
-ss_cold and ff_hot corners of signoff/corners.toml. The OTA, buffer, bias mirror, pass device and
-output sink are simulated from their extracted layouts (capacitance only) and the divider from its
-schematic. signoff labels these rows "met on the schematic" because the divider is not drawn. The
-worst figure of every corner and condition is given, from `signoff run signoff/torva.toml` (7.5 min
-on five workers).
+ss_cold and ff_hot corners of signoff/corners.toml. Every leaf cell, the divider included, is
+simulated from its extracted layout (capacitance only), as the layout keys of
+signoff/torva_cells.toml select, and signoff's notes name no cell simulated from its SPICE
+netlist. The top level of torva_core is its schematic in cells/torva.spice, without wiring loads,
+and the drawn macro's own configuration holds the loop with its straps (below). The worst figure
+of every corner and condition is given, from `signoff run signoff/torva.toml` (9.5 min on six
+workers).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_typical | at most 22.5 mV | 4.00 mV | tt, eco | met |
-| function_corners | at most 22.5 mV | 11.34 mV | ff_hot, eco, start into 9 uA | met |
-| accuracy_trimmed | at most 1.5 % | 0.66 % | ff_hot, mismatch sample 17 | met |
-| untrimmed_spread (reported) | none | 3 sigma from -0.90 to +1.25 % | | measured |
+| function_corners | at most 22.5 mV | 11.32 mV | ff_hot, eco, start into 9 uA | met |
+| accuracy_trimmed | at most 1.5 % | 0.69 % | ss_cold, mismatch sample 7 | met |
+| untrimmed_spread (reported) | none | 3 sigma from -1.00 to +1.31 % | | measured |
 | iq_eco | at most 10 uA | 5.98 uA | tt | met |
 | iq_eco_stretch | at most 6 uA | 5.98 uA | tt | met (stretch) |
 | iq_fast | at most 40 uA | 23.2 uA | tt | met |
 | dropout | at least 1.47 V | 1.4954 V | ss_cold, fast, 0 C | met |
-| phase_margin | at least 45 deg | 69.2 deg | ss_cold, eco, 1.1 mA, 10 mOhm | met |
+| phase_margin | at least 45 deg | 70.5 deg | ss_cold, eco, 1.1 mA, 10 mOhm | met |
 | undershoot_fast | at most 10 mV | 3.27 mV | ff_hot, 10 mOhm | met |
 | undershoot_eco (stretch) | at most 25 mV | 4.60 mV | ff_hot, 10 mOhm | met |
-| line_step | at most 6 mV | 3.13 mV | ss_cold, eco, 10 mOhm | met |
+| line_step | at most 6 mV | 3.07 mV | ss_cold, eco, 10 mOhm | met |
 | model_agreement | at most 20 % | 0.72 % | tt, fast | met |
 | trim_step_max | at most 0.8 % | 0.518 % | ff_hot | met |
 | trim_step_min | at least 0.25 % | 0.483 % | ff_hot | met |
@@ -103,23 +105,26 @@ on five workers).
 | noload_settled | at most 22.5 mV | 14.6 mV | ff_hot, eco | met |
 | noload_start | at most 22.5 mV | 14.8 mV | ff_hot, eco, 0.47 uF | met |
 | phase_margin_light | at least 45 deg | 87.6 deg | ff_hot, fast, 1 uA, 10 mOhm | met |
-| phase_margin_capacitor | at least 45 deg | 47.3 deg | tt, eco, 1.1 mA, 10 mOhm, 0.47 uF | met |
+| phase_margin_capacitor | at least 45 deg | 49.5 deg | tt, eco, 1.1 mA, 10 mOhm, 0.47 uF | met |
+| sense_open | at most 1.6 V | 1.541 V | ff_hot, eco, 9 uA | met |
 
 The power-up testbench starts four times, three times at 1.1 mA and once into 9 uA from the first
 instant, and function_corners is worst on the start into 9 uA.
 
-The last seven rows are the project's own. trim_step_max, trim_step_min and trim_ratio step all
+The last eight rows are the project's own. trim_step_max, trim_step_min and trim_ratio step all
 16 trim codes on the whole regulator and hold each code's output to the divider's nominal ratio,
 which is the ratio that the trim procedure uses. noload_settled holds the settled output at no
 load at every corner, and noload_start the output 0.9 and 1.9 ms after a power-up into no load
 (VIN from 0 in 50 us) with 0.47 and 1 uF. phase_margin_light holds the loop at no load, 1 uA and
 9 uA, across the sink's handover, and phase_margin_capacitor at 0.47 and 2.2 uF, both ESR ends,
-both speeds, 9 uA and 1.1 mA. Everything not built yet is listed in signoff/pending, which CI
-prints.
+both speeds, 9 uA and 1.1 mA. sense_open holds the output with SENSE left open at 9 uA and
+1.1 mA. Everything not built yet is listed in signoff/pending, which CI prints.
 
 The drawn blocks each have a configuration of kind analog with one row on the block alone from
 its block testbench, on its extracted layout. Each passes DRC (the kit's KLayout deck and Magic's
-full rules) and LVS, and ends SIGNOFF PASS.
+full rules) and LVS, and ends SIGNOFF PASS. signoff/torva_core.toml lists torva_core alone, so its
+row simulates the whole macro extracted flat, straps and every leaf included, and it also checks
+the LEF abstract.
 
 | Block | Row | Limit | Worst | Area |
 |---|---|---|---|---|
@@ -129,7 +134,14 @@ full rules) and LVS, and ends SIGNOFF PASS.
 | torva_bias | bias_iota_fast | 1.26 to 1.54 uA | 1.402 to 1.415 uA | |
 | torva_pass | pass_on | at least 1.43 mA | 1.48 mA (ss_cold) | 886 um2 |
 | torva_sink | sink_on | at least 9 uA | 23.1 uA (ss_cold, eco) | 2488 um2 |
+| torva_trim | divider_ratio | at most 0.05 % | 0.0021 % (ff_hot) | 6890 um2 |
+| torva_core | phase_margin_macro | at least 45 deg | 46.7 deg (tt, eco, 1.1 mA, 10 mOhm, 0.47 uF) | 33551 um2 |
 
+divider_ratio is the worst distance of the feedback ratio at any code from (208 - code) / 250, on
+the divider alone from an ideal 1.5 V source. phase_margin_macro is the loop testbench on the
+extracted macro at 0.47 and 1 uF, ESR 10 and 300 mOhm, both speeds, 9 uA and 1.1 mA. Its margin is
+2.8 deg below that of phase_margin_capacitor at the same point, whose netlist leaves out the
+top-level wiring (5.4 fF on the OTA output and 8.5 fF on FB) and the couplings between leaves.
 Four faults are planted as patches in tests/faults/, each applied by signoff to a copy of the
 project. Swapping the OTA inputs at the top level fails function_typical, and leaving out the diode
 strap of one OTA load in the layout script fails LVS of torva_ota. Holding the bias mirror's
@@ -217,9 +229,9 @@ pending list.
 |---|---|
 | `make sim` | installs numpy, draws the layouts, compiles the model, then runs the regulator's testbenches at tt, printing every figure |
 | `make test` | installs numpy, scipy, pytest and matplotlib, runs the unit tests, draws the layouts, compiles the model and runs `signoff run` on every configuration in CONFIGS |
-| `make layout` | writes build/gds/CELL.gds for the OTA, buffer, bias mirror, pass device and output sink |
+| `make layout` | writes build/gds/CELL.gds for the OTA, buffer, bias mirror, pass device, output sink, divider and the macro torva_core, and build/gds/torva_core.lef |
 | `make model` | compiles model/torva.va into build/model/torva.osdi with OpenVAF |
-| `make figures` | redraws the layout pictures in doc/ |
+| `make figures` | redraws the layout pictures of every leaf and of the macro in doc/ |
 | `make datasheet` | installs numpy and matplotlib, draws the layouts, runs the datasheet testbenches of signoff/datasheet.toml one at a time at tt, ss_cold and ff_hot, prints their figures and redraws the datasheet curves in doc/ (about 8 minutes on one core) |
 | `make yield` | installs numpy, draws the layouts, builds the model, runs the mismatch spread and the model cards of signoff/yield.toml, then trims and holds 1000 model parts at each of tt, ss_cold and ff_hot and prints the trim yield, the worst part and the code histogram (about 12 to 16 minutes on two cores) |
 
@@ -232,7 +244,7 @@ which holds only the datasheet's testbenches, nor signoff/yield.toml, which only
 |---|---|
 | cells/ | one SPICE subcircuit a block, and torva.spice, the top level |
 | benches/ | ngspice testbenches, one a figure group, and one a block |
-| layout/ | the klayout.db script that draws the five drawn blocks |
+| layout/ | the klayout.db script that draws the six leaf cells, the macro and its LEF abstract |
 | model/ | the Verilog-A model of the regulator |
 | torva/ | the trim procedure, the trim testbench, the loop-gain reader, the model testbench and its parameter extraction, the trim yield sweep and the datasheet script |
 | signoff/ | the sign-off configurations, the locked limits and corners, and the pending list |
