@@ -503,4 +503,5 @@ signoff/torva_core.toml torva_core``, less the leaves' own capacitance on their 
      - 171.5
 
 The OTA output and FB came close to their estimates, and the pass gate and VOUT carry much less,
-because the pass device abuts the buffer and the VOUT strap runs 8 um wide straight to the pin.
+because the pass gate is a drop of about 5 um from the buffer and the VOUT strap runs straight
+from the pass device to the pin.
