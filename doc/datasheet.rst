@@ -229,10 +229,11 @@ capacitance) and ff_hot (ff, 1.95 V, 85 C, low resistance and capacitance). Typi
 tt. Min and max are taken over the three corners and, where the run has samples, over 20 fixed-seed
 mismatch samples at each corner. VREF = 1.2 V, IBIAS = 500 nA and code 8 apply unless stated.
 
-Every figure comes from the extracted layouts of the OTA, the buffer, the bias mirror, the pass
-device and the output sink (capacitance only), with the divider and trim tree from their
-schematic, because they are not drawn. No figure of this table comes from the model. The run
-column names the run that made the figure:
+Every figure comes from the extracted layouts of the leaf cells (capacitance only), the divider
+and trim tree included. The top level is the schematic of torva_core without wiring loads, except
+in "macro, ROW", which is the row ROW of ``signoff run signoff/torva_core.toml`` on the whole
+macro extracted flat. No figure of this table comes from the model. The run column names the run
+that made the figure:
 
 - "sign-off, ROW" is the row ROW of the specification or of the project in ``make signoff``
   (``signoff run signoff/torva.toml``), as its results table in the README gives it. Only the
@@ -352,6 +353,13 @@ column names the run that made the figure:
      - 20.3
      - mV
      - skew, noload_start_skew
+   * - Output with SENSE open
+     - 9 uA and 1.1 mA, both speeds
+     - 1.525
+     - 1.534
+     - 1.541
+     - V
+     - sign-off, sense_open
    * - Output sink current, follower cut off
      - VOUT = 1.5 V, both speeds
      - 23.1
@@ -394,6 +402,13 @@ column names the run that made the figure:
      -
      - deg
      - sign-off, phase_margin_light
+   * - Phase margin, whole macro extracted
+     - 0.47 and 1 uF, 9 uA and 1.1 mA, ESR 10 and 300 mOhm, both speeds
+     - 46.7
+     -
+     -
+     - deg
+     - macro, phase_margin_macro
    * - Phase margin
      - 1.1 mA, ESR 100 mOhm, eco
      - 73.7
@@ -588,8 +603,8 @@ Behavioural model
 
 model/torva.va is a continuous Verilog-A model of the macro with the same pins, compiled with
 OpenVAF (``make model``). The README's model section gives its equations. Its parameters are taken
-at each corner from block simulations of the extracted OTA, buffer, bias mirror and pass device and
-the schematic divider, by the model testbench of signoff/torva.toml, which then runs the
+at each corner from block simulations of the extracted OTA, buffer, bias mirror, pass device and
+divider, by the model testbench of signoff/torva.toml, which then runs the
 specification's load step (9 uA to 1 mA, 1 us edges) on the model and on the transistors, with
 the extracted output sink in place. The
 figures below come from that testbench in ``make signoff``. The undershoot is the larger of the
@@ -664,8 +679,8 @@ Typical characteristics
 
 The curves below are written by ``make datasheet`` (``python3 -m torva.datasheet``), which runs
 each testbench of signoff/datasheet.toml through ``signoff sim`` on one core and draws the PNG
-files in doc/. Every curve is simulated on the extracted layouts of the drawn blocks with the
-divider from its schematic, at tt, ss_cold and ff_hot. In the legends, solid lines are eco and
+files in doc/. Every curve is simulated on the extracted layouts of the leaf cells, at tt, ss_cold
+and ff_hot. In the legends, solid lines are eco and
 dashed lines fast. The output capacitor has 100 mOhm of ESR unless a curve says otherwise. None
 of the curves is read from signoff's spec/values.csv.
 
@@ -734,9 +749,9 @@ sweep of the load from 9 uA to 2 mA.
 Layout
 ------
 
-The five drawn blocks, written by ``make figures`` from the layout script. Each passes DRC (the
-kit's KLayout deck and Magic's full rules) and LVS (``make signoff``, each block's own
-configuration).
+The macro and its six leaf cells, written by ``make figures`` from the layout script. Each passes
+DRC (the kit's KLayout deck and Magic's full rules) and LVS (``make signoff``, each cell's own
+configuration), and the macro's LEF abstract passes signoff's LEF check.
 
 .. list-table::
    :header-rows: 1
@@ -754,6 +769,10 @@ configuration).
      - 886
    * - torva_sink
      - 2488
+   * - torva_trim
+     - 6890
+   * - torva_core, the macro
+     - 33551
 
 .. image:: layout_torva_ota.png
 
@@ -764,3 +783,7 @@ configuration).
 .. image:: layout_torva_pass.png
 
 .. image:: layout_torva_sink.png
+
+.. image:: layout_torva_trim.png
+
+.. image:: layout_torva_core.png
