@@ -142,6 +142,15 @@ the divider alone from an ideal 1.5 V source. phase_margin_macro is the loop tes
 extracted macro at 0.47 and 1 uF, ESR 10 and 300 mOhm, both speeds, 9 uA and 1.1 mA. Its margin is
 2.8 deg below that of phase_margin_capacitor at the same point, whose netlist leaves out the
 top-level wiring (5.4 fF on the OTA output and 8.5 fF on FB) and the couplings between leaves.
+
+Each configuration simulates the netlist below, as the run's cells.spice and the netlist column of
+its spec/values.csv show it.
+
+| Configuration | Netlist simulated | signoff's label |
+|---|---|---|
+| signoff/torva.toml, signoff/torva_skew.toml | every leaf from its own extracted layout, the top level of torva_core from cells/torva.spice | configured |
+| signoff/torva_CELL.toml for the six leaves | the block under test from its extracted layout, with the other blocks that its testbench loads it with from theirs | layout |
+| signoff/torva_core.toml | torva_core extracted flat by Magic, straps and every leaf included | layout |
 Four faults are planted as patches in tests/faults/, each applied by signoff to a copy of the
 project. Swapping the OTA inputs at the top level fails function_typical, and leaving out the diode
 strap of one OTA load in the layout script fails LVS of torva_ota. Holding the bias mirror's
