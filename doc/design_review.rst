@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who saw only the specifica
 plan, and the cases below were then worked through the circuits as built. Each row names the
 testbench or test that covers the case and its figure today. Unless a row says otherwise, figures
 come from ``make signoff`` (``signoff run signoff/torva.toml`` and the drawn blocks' own
-configurations) with the OTA, buffer, bias mirror, pass device and output sink simulated from
-their extracted layouts and the divider from its schematic, at tt, ss_cold and ff_hot.
+configurations) with every leaf cell, the divider included, simulated from its extracted layout,
+at tt, ss_cold and ff_hot.
 
 Plan review
 -----------
@@ -33,29 +33,29 @@ Plan review
      - serious
      - pfet_01v8_lvt, 67 fingers of 10 um at L = 0.6 um. It carries 1.48 mA at ss, 0 C,
        VSG = 0.8 V, VSD = 0.2 V (pass testbench).
-     - loop, phase_margin: 69.2 deg at ss_cold, eco, 1.1 mA, 10 mOhm. dropout: 1.4954 V at ss_cold,
+     - loop, phase_margin: 70.5 deg at ss_cold, eco, 1.1 mA, 10 mOhm. dropout: 1.4954 V at ss_cold,
        fast, 0 C.
    * - Pass leakage at ff_hot. An lvt pass device at L = 0.35 um leaks 14 uA at VSG = 0, more than
        the 10 uA that the minimum load and the divider draw, so the output rises at 9 uA.
      - serious
      - L = 0.6 um. The device leaks 1.86 uA at ff, 85 C, VSG = 0, VSD = 0.45 V and 6.1 uA at fs,
        85 C, 1.95 V (pass testbench). At ff_hot, eco and 9 uA its gate sits 88 mV below VIN.
-     - powerup, function_corners: 11.0 mV at ff_hot, eco. trim, accuracy_trimmed: 0.65 % at
-       ff_hot. regulation_skew in signoff/torva_skew.toml at fs, 85 C, 1.95 V.
+     - powerup, function_corners: 11.32 mV at ff_hot, eco. trim, accuracy_trimmed: 0.69 % at
+       ss_cold. regulation_skew in signoff/torva_skew.toml at fs, 85 C, 1.95 V.
    * - OTA input pair in triode at 1.7 V. Standard-threshold PMOS loads sit near 1.0 V of VSG at
        ss_cold, which leaves the pair -0.3 to +0.1 V of VDS, and the line step grows to about
        23 mV.
      - serious
      - The OTA's PMOS loads and mirrors are pfet_01v8_lvt. The pair's drains sit at 1.11 V at
        ss_cold in eco (whole-regulator operating point), against the 0.75 V that the plan assumed.
-     - linestep, line_step: 3.13 mV at ss_cold, eco. dropout: 1.4954 V.
+     - linestep, line_step: 3.07 mV at ss_cold, eco. dropout: 1.4954 V.
    * - Line-step capacitor. A capacitor from VIN to the OTA output adds to the output node's
        capacitance, because VIN is AC ground for the loop. At 100 fF the eco margin falls to
        41 degrees.
      - serious if used
      - Not used. The OTA output follows VIN through the ratio of its output resistances, with a
        long NMOS sink (l = 8.5 um).
-     - linestep and loop together: 3.13 mV and 69.2 deg.
+     - linestep and loop together: 3.07 mV and 70.5 deg.
    * - Planted fault in a circuit that the model cannot catch. The model takes its parameters from
        the same faulty blocks, so model and transistors move together.
      - serious
@@ -110,7 +110,7 @@ Second review of the plan
      - serious
      - The trim reading is taken in eco. The trim testbench holds the code over both RANGE levels
        at every line, load and temperature point (24 operating points) and returns the worst.
-     - trim, accuracy_trimmed: 0.66 % at ff_hot.
+     - trim, accuracy_trimmed: 0.69 % at ss_cold.
    * - No testbench steps through the 16 trim codes, so two swapped taps (steps of 1.0 % and
        -0.5 %) would pass every row and mis-trim a part that needs code 12 or 13.
      - serious
@@ -141,13 +141,13 @@ ratios only. No branch was added and no block's job changed, so the plan was not
        and its fast current is 4 uA in place of 8 uA, which keeps the OTA output above its sink's
        saturation voltage at ss_cold. The four attempts are in the design failures.
      - loop, dc_gain_db at 9 uA in eco: 58.7 dB at ff_hot against 63.3 dB at tt. function_corners
-       11.34 mV (the start into 9 uA), undershoot_fast 3.27 mV.
+       11.32 mV (the start into 9 uA), undershoot_fast 3.27 mV.
    * - The load-step undershoot is no droop. In every run the lowest output equals the loaded
        output, so the figure is the static load regulation.
      - minor
      - None in the row. The testbench prints the overshoot above the light-load output before the
        step and the time to return within 1 mV of it after release.
-     - loadstep: overshoot at most 0 mV everywhere, recovery at most 43.0 us (ff_hot, eco).
+     - loadstep: overshoot at most 0 mV everywhere, recovery at most 43.2 us (ff_hot, eco).
    * - The pins were ideal at 1.5 V from the first instant, so the FB-charged start never showed
        the tree fully off.
      - minor
@@ -223,9 +223,9 @@ Block findings
        pass-gate pole of the follower driving the 67-finger pass device is 1.05 MHz at ff_hot in
        eco.
      - minor
-     - None. The loop keeps 69.2 deg at its worst point at 1 uF and 47.3 deg at 0.47 uF.
+     - None. The loop keeps 70.5 deg at its worst point at 1 uF and 49.5 deg at 0.47 uF.
      - buffer_pole in signoff/torva_buffer.toml (at least 0.8 MHz): 1.51 MHz at ff_hot in eco,
-       with the eco follower at 1.6 uA. loop, phase_margin: 69.2 deg.
+       with the eco follower at 1.6 uA. loop, phase_margin: 70.5 deg.
    * - With no load at ff_hot the pass device's leakage exceeds the divider current, and the
        output rises.
      - minor
@@ -279,7 +279,7 @@ while running, or the 300 mOhm ESR at power-up.
        fifteen, so the eco follower ran at 1.8 uA and the fast one at 4 uA. With the output sink
        the buffer sink has eight eco and twelve fast units (eco follower at 1.6 uA). The attempts
        are in the design failures.
-     - powerup, a fourth start into 9 uA with a 0.2 us step ceiling: function_corners 11.34 mV at
+     - powerup, a fourth start into 9 uA with a 0.2 us step ceiling: function_corners 11.32 mV at
        ff_hot in eco. The crossings run read 18.3 mV at fs_85c_1v95 in eco with the follower at
        1.8 uA, and it was not repeated.
 
@@ -290,7 +290,7 @@ The drawn core, the model and the datasheet were read again after the specificat
 the plan's steps beyond it (no minimum load, the capacitor range, the whole macro drawn, the
 model's supply path and circuit fault 3) were given, with the specification and the design as
 built, to a reviewer with no part in them. Its findings are numbered as in the plan's review. The
-figures in the last column come from ``signoff run signoff/torva.toml`` (7.5 min on five workers)
+figures in the last column come from ``signoff run signoff/torva.toml`` (9.5 min on six workers)
 and ``signoff run signoff/torva_skew.toml`` on the extracted blocks, unless the row names another
 run.
 
@@ -310,7 +310,7 @@ run.
        lowers the OTA's output resistance and moves its pole up (the design failures, Phase margin
        at 0.47 uF).
      - loop, phase_margin_capacitor (0.47 and 2.2 uF, both ESR ends, both speeds, 9 uA and
-       1.1 mA): 47.3 deg at tt, eco, 1.1 mA, 10 mOhm, 0.47 uF. phase_margin at 1 uF: 69.2 deg.
+       1.1 mA): 49.5 deg at tt, eco, 1.1 mA, 10 mOhm, 0.47 uF. phase_margin at 1 uF: 70.5 deg.
    * - (18) No load. The output rose to 1.796 V at ff_hot and 1.94 V at fs, 85 C, 1.95 V with
        high resistors, because the pass device leaks more than the divider draws.
      - serious
