@@ -11,7 +11,7 @@ symmetrical OTA with three current mirrors compares a tap of the output divider 
 platform's 1.2 V reference. It drives the gate of a PMOS pass device (67 fingers of
 pfet_01v8_lvt) through a PMOS source follower, which keeps the OTA's high output resistance away
 from the pass gate's capacitance. The external capacitor sets the dominant pole. A static RANGE
-pin selects eco bias (5.98 uA of quiescent current at tt) or fast bias (23.25 uA at tt), as the
+pin selects eco bias (5.98 uA of quiescent current at tt) or fast bias (23.24 uA at tt), as the
 electrical characteristics give them (datasheet, iq), and a static 4-bit trim bus moves the output
 in steps of 0.483 to 0.518 % (sign-off, trim_step_min and trim_step_max). The macro contains no
 logic.
@@ -266,21 +266,21 @@ that made the figure:
      - code 8, 9 uA and 1.1 mA, both speeds
      -
      - 4.00
-     - 11.34
+     - 11.32
      - mV
      - sign-off, function_typical and function_corners
    * - Output spread before trim
      - code 8, 27 C, 1.8 V, mismatch, 3 sigma
-     - -0.90
+     - -1.00
      -
-     - +1.25
+     - +1.31
      - %
      - sign-off, untrimmed_spread
    * - Output error after trim
      - 1.7 to 1.95 V, 9 uA to 1.1 mA, 0 to 85 C, both speeds, mismatch
      -
      -
-     - 0.66
+     - 0.69
      - %
      - sign-off, accuracy_trimmed
    * - Trim step
@@ -314,8 +314,8 @@ that made the figure:
    * - Quiescent current, fast
      - no load, VIN and IBIAS together
      - 22.83
-     - 23.25
-     - 23.25
+     - 23.24
+     - 23.24
      - uA
      - datasheet, iq
    * - Output at no load
@@ -383,14 +383,14 @@ that made the figure:
      - datasheet, dropout_load
    * - Phase margin
      - 9 uA and 1.1 mA, ESR 10 and 300 mOhm, both speeds
-     - 69.2
+     - 70.5
      -
      -
      - deg
      - sign-off, phase_margin
    * - Phase margin
      - 0.47 and 2.2 uF, 9 uA and 1.1 mA, ESR 10 and 300 mOhm, both speeds
-     - 47.3
+     - 49.5
      -
      -
      - deg
@@ -411,23 +411,23 @@ that made the figure:
      - macro, phase_margin_macro
    * - Phase margin
      - 1.1 mA, ESR 100 mOhm, eco
-     - 73.7
-     - 74.1
-     - 76.0
+     - 75.0
+     - 75.7
+     - 77.4
      - deg
      - datasheet, loop
    * - Phase margin
      - 1.1 mA, ESR 100 mOhm, fast
-     - 83.7
-     - 83.7
+     - 84.4
+     - 84.4
      - 89.1
      - deg
      - datasheet, loop
    * - Unity-gain frequency
      - 1.1 mA, ESR 100 mOhm, eco
      - 126
-     - 149
-     - 149
+     - 150
+     - 150
      - kHz
      - datasheet, loop
    * - Unity-gain frequency
@@ -455,7 +455,7 @@ that made the figure:
      - VIN 1.7 to 1.95 V and back, 1 us edges, 1.1 mA, both speeds, ESR 10 and 300 mOhm
      -
      -
-     - 3.13
+     - 3.07
      - mV
      - sign-off, line_step
    * - Supply rejection at 1 kHz
@@ -474,23 +474,23 @@ that made the figure:
      - datasheet, supply_rejection
    * - Supply rejection at 100 kHz
      - 1.1 mA, ESR 100 mOhm, eco
-     - 38.2
+     - 38.3
      - 40.0
-     - 40.9
+     - 41.0
      - dB
      - datasheet, supply_rejection
    * - Supply rejection at 100 kHz
      - 1.1 mA, ESR 100 mOhm, fast
      - 35.6
      - 43.5
-     - 44.5
+     - 44.6
      - dB
      - datasheet, supply_rejection
    * - Output noise, 10 Hz to 100 kHz
      - 1.1 mA, eco, .noise
-     - 48.2
-     - 50.4
-     - 55.6
+     - 48.1
+     - 50.3
+     - 55.4
      - uV rms
      - datasheet, noise
    * - Output noise, 10 Hz to 100 kHz
@@ -502,7 +502,7 @@ that made the figure:
      - datasheet, noise
 
 The sign-off rows of the quiescent current (iq_eco and iq_fast) hold at tt only, where they read
-5.98 uA and 23.25 uA. The datasheet's iq run repeats the same testbench at every corner, and the
+5.98 uA and 23.24 uA. The datasheet's iq run repeats the same testbench at every corner, and the
 skew configuration at its two crossings (skew, iq). The second column of currents comes from the
 same testbench on a copy of the netlist without the output sink (``signoff sim signoff/torva.toml
 iq --corner tt,ss_cold,ff_hot``). At tt and ss_cold the difference is the sink's detector
@@ -529,7 +529,7 @@ sink's.
      - 1.5052
    * - tt
      - fast
-     - 23.25
+     - 23.24
      - 23.11
      - 0.13
      - 1.5019
@@ -627,42 +627,42 @@ over the step, each from its own light-load level.
      - 3.325
      - 3.302
      - 0.69
-     - 0.079
+     - 0.063
      - 41.6
    * - tt
      - fast
      - 2.081
      - 2.066
      - 0.72
-     - 0.048
+     - 0.045
      - 45.7
    * - ss_cold
      - eco
      - 3.167
      - 3.175
      - 0.25
-     - 0.057
+     - 0.042
      - 41.5
    * - ss_cold
      - fast
      - 2.788
      - 2.805
      - 0.61
-     - 0.224
+     - 0.225
      - 42.6
    * - ff_hot
      - eco
      - 4.596
      - 4.604
      - 0.17
-     - 0.128
+     - 0.114
      - 40.3
    * - ff_hot
      - fast
      - 3.269
      - 3.272
      - 0.09
-     - 0.151
+     - 0.148
      - 43.5
 
 The specification's limit on the error is 20 % (model_agreement). The OTA gain is the model's
