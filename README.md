@@ -241,7 +241,7 @@ pending list.
 | `make layout` | writes build/gds/CELL.gds for the OTA, buffer, bias mirror, pass device, output sink, divider and the macro torva_core, and build/gds/torva_core.lef |
 | `make model` | compiles model/torva.va into build/model/torva.osdi with OpenVAF |
 | `make figures` | redraws the layout pictures of every leaf and of the macro in doc/ |
-| `make datasheet` | installs numpy and matplotlib, draws the layouts, runs the datasheet testbenches of signoff/datasheet.toml one at a time at tt, ss_cold and ff_hot, prints their figures and redraws the datasheet curves in doc/ (about 8 minutes on one core) |
+| `make datasheet` | installs numpy and matplotlib, draws the layouts, runs the datasheet testbenches of signoff/datasheet.toml one at a time at tt, ss_cold and ff_hot, prints their figures and redraws the datasheet curves in doc/ (about 9 minutes on one core) |
 | `make yield` | installs numpy, draws the layouts, builds the model, runs the mismatch spread and the model cards of signoff/yield.toml, then trims and holds 1000 model parts at each of tt, ss_cold and ff_hot and prints the trim yield, the worst part and the code histogram (about 12 to 16 minutes on two cores) |
 
 `make test` is what CI runs (`.ci/run`). On 8 cores a whole `.ci/run` in a fresh clone took 5 minutes
