@@ -48,8 +48,8 @@ Mismatch spread
 ---------------
 
 The offset is the OTA testbench's offset_mv and the ratio is the divider testbench's ratio, each at
-samples 1 to 30 (fixed seeds 1 to 30, mismatch only). The OTA, buffer, bias mirror and pass device
-are simulated from their extracted layouts and the divider from its schematic. The commands are:
+samples 1 to 30 (fixed seeds 1 to 30, mismatch only). The OTA, buffer, bias mirror, pass device
+and divider are simulated from their extracted layouts. The commands are:
 
 ::
 
@@ -64,9 +64,9 @@ with its measured mean and sigma.
 =========  ====================  =====================  ===========  ================  =================
 Corner     Offset sigma, eco     Offset sigma, fast     Correlation  Ratio error mean  Ratio error sigma
 =========  ====================  =====================  ===========  ================  =================
-tt         3.683 mV              3.106 mV               0.9921       -0.0071 %         0.0511 %
-ss_cold    3.693 mV              3.194 mV               0.9940       -0.0072 %         0.0514 %
-ff_hot     3.754 mV              3.057 mV               0.9891       -0.0060 %         0.0507 %
+tt         3.683 mV              3.106 mV               0.9921       -0.0034 %         0.0606 %
+ss_cold    3.693 mV              3.194 mV               0.9940       -0.0035 %         0.0609 %
+ff_hot     3.754 mV              3.057 mV               0.9891       -0.0021 %         0.0601 %
 =========  ====================  =====================  ===========  ================  =================
 
 Model cards
@@ -76,7 +76,8 @@ The card testbench (``python3 -m torva.cardbench``, a command bench of signoff/y
 model testbench's characterisation through signoff's header and netlist and writes
 torva_model.card into its run folder. signoff/yield.toml includes signoff/torva.toml, so the drawn
 blocks are taken from their extraction by their layout keys, as at sign-off. The script checks every
-spread sample and every card run for the extracted OTA, buffer, bias mirror and pass device, and
+spread sample and every card run for the extracted OTA, buffer, bias mirror, pass device and
+divider, and
 checks each card run's temperature and supply. The command is:
 
 ::
@@ -88,10 +89,10 @@ Each card is nominal and carries no mismatch.
 Results
 -------
 
-All figures below come from the model, characterised from the extracted drawn blocks and the
-schematic divider, in one ``make yield`` run on the design with the OTA's PMOS devices at
+All figures below come from the model, characterised from the extracted drawn blocks, the
+divider included, in one ``make yield`` run on the design with the OTA's PMOS devices at
 l = 1.3 um and eight eco and twelve fast buffer sink units. The model has no output sink, which
-draws current only when the pass device leaks more than the load takes. The script took 702 s on two cores
+draws current only when the pass device leaks more than the load takes. The script took 679 s on two cores
 while other runs shared the machine. It prints the same tables and writes them to
 build/yield/yield.txt, with every part in build/yield/parts.csv.
 
@@ -110,21 +111,21 @@ No part failed. The worst held part of each corner is given below. Every one is 
 =========  ====  =============  ==============  ============  ==========  ====  ========
 Corner     Part  Offset, eco    Offset, fast    Ratio error   Reading     Code  Worst
 =========  ====  =============  ==============  ============  ==========  ====  ========
-tt         44    +8.157 mV      +5.530 mV       +0.0655 %     1.511808 V  6     -0.762 %
-ss_cold    83    +1.546 mV      +0.222 mV       -0.0778 %     1.503751 V  7     -0.702 %
-ff_hot     712   +5.275 mV      +3.225 mV       -0.0436 %     1.511808 V  6     -0.760 %
+tt         44    +8.157 mV      +5.530 mV       +0.0827 %     1.511548 V  6     -0.779 %
+ss_cold    83    +1.546 mV      +0.222 mV       -0.0872 %     1.503893 V  7     -0.693 %
+ff_hot     712   +5.275 mV      +3.225 mV       -0.0466 %     1.511854 V  6     -0.757 %
 =========  ====  =============  ==============  ============  ==========  ====  ========
 
-The worst part of the whole sweep is tt part 44, at -0.762 %, which leaves 0.74 % of the
+The worst part of the whole sweep is tt part 44, at -0.779 %, which leaves 0.72 % of the
 window. Before trim, the readings lie this far from 1.5 V:
 
 =========  =========  ==========  ==================
 Corner     Mean       Sigma       Range
 =========  =========  ==========  ==================
-tt         +0.185 %   0.318 %     -0.812 to +1.307 %
-ss_cold    +0.054 %   0.303 %     -1.112 to +0.985 %
-ff_hot     +0.320 %   0.315 %     -0.653 to +1.189 %
-All        +0.186 %   0.330 %     -1.112 to +1.307 %
+tt         +0.182 %   0.319 %     -0.822 to +1.299 %
+ss_cold    +0.050 %   0.305 %     -1.109 to +0.982 %
+ff_hot     +0.317 %   0.317 %     -0.663 to +1.178 %
+All        +0.183 %   0.332 %     -1.109 to +1.299 %
 =========  =========  ==========  ==================
 
 The trim codes chosen are given below. Other stands for codes 0 to 4 and 12 to 15 and for parts
@@ -133,10 +134,10 @@ with no code.
 =========  ====  ====  ====  ====  ====  ====  ====  =====
 Corner     5     6     7     8     9     10    11    Other
 =========  ====  ====  ====  ====  ====  ====  ====  =====
-tt         1     37    375   499   87    1     0     0
-ss_cold    0     10    253   584   150   3     0     0
-ff_hot     0     91    508   372   29    0     0     0
-All        1     138   1136  1455  266   4     0     0
+tt         1     37    366   508   87    1     0     0
+ss_cold    0     11    246   584   156   3     0     0
+ff_hot     0     91    500   378   31    0     0     0
+All        1     139   1112  1470  274   4     0     0
 =========  ====  ====  ====  ====  ====  ====  ====  =====
 
 Codes 6 to 9 cover 99.8 % of the parts, and no part needs a code below 5 or above 10.

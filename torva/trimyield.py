@@ -25,7 +25,7 @@ PARTS_PER_CORNER = 1000
 SEED = 20171
 CHUNK = 50
 
-DRAWN = ("torva_ota", "torva_buffer", "torva_bias", "torva_pass")
+DRAWN = ("torva_ota", "torva_buffer", "torva_bias", "torva_pass", "torva_trim")
 
 # each mismatch corner and the process (with its passives) of its parts' model cards
 CORNERS = {"tt": "tt", "ss_cold": "ss", "ff_hot": "ff"}
@@ -425,7 +425,7 @@ def summary(parts):
 
 
 def spread_lines(spreads, commands):
-    lines = ["mismatch spread (fixed seeds 1 to %d, extracted ota, buffer, bias and pass device, schematic divider)"
+    lines = ["mismatch spread (fixed seeds 1 to %d, extracted ota, buffer, bias, pass device and divider)"
              % SPREAD_SAMPLES]
     lines += [f"  {shlex.join(command)}" for command in commands.values()]
     lines.append(f"{'corner':8} {'ota sigma eco':>14} {'ota sigma fast':>15} {'correlation':>12} "

@@ -11,3 +11,6 @@
 * torva_pass, extracted by Magic
 .subckt torva_pass VIN GATE DRAIN
 .ends
+* torva_trim, extracted by Magic
+.subckt torva_trim VOUT GND FB TRIM0 TRIM1 TRIM2 TRIM3
+.ends

@@ -175,7 +175,7 @@ that made each figure, and the typical curves, which `make datasheet` draws.
 
 The trim yield document in doc/ records `make yield`, which trims 3000 mismatch samples of the
 Verilog-A model with the production procedure and holds them over line, load, temperature and speed.
-Every part stayed within 1.5 %, and the worst ended 0.76 % low (model, one `make yield` run).
+Every part stayed within 1.5 %, and the worst ended 0.78 % low (model, one `make yield` run).
 
 ## Trim
 
