@@ -75,10 +75,9 @@ Model cards
 The card testbench (``python3 -m torva.cardbench``, a command bench of signoff/yield.toml) runs the
 model testbench's characterisation through signoff's header and netlist and writes
 torva_model.card into its run folder. signoff/yield.toml includes signoff/torva.toml, so the drawn
-blocks are taken from their extraction by their layout keys, as at sign-off. The script checks every
-spread sample and every card run for the extracted OTA, buffer, bias mirror, pass device and
-divider, and
-checks each card run's temperature and supply. The command is:
+blocks are taken from their extraction by their layout keys, as at sign-off. The script checks
+every spread sample and every card run for the extracted OTA, buffer, bias mirror, pass device and
+divider, and checks each card run's temperature and supply. The command is:
 
 ::
 
