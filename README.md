@@ -244,8 +244,10 @@ pending list.
 | `make datasheet` | installs numpy and matplotlib, draws the layouts, runs the datasheet testbenches of signoff/datasheet.toml one at a time at tt, ss_cold and ff_hot, prints their figures and redraws the datasheet curves in doc/ (about 9 minutes on one core) |
 | `make yield` | installs numpy, draws the layouts, builds the model, runs the mismatch spread and the model cards of signoff/yield.toml, then trims and holds 1000 model parts at each of tt, ss_cold and ff_hot and prints the trim yield, the worst part and the code histogram (about 12 to 16 minutes on two cores) |
 
-`make test` is what CI runs (`.ci/run`). On 8 cores a whole `.ci/run` in a fresh clone took 5 minutes
-31 seconds, 244 s of it in the rows of signoff/torva.toml. signoff/crossings.toml
+`make test` is what CI runs (`.ci/run`). On 8 cores a whole `.ci/run` in a fresh clone took 8 minutes
+27 seconds. The rows of signoff/torva.toml took 371 s and its faults 45 s, signoff/torva_skew.toml
+34 s, and each leaf's configuration and signoff/torva_core.toml, whose row simulates the flat
+macro, under 30 s each. signoff/crossings.toml
 is not in CONFIGS, because the crossings are run once by hand, and neither is signoff/datasheet.toml,
 which holds only the datasheet's testbenches, nor signoff/yield.toml, which only `make yield` runs.
 
