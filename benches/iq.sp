@@ -9,7 +9,7 @@ xdut vin 0 vout vref ibias range trim0 trim1 trim2 trim3 torva
 
 .control
 set num_threads=1
-save v(vout) i(vsupply) v(xdut.xcore.gate) v(xdut.xcore.ota_out) v(xdut.xcore.fb) v(xdut.xcore.xsink.excess) v(xdut.xcore.xsink.detect)
+save v(vout) i(vsupply) v(xdut.xcore.gate) v(xdut.xcore.ota_out) v(xdut.xcore.fb)
 
 op
 print v(vout) v(xdut.xcore.gate) v(xdut.xcore.ota_out) v(xdut.xcore.fb) -i(vsupply)
@@ -24,12 +24,9 @@ let iq_ua = -1e6 * supply_current
 let drift_ua = 1e6 * 1u * (vout_end - vout_start) / 0.5m
 echo "iq_ua = $&iq_ua"
 echo "drift_ua = $&drift_ua"
-meas tran vout_settled avg v(vout) from=0.5m to=1m
-meas tran excess avg v(xdut.xcore.xsink.excess) from=0.5m to=1m
-meas tran detect avg v(xdut.xcore.xsink.detect) from=0.5m to=1m
-meas tran ota avg v(xdut.xcore.ota_out) from=0.5m to=1m
-meas tran gate avg v(xdut.xcore.gate) from=0.5m to=1m
-let error_mv = 1000 * abs(vout_settled - 1.5)
+
+* the settled output at no load
+let error_mv = 1000 * abs(vout_end - 1.5)
 echo "error_mv = $&error_mv"
 .endc
 .end

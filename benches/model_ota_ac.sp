@@ -8,26 +8,7 @@ torva model characterisation: ota into the follower, output limits and open loop
 .csparam input_sink={vref-0.15}
 .csparam input_balance={vref}
 
-vsupply supply 0 {vdd}
-rsupply supply vin 0.1
-ibias bias_supply ibias {ibias}
-vbias_supply bias_supply 0 {vdd}
-vrange range_drive 0 {vlogic*fast}
-rrange range_drive range 1k
-
-vreference reference 0 {vref}
-rreference reference inn 10k
-vpositive positive 0 {vref} ac 0
-rpositive positive inp 10k
-
-xbias vin 0 ibias range iota ibuf torva_bias
-xota vin 0 inp inn ota_out iota torva_ota
-xbuffer vin 0 ota_out gate ibuf torva_buffer
-xpass pass_supply gate pass_out torva_pass
-vpass_supply pass_supply 0 {vdd}
-vdrain pass_out 0 {output}
-cw_ota_out ota_out 0 5f
-cw_gate gate 0 20f
+.include benches/model_ota_circuit.spice
 
 * output held by a source for dc, and through a large inductor for ac
 vhold hold_level 0 {vdd}

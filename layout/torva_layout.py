@@ -435,6 +435,22 @@ DROP_PITCH = 0.5
 N_LENGTH, P_LENGTH, SWITCH_WIDTH = 0.15, 0.35, 0.42
 
 
+def resistor_unit(sheet, x, bottom):
+    """One res_high_po divider unit at x with its body from bottom up, and its two contact slots.
+
+    Magic reports the marker's length as l, so the marker spans the body exactly.
+    """
+    top = bottom + UNIT_BODY
+    sheet.box("poly", x - UNIT_WIDTH / 2, bottom - UNIT_HEAD, x + UNIT_WIDTH / 2, top + UNIT_HEAD)
+    sheet.box("polyres", x - UNIT_WIDTH / 2, bottom, x + UNIT_WIDTH / 2, top)
+    slots = [(bottom - 2.0, bottom), (top, top + 2.0)]
+    for low, high in slots:
+        sheet.box("licon", x - 0.095, low, x + 0.095, high)
+    for low, high in ((bottom - UNIT_HEAD, bottom), (top, top + UNIT_HEAD)):
+        sheet.box("li", x - UNIT_WIDTH / 2, low, x + UNIT_WIDTH / 2, high)
+    return slots
+
+
 def trim(layout):
     sheet = Sheet(layout, "torva_trim")
 
@@ -488,15 +504,7 @@ def trim(layout):
     # units
     for row in range(-1, TRIM_ROWS + 1):
         for column in range(-1, TRIM_COLUMNS + 1):
-            x = column_x(column)
-            bottom, top = bottoms[row], bottoms[row] + UNIT_BODY
-            sheet.box("poly", x - UNIT_WIDTH / 2, bottom - UNIT_HEAD, x + UNIT_WIDTH / 2, top + UNIT_HEAD)
-            sheet.box("polyres", x - UNIT_WIDTH / 2, bottom, x + UNIT_WIDTH / 2, top)
-            sheet.box("licon", x - 0.095, top, x + 0.095, top + 2.0)
-            sheet.box("licon", x - 0.095, bottom - 2.0, x + 0.095, bottom)
-            for side in ("top", "bottom"):
-                low, high = head(row, side)
-                sheet.box("li", x - UNIT_WIDTH / 2, low, x + UNIT_WIDTH / 2, high)
+            resistor_unit(sheet, column_x(column), bottoms[row])
     left, right = column_x(-1) - UNIT_WIDTH / 2, column_x(TRIM_COLUMNS) + UNIT_WIDTH / 2
     floor, roof = bottoms[TRIM_ROWS] - UNIT_HEAD, bottoms[-1] + UNIT_BODY + UNIT_HEAD
     for layer, margin in (("rpm", 0.2), ("psdm", 0.2), ("npc", 0.1)):
@@ -913,17 +921,13 @@ class Macro:
 def sense_resistor(macro, left, bottom, units=5, pitch=1.0):
     """Divider units side by side in a substrate ring, joined head to head from VOUT to SENSE."""
     sheet = macro.sheet
-    body, head = 5.06, 2.08
+    head = UNIT_HEAD
     x0, y0 = left + RING + 0.9 + 0.635, bottom + RING + 0.9 + 0.2
-    top = y0 + body + 2 * head
+    top = y0 + UNIT_BODY + 2 * head
     ends = {}
     for index in range(units):
         x = x0 + pitch * index
-        sheet.box("poly", x - 0.175, y0, x + 0.175, top)
-        sheet.box("polyres", x - 0.175, y0 + head, x + 0.175, y0 + head + body)
-        for low, high in ((y0 + 0.08, y0 + head), (top - head, top - 0.08)):
-            sheet.box("licon", x - 0.095, low, x + 0.095, high)
-            sheet.box("li", x - 0.175, low - 0.08, x + 0.175, high + 0.08)
+        for low, high in resistor_unit(sheet, x, y0 + head):
             for y in contact_column(low, high - low):
                 sheet.cut("mcon", x, y)
             sheet.box("met1", x - 0.125, low - 0.055, x + 0.125, high + 0.055)

@@ -8,9 +8,8 @@ from torva import modelbench
 CARD = "torva_model.card"
 
 
-def run(folder, vdd, vref, temp, ibias):
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(modelbench.SPICEINIT)
+def run(root, folder, vdd, vref, temp, ibias):
+    modelbench.prepare(root, folder, model=False)
 
     pass_fit, divider, speeds = modelbench.characterise(folder, vdd, vref, temp)
     card = modelbench.model_card(pass_fit, divider, speeds, ibias)
@@ -29,7 +28,7 @@ def run(folder, vdd, vref, temp, ibias):
 
 def main():
     return modelbench.command("cardbench", lambda setting: run(
-        setting["folder"], setting["vdd"], setting["vref"], setting["temp"], setting["ibias"]))
+        os.getcwd(), setting["folder"], setting["vdd"], setting["vref"], setting["temp"], setting["ibias"]))
 
 
 if __name__ == "__main__":

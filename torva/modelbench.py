@@ -199,14 +199,18 @@ def check_model(root):
         raise OutputError(f"{OSDI} is older than {SOURCE}: run make model")
 
 
-def run(root, folder, vdd, vref, temp, ibias, fast):
-    check_model(root)
-
-    # the step decks include cells/ and benches/ from the project, and the model from build/
+def prepare(root, folder, model):
+    """The run folder's .spiceinit: the decks include cells/ and benches/ from the project, and the model from build/."""
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
         handle.write(f"set sourcepath = ( {root} )\n")
-        handle.write(f"osdi {os.path.join(root, OSDI)}\n")
+        if model:
+            handle.write(f"osdi {os.path.join(root, OSDI)}\n")
+
+
+def run(root, folder, vdd, vref, temp, ibias, fast):
+    check_model(root)
+    prepare(root, folder, model=True)
 
     pass_fit, divider, speeds = characterise(folder, vdd, vref, temp)
     card = model_card(pass_fit, divider, speeds, ibias)
