@@ -14,7 +14,7 @@ the output would rise. The output sink (torva_sink) holds a replica of the follo
 from the buffer's bias, with its gate on the OTA output. Once the OTA output rises far enough to
 cut the follower off, the replica's current falls below two thirds of its own, and the shortfall
 drives eight NMOS sinks on VOUT, which take 23.1 to 93.2 uA when fully on (sink_on, below). In
-regulation the sink is off, and its detector draws 0.06 uA in eco and 0.14 uA in fast at tt (the
+regulation the sink is off, and its detector draws 0.06 uA in eco and 0.13 uA in fast at tt (the
 datasheet's quiescent current table). It also drains the overshoot of a power-up into no load.
 
 ```
@@ -120,8 +120,8 @@ load at every corner, and noload_start the output 0.9 and 1.9 ms after a power-u
 both speeds, 9 uA and 1.1 mA. sense_open holds the output with SENSE left open at 9 uA and
 1.1 mA. Everything not built yet is listed in signoff/pending, which CI prints.
 
-The drawn blocks each have a configuration of kind analog with one row on the block alone from
-its block testbench, on its extracted layout. Each passes DRC (the kit's KLayout deck and Magic's
+The drawn blocks each have a configuration of kind analog with rows on the block alone from its
+block testbench, on its extracted layout: one row each, and two for the bias mirror. Each passes DRC (the kit's KLayout deck and Magic's
 full rules) and LVS, and ends SIGNOFF PASS. signoff/torva_core.toml lists torva_core alone, so its
 row simulates the whole macro extracted flat, straps and every leaf included, and it also checks
 the LEF abstract.
