@@ -1,10 +1,16 @@
-PYTHON ?= python3
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# the project's packages live in a virtual environment under build/, because Debian's own python3
+# refuses pip installs. Its bin/ goes first on PATH, so that signoff's command benches and post
+# scripts, which call python3, run in it too
+SYSTEM_PYTHON := $(shell command -v python3)
+VENV := $(CURDIR)/build/venv
+export PATH := $(VENV)/bin:$(PATH)
+PYTHON := $(VENV)/bin/python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(SYSTEM_PYTHON))
 INSTALL := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 CONFIGS := signoff/torva.toml signoff/torva_skew.toml signoff/torva_ota.toml signoff/torva_buffer.toml signoff/torva_bias.toml signoff/torva_pass.toml signoff/torva_sink.toml signoff/torva_trim.toml signoff/torva_core.toml
 BENCHES := powerup iq dropout loop loadstep linestep codes trim model
 
-.PHONY: sim test unit signoff layout model figures datasheet yield sim-packages test-packages datasheet-packages
+.PHONY: sim test unit signoff layout model figures datasheet yield venv sim-packages test-packages datasheet-packages
 
 sim: sim-packages layout model
 	@for bench in $(BENCHES); do signoff sim signoff/torva.toml $$bench --corner tt || exit 1; done
@@ -40,12 +46,18 @@ yield: sim-packages layout model
 signoff: layout model
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+venv: $(PYTHON)
+
+$(PYTHON):
+	@test -n "$(SYSTEM_PYTHON)" || { echo "python3 is not on PATH" >&2; exit 1; }
+	$(SYSTEM_PYTHON) -m venv $(VENV) || { rm -rf $(VENV); exit 1; }
+
 # the loop testbench's reader needs numpy
-sim-packages:
+sim-packages: venv
 	$(INSTALL) numpy
 
-test-packages:
+test-packages: venv
 	$(INSTALL) numpy scipy pytest matplotlib
 
-datasheet-packages:
+datasheet-packages: venv
 	$(INSTALL) numpy matplotlib
