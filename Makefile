@@ -19,6 +19,9 @@ test: unit signoff
 
 unit signoff: test-packages
 
+# the example testbench in xschem/ runs on the model too
+unit: model
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
@@ -52,9 +55,9 @@ $(PYTHON):
 	@test -n "$(SYSTEM_PYTHON)" || { echo "python3 is not on PATH" >&2; exit 1; }
 	$(SYSTEM_PYTHON) -m venv $(VENV) || { rm -rf $(VENV); exit 1; }
 
-# the loop testbench's reader needs numpy
+# the loop testbench's reader needs numpy, the model testbench's fit scipy
 sim-packages: venv
-	$(INSTALL) numpy
+	$(INSTALL) numpy scipy
 
 test-packages: venv
 	$(INSTALL) numpy scipy pytest matplotlib

@@ -18,3 +18,8 @@ def ngspice():
 @pytest.fixture
 def openvaf():
     return tool("openvaf")
+
+
+@pytest.fixture(scope="session")
+def xschem():
+    return tool("xschem")
