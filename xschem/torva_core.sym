@@ -7,7 +7,10 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -130 -80 130 -80 130 80 -130 80 -130 -80 {}
+L 4 -130 -80 130 -80 {}
+L 4 130 -80 130 80 {}
+L 4 130 80 -130 80 {}
+L 4 -130 80 -130 -80 {}
 L 4 0 -100 0 -80 {}
 L 4 0 80 0 100 {}
 L 4 130 20 150 20 {}
