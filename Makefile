@@ -1,7 +1,7 @@
 # the project's packages live in a virtual environment under build/, because Debian's own python3
 # refuses pip installs. Its bin/ goes first on PATH, so that signoff's command benches and post
 # scripts, which call python3, run in it too
-SYSTEM_PYTHON := $(shell command -v python3)
+SYSTEM_PYTHON := $(shell python3 -c "import sys; print(sys._base_executable)" 2>/dev/null)
 VENV := $(CURDIR)/build/venv
 export PATH := $(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python3
