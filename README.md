@@ -229,20 +229,28 @@ divider.
 
 The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, KLayout's Python module (in
 `$PYTHON_EXE`, or else in python3) for the layout script, Magic and Netgen for the drawn blocks'
-checks, OpenVAF for the model, python3 with pip, and `signoff`, the project's sign-off tool. Both commands below install
-the Python packages that they use from PyPI with pip before they run. Only the last line
-SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that every failure is on the
-pending list.
+checks, OpenVAF for the model, python3 with its venv module, and `signoff`, the project's sign-off tool.
+
+Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that every
+failure is on the pending list.
+
+Debian's own python3 refuses pip installs, so every make target that runs the project's Python
+modules first makes a virtual environment in build/venv (`python3 -m venv`) and installs the
+packages that it uses there from PyPI. The Makefile puts build/venv/bin first on PATH, so signoff's
+command benches and post scripts, which call python3, run in the same environment, and so do those
+in a fault's copy of the project, which inherits that PATH. A testbench run by hand with
+`signoff sim` needs the same PATH (`PATH=$PWD/build/venv/bin:$PATH`). On a fresh Debian machine
+`.ci/run` installs make and the venv module with apt-get if either is missing.
 
 | Command | What it does |
 |---|---|
-| `make sim` | installs numpy, draws the layouts, compiles the model, then runs the regulator's testbenches at tt, printing every figure |
+| `make sim` | installs numpy and scipy, draws the layouts, compiles the model, then runs the regulator's testbenches at tt, printing every figure |
 | `make test` | installs numpy, scipy, pytest and matplotlib, runs the unit tests, draws the layouts, compiles the model and runs `signoff run` on every configuration in CONFIGS |
 | `make layout` | writes build/gds/CELL.gds for the OTA, buffer, bias mirror, pass device, output sink, divider and the macro torva_core, and build/gds/torva_core.lef |
 | `make model` | compiles model/torva.va into build/model/torva.osdi with OpenVAF |
 | `make figures` | redraws the layout pictures of every leaf and of the macro in doc/ |
 | `make datasheet` | installs numpy and matplotlib, draws the layouts, runs the datasheet testbenches of signoff/datasheet.toml one at a time at tt, ss_cold and ff_hot, prints their figures and redraws the datasheet curves in doc/ (about 9 minutes on one core) |
-| `make yield` | installs numpy, draws the layouts, builds the model, runs the mismatch spread and the model cards of signoff/yield.toml, then trims and holds 1000 model parts at each of tt, ss_cold and ff_hot and prints the trim yield, the worst part and the code histogram (about 12 to 16 minutes on two cores) |
+| `make yield` | installs numpy and scipy, draws the layouts, builds the model, runs the mismatch spread and the model cards of signoff/yield.toml, then trims and holds 1000 model parts at each of tt, ss_cold and ff_hot and prints the trim yield, the worst part and the code histogram (about 12 to 16 minutes on two cores) |
 
 `make test` is what CI runs (`.ci/run`). On 8 cores a whole `.ci/run` in a fresh clone took 8 minutes
 27 seconds. The rows of signoff/torva.toml took 371 s and its faults 45 s, signoff/torva_skew.toml
