@@ -212,7 +212,7 @@ def draw(layout, leaves):
     # top row: the bias mirror, right-aligned
     tops = [leaf.box.top for leaf in (ota_leaf, sink_leaf, trim_leaf)]
     bias_leaf = Leaf(macro, bias_cell, sink_leaf.box.right - bias_cell.dbbox().width(), max(tops) + 1.5)
-    right = max(bias_leaf.box.right, sink_leaf.box.right, pass_leaf.box.right) + EDGE
+    right = max(bias_leaf.box.right, sink_leaf.box.right, pass_leaf.box.right)
     height = bias_leaf.box.top + EDGE
 
     # VIN and VOUT from the bottom edge onto the pass device's own met2 straps
@@ -293,13 +293,13 @@ def draw(layout, leaves):
                 break
             target += 0.5
         x, y = macro.rise(net, trim_leaf, net, (trim_leaf.box.right, target))
-        macro.strap(net, "met3", 0, y, x, y)
+        macro.box(net, "met3", 0, y - STRAP / 2, x + STRAP / 2, y + STRAP / 2)
         macro.pin(net, "met3", 0, y - STRAP / 2, 2, y + STRAP / 2)
         level = y + 1.3
 
     # reference and bias pins
     point = macro.rise("VREF", ota_leaf, "INN", (ota_leaf.box.right, ota_leaf.box.center().y + 8))
-    macro.join("VREF", [(0, point[1]), point], ("h", point[1]))
+    macro.box("VREF", "met3", 0, point[1] - STRAP / 2, point[0] + STRAP / 2, point[1] + STRAP / 2)
     macro.pin("VREF", "met3", 0, point[1] - STRAP / 2, 2, point[1] + STRAP / 2)
     for net in ("IBIAS", "RANGE"):
         x, y = macro.rise(net, bias_leaf, net, (bias_leaf.box.right, height))
@@ -307,8 +307,11 @@ def draw(layout, leaves):
         macro.sheet.cut("via3", x, y)
         macro.pin(net, "met4", x - STRAP / 2, height - 2, x + STRAP / 2, height)
 
+    # pins reach the left, bottom and top edges, and the outline ends at the rightmost leaf
     macro.check()
     macro.outline = db.DBox(0, 0, snap(right), snap(height))
+    if macro.sheet.cell.dbbox() != macro.outline:
+        raise ValueError(f"the drawing spans {macro.sheet.cell.dbbox()}, not the outline {macro.outline}")
     return macro.sheet.cell, macro
 
 

@@ -1,4 +1,4 @@
-"""The drawn cells against their committed fingerprints.
+"""The drawn cells against their committed fingerprints, and the macro's GDS against its LEF.
 
 The split of the layout script into one file a cell was checked once with KLayout's XOR of the
 real GDS, before and after, with no difference on any layer. GDS is never committed, so this test
@@ -10,6 +10,7 @@ intended change, rerun that script on the cells it moved and commit their files.
 """
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -71,3 +72,25 @@ def test_every_cell_matches_its_fingerprint(built):
         found += differences(cell, expected, actual)
     assert not found, "drawn cells differ from their fingerprints:\n" + "\n".join(found)
 
+
+def lef_outline(text):
+    origin = re.search(r"^\s*ORIGIN\s+(\S+)\s+(\S+)\s*;", text, re.M)
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M)
+    assert origin and size, "the LEF has no ORIGIN or SIZE"
+    left, bottom = -float(origin[1]), -float(origin[2])
+    return left, bottom, left + float(size[1]), bottom + float(size[2])
+
+
+def test_macro_drawing_fills_its_lef_outline(built):
+    text = (built / "gds" / "torva_core.lef").read_text()
+    outline = lef_outline(text)
+    box = records((built / "fingerprints" / "torva_core.txt").read_text())["cell torva_core"].split()[1:]
+    assert tuple(float(value) for value in box) == pytest.approx(outline, abs=1e-6)
+    assert outline[:2] == (0, 0)
+
+    rectangles = re.findall(r"RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", text)
+    assert rectangles
+    outside = [rectangle for rectangle in rectangles
+               if not (outline[0] - 1e-6 <= float(rectangle[0]) and outline[1] - 1e-6 <= float(rectangle[1])
+                       and float(rectangle[2]) <= outline[2] + 1e-6 and float(rectangle[3]) <= outline[3] + 1e-6)]
+    assert not outside, f"LEF shapes outside the outline {outline}: {outside}"
