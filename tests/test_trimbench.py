@@ -1,9 +1,13 @@
 import itertools
+import os
+import re
 
 import pytest
 
-from torva import trimbench
+from torva import trim, trimbench
 from torva.spiceout import OutputError, read_values
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def test_held_points_cover_line_load_temperature_and_both_speeds():
@@ -21,12 +25,40 @@ def test_untrimmed_point_is_the_trim_condition():
     assert (temp, vdd, iload, fast, code) == (27, 1.8, 100e-6, 0, 8)
 
 
-def test_deck_sets_every_condition_before_its_operating_point():
-    text = trimbench.deck("/root", "header.spice", "cells.spice", [("a", 85, 1.95, 9e-6, 1, 3)])
-    block = text[text.index(".control"):]
-    for line in ("alterparam vdd=1.95", "alterparam iload=9e-06", "alterparam fast=1", "alterparam code=3", "option temp=85"):
-        assert block.index(line) < block.index("op\n")
-    assert 'echo "a = $&a"' in block
+def test_reading_deck_holds_no_code():
+    text = trimbench.deck()
+    assert ".csparam hold=0\n" in text
+    assert ".csparam hold=1" not in text
+
+
+def test_held_deck_sets_its_code_before_the_control_block():
+    text = trimbench.deck(11)
+    settings = text[:text.index(".control")]
+    assert ".csparam hold=1.0\n" in settings
+    assert ".csparam held_code=11.0\n" in settings
+
+
+def conditions(block):
+    """The trim condition that a run of alterparam lines and an option temp line set."""
+    found = dict(re.findall(r"alterparam (\w+)=(\S+)", block))
+    found["temp"] = re.search(r"option temp=(\S+)", block).group(1)
+    return {name: float(value) for name, value in found.items()}
+
+
+def test_deck_holds_the_points_that_held_points_names():
+    with open(os.path.join(ROOT, "benches", "trim.sp")) as handle:
+        text = handle.read()
+    loops = re.findall(r"^\s*foreach (\w+) (.*)$", text, re.M)
+    assert [name for name, _ in loops] == ["temperature", "supply", "load", "speed"]
+    values = [tuple(float(value) for value in line.split()) for _, line in loops]
+    assert values == [trimbench.TEMPERATURES, trimbench.SUPPLIES, trimbench.LOADS, trimbench.SPEEDS]
+    assert len(trimbench.held_points(8)) == len(list(itertools.product(*values)))
+
+    trim_point = dict(trimbench.TRIM_POINT, code=trim.NOMINAL_CODE)
+    for name in ("untrimmed", "untrimmed_again"):
+        block = text[:text.index(f"let {name} = ")]
+        block = block[block.rindex("alterparam vdd="):]
+        assert conditions(block) == trim_point, name
 
 
 def test_simulation_error_voids_the_run(tmp_path, ngspice):

@@ -4,8 +4,8 @@ import itertools
 import os
 import sys
 
-from torva import trim
-from torva.spiceout import SPICEINIT, OutputError, read_values, simulate
+from torva import modelbench, trim
+from torva.spiceout import OutputError, read_values, simulate
 
 TRIM_POINT = {"temp": 27, "vdd": 1.8, "iload": 100e-6, "fast": 0}
 TEMPERATURES = (0, 27, 85)
@@ -14,36 +14,12 @@ LOADS = (9e-6, 1.1e-3)
 SPEEDS = (0, 1)
 SAME_SAMPLE_V = 1e-6
 
-def circuit(root, header, netlist):
-    return f"""torva trim testbench
-.include {header}
-.include {netlist}
-.include {root}/cells/torva.spice
-.param fast={TRIM_POINT['fast']} code={trim.NOMINAL_CODE} esr=0.1 iload={TRIM_POINT['iload']}
-.include {root}/benches/fixture.spice
 
-vsupply supply 0 {{vdd}}
-xdut vin 0 vout vref ibias range trim0 trim1 trim2 trim3 torva
-iload vout 0 {{iload}}
-"""
-
-
-def operating_point(name, temp, vdd, iload, fast, code):
-    return f"""alterparam vdd={vdd}
-alterparam iload={iload}
-alterparam fast={fast}
-alterparam code={code}
-reset
-option temp={temp}
-op
-let {name} = v(vout)
-echo "{name} = $&{name}"
-"""
-
-
-def deck(root, header, netlist, points):
-    control = "".join(operating_point(*point) for point in points)
-    return circuit(root, header, netlist) + "\n.control\nset num_threads=1\n" + control + ".endc\n.end\n"
+def deck(code=None):
+    """benches/trim.sp, for the untrimmed reading alone or, given a code, with the points held at it."""
+    if code is None:
+        return modelbench.deck("trim")
+    return modelbench.deck("trim", hold=1, held_code=code)
 
 
 def untrimmed_point(name):
@@ -57,16 +33,15 @@ def held_points(code):
     return points
 
 
-def run(root, folder, header, netlist):
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
+def run(root, folder):
+    modelbench.prepare(root, folder, model=False)
 
-    reading_text = simulate(folder, "reading", deck(root, header, netlist, [untrimmed_point("untrimmed")]))
+    reading_text = simulate(folder, "reading", deck())
     reading = read_values(reading_text, ["untrimmed"])["untrimmed"]
     code = trim.choose_code(reading)
 
     points = [untrimmed_point("untrimmed")] + held_points(code) + [untrimmed_point("untrimmed_again")]
-    held_text = simulate(folder, "held", deck(root, header, netlist, points))
+    held_text = simulate(folder, "held", deck(code))
     names = [point[0] for point in points]
     values = read_values(held_text, names)
 
@@ -90,15 +65,13 @@ def run(root, folder, header, netlist):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"trimbench: {missing.args[0]} is not set", file=sys.stderr)
+    # benches/trim.sp includes the header and the netlist by these names
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
+    if missing:
+        print(f"trimbench: {missing[0]} is not set", file=sys.stderr)
         return 2
     try:
-        result = run(os.getcwd(), folder, header, netlist)
+        result = run(os.getcwd(), os.environ["SIGNOFF_DIR"])
     except (OSError, OutputError, trim.TrimError) as error:
         print(f"trimbench: {error}", file=sys.stderr)
         return 1
