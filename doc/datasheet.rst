@@ -96,7 +96,7 @@ output sits about 2 % high (sign-off, sense_open, below).
 Macro outline
 -------------
 
-torva_core is 221.505 um wide and 151.950 um high (33,658 um2), with its origin at the lower
+torva_core is 220.505 um wide and 151.950 um high (33,506 um2), with its origin at the lower
 left corner. Every pin is a rectangle on the macro's edge, as the LEF abstract gives it, and
 li1, met1 and met2 are obstructed over the whole macro, met3 and met4 where the straps run.
 
@@ -772,7 +772,7 @@ configuration), and the macro's LEF abstract passes signoff's LEF check.
    * - torva_trim
      - 6890
    * - torva_core, the macro
-     - 33551
+     - 33506
 
 .. image:: layout_torva_ota.png
 

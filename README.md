@@ -56,12 +56,12 @@ torva in cells/torva.spice joins the two pins for the testbenches.
 
 ## Macro
 
-torva_core is drawn whole by layout/torva_layout.py from its leaf cells, with straight straps and
+torva_core is drawn whole by the layout script (layout/torva_layout.py, one file a cell beside it) from its leaf cells, with straight straps and
 no router. The pass device lies along the bottom edge with 8 um straps to the VIN and VOUT pins,
 the buffer abuts the OTA and the sink abuts the buffer, so the OTA output strap is short, the bias
 mirror runs along the top and the divider sits in the lower left corner. VIN, VOUT, SENSE and GND
 are on met3 at the bottom edge, VREF and TRIM0 to TRIM3 on met3 at the left edge, and IBIAS and
-RANGE on met4 at the top edge. The macro is 221.505 by 151.950 um (33,658 um2). The datasheet
+RANGE on met4 at the top edge. The macro is 220.505 by 151.950 um (33,506 um2), with its origin at the lower-left corner, and every shape lies inside the LEF's outline. The datasheet
 gives every pin's rectangle.
 
 | View | Where | Made by |
@@ -135,7 +135,7 @@ the LEF abstract.
 | torva_pass | pass_on | at least 1.43 mA | 1.48 mA (ss_cold) | 886 um2 |
 | torva_sink | sink_on | at least 9 uA | 23.1 uA (ss_cold, eco) | 2488 um2 |
 | torva_trim | divider_ratio | at most 0.05 % | 0.0021 % (ff_hot) | 6890 um2 |
-| torva_core | phase_margin_macro | at least 45 deg | 46.7 deg (tt, eco, 1.1 mA, 10 mOhm, 0.47 uF) | 33551 um2 |
+| torva_core | phase_margin_macro | at least 45 deg | 46.7 deg (tt, eco, 1.1 mA, 10 mOhm, 0.47 uF) | 33506 um2 |
 
 divider_ratio is the worst distance of the feedback ratio at any code from (208 - code) / 250, on
 the divider alone from an ideal 1.5 V source. phase_margin_macro is the loop testbench on the
@@ -263,7 +263,7 @@ which holds only the datasheet's testbenches, nor signoff/yield.toml, which only
 |---|---|
 | cells/ | one SPICE subcircuit a block, and torva.spice, the top level |
 | benches/ | ngspice testbenches, one a figure group, and one a block |
-| layout/ | the klayout.db script that draws the six leaf cells, the macro and its LEF abstract |
+| layout/ | the klayout.db scripts, one a cell, that draw the six leaf cells, the macro and its LEF abstract, and their shared drawing primitives |
 | model/ | the Verilog-A model of the regulator |
 | torva/ | the trim procedure, the trim testbench, the loop-gain reader, the model testbench and its parameter extraction, the trim yield sweep and the datasheet script |
 | signoff/ | the sign-off configurations, the locked limits and corners, and the pending list |
