@@ -151,13 +151,14 @@ its spec/values.csv show it.
 | signoff/torva.toml, signoff/torva_skew.toml | every leaf from its own extracted layout, the top level of torva_core from cells/torva.spice | configured |
 | signoff/torva_CELL.toml for the six leaves | the block under test from its extracted layout, with the other blocks that its testbench loads it with from theirs | layout |
 | signoff/torva_core.toml | torva_core extracted flat by Magic, straps and every leaf included | layout |
+
 Four faults are planted as patches in tests/faults/, each applied by signoff to a copy of the
 project. Swapping the OTA inputs at the top level fails function_typical, and leaving out the diode
 strap of one OTA load in the layout script fails LVS of torva_ota. Holding the bias mirror's
 reference-leg range switch on, in the schematic and the layout script, runs the OTA at its fast
-current in eco, and iq_eco reads 20.50 uA against 10 uA. Doubling the fast leg of the bias
+current in eco, and iq_eco reads 20.49 uA against 10 uA (the faults check of `signoff run signoff/torva.toml`). Doubling the fast leg of the bias
 mirror's reference moves the model's quiescent current and OTA parameters as well, and raises
-iq_fast from 23.2 to 37.5 uA, which the specification's 40 uA does not catch. That miss is listed
+iq_fast from 23.2 to 37.48 uA (`signoff sim` of the iq testbench at tt on a patched copy), which the specification's 40 uA does not catch. That miss is listed
 in signoff/pending, and the bias mirror's own row bias_iota_fast catches the same slip. Each
 patch gives the run behind its figures.
 
@@ -255,8 +256,8 @@ in a fault's copy of the project, which inherits that PATH. A testbench run by h
 `make test` is what CI runs (`.ci/run`). On 8 cores a whole `.ci/run` in a fresh clone took 8 minutes
 27 seconds. The rows of signoff/torva.toml took 371 s and its faults 45 s, signoff/torva_skew.toml
 34 s, and each leaf's configuration and signoff/torva_core.toml, whose row simulates the flat
-macro, under 30 s each. signoff/crossings.toml
-is not in CONFIGS, because the crossings are run once by hand, and neither is signoff/datasheet.toml,
+macro, under 30 s each. signoff/crossings.toml is not in CONFIGS, because the crossings are run
+outside CI, by `signoff run signoff/crossings.toml`, and neither is signoff/datasheet.toml,
 which holds only the datasheet's testbenches, nor signoff/yield.toml, which only `make yield` runs.
 
 | Folder | Contents |
