@@ -16,6 +16,7 @@ option numdgt=8
 dc vinput 0 $&sweep_top 2m
 let gate = v(gate)
 let current = i(vdrain)
-wrdata follower.txt gate current
+let sink = -i(vsink)
+wrdata follower.txt gate current sink
 .endc
 .end

@@ -25,7 +25,13 @@ let conductance = real(admittance[0])
 let capacitance = imag(admittance[4]) / (2 * pi * 100k)
 let gf_us = 1e6 * conductance
 let gate_pf = 1e12 * capacitance
+
+* the pass device's share of it, to its source and its drain
+let source_pf = -1e12 * imag(i(vpass_source)[4] / v(gate)[4]) / (2 * pi * 100k)
+let drain_pf = 1e12 * imag(i(vdrain)[4] / v(gate)[4]) / (2 * pi * 100k)
 echo "gf_us = $&gf_us"
 echo "gate_pf = $&gate_pf"
+echo "source_pf = $&source_pf"
+echo "drain_pf = $&drain_pf"
 .endc
 .end

@@ -7,7 +7,7 @@ torva load step on the verilog-a model
 .include benches/fixture.spice
 
 vsupply supply 0 {vdd}
-nmodel vin 0 vout vref ibias range trim0 trim1 trim2 trim3 torva_model
+nmodel vin 0 vout vout vref ibias range trim0 trim1 trim2 trim3 torva_model
 iload vout 0 pwl(0 9u 20u 9u 21u 1m 420u 1m)
 
 .control

@@ -1,28 +1,35 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module torva(VIN, GND, VOUT, VREF, IBIAS, RANGE, TRIM0, TRIM1, TRIM2, TRIM3);
-inout VIN, GND, VOUT, VREF, IBIAS, RANGE, TRIM0, TRIM1, TRIM2, TRIM3;
-electrical VIN, GND, VOUT, VREF, IBIAS, RANGE, TRIM0, TRIM1, TRIM2, TRIM3;
+module torva(VIN, GND, VOUT, SENSE, VREF, IBIAS, RANGE, TRIM0, TRIM1, TRIM2, TRIM3);
+inout VIN, GND, VOUT, SENSE, VREF, IBIAS, RANGE, TRIM0, TRIM1, TRIM2, TRIM3;
+electrical VIN, GND, VOUT, SENSE, VREF, IBIAS, RANGE, TRIM0, TRIM1, TRIM2, TRIM3;
 electrical ota, gate;
 
 // static pins
 parameter real vlogic = 1.5 from (0:inf);
 parameter real vsharp = 0.02 from (0:inf);
 
+// supply at which the card was taken
+parameter real vsupply = 1.8 from (0:inf);
+
 // ota, one value a speed
 parameter real gm_eco = 20u from (0:inf);
 parameter real gm_fast = 80u from (0:inf);
 parameter real imax_eco = 0.5u from (0:inf);
 parameter real imax_fast = 2u from (0:inf);
-parameter real rout_eco = 10M from (0:inf);
-parameter real rout_fast = 3M from (0:inf);
+parameter real gout_vin_eco = 0;
+parameter real gout_vin_fast = 0;
+parameter real gout_gnd_eco = 0.1u from (0:inf);
+parameter real gout_gnd_fast = 0.3u from (0:inf);
 parameter real cout_eco = 100f from (0:inf);
 parameter real cout_fast = 100f from (0:inf);
 parameter real vos_eco = 0;
 parameter real vos_fast = 0;
 parameter real ubal_eco = 0.6;
 parameter real ubal_fast = 0.6;
+parameter real vtop_eco = 1m from (0:inf);
+parameter real vtop_fast = 1m from (0:inf);
 parameter real swing_top_eco = 0.05;
 parameter real swing_top_fast = 0.05;
 parameter real swing_bottom_eco = 0.2;
@@ -39,16 +46,32 @@ parameter real uref_eco = 0.6;
 parameter real uref_fast = 0.6;
 parameter real gf_eco = 20u from (0:inf);
 parameter real gf_fast = 80u from (0:inf);
-parameter real cgate = 1p from (0:inf);
+parameter real ipull_eco = 1u from (0:inf);
+parameter real ipull_fast = 4u from (0:inf);
+parameter real vdrop_eco = 30m from (0:inf);
+parameter real vdrop_fast = 30m from (0:inf);
+parameter real cgate = 0.1p from [0:inf);
 
 // pass device, ekv with source and bulk on vin
 parameter real ispec = 1m from (0:inf);
 parameter real vth = 0.4;
 parameter real slope = 1.3 from (0:inf);
 parameter real lambda = 0.1 from [0:inf);
+parameter real cgs = 1p from [0:inf);
+parameter real cgd = 0.5p from [0:inf);
 
-// divider
+// output sink
+parameter real isink_eco = 20u from [0:inf);
+parameter real isink_fast = 20u from [0:inf);
+parameter real utrip_eco = 0.1;
+parameter real utrip_fast = 0.1;
+parameter real wtrip_eco = 10m from (0:inf);
+parameter real wtrip_fast = 10m from (0:inf);
+parameter real vsink = 0.1 from (0:inf);
+
+// divider and sense resistor
 parameter real rdivider = 1M from (0:inf);
+parameter real rsense = 30k from (0:inf);
 parameter real total_units = 250 from (0:inf);
 parameter real tap_base = 208 from (0:inf);
 parameter real ratio_error = 0 from (-1:1);
@@ -58,8 +81,9 @@ parameter real iq_eco = 4u from [0:inf);
 parameter real iq_fast = 20u from [0:inf);
 parameter real rbias = 1M from (0:inf);
 
-real fast, code, ratio, vd, u, target, vsg, vsd, forward, reverse, ut;
-real gm, imax, rout, cout, vos, ubal, swing_top, swing_bottom, shift, follow, uref, gf, iq;
+real fast, code, ratio, vd, u, drive, target, vsg, vsd, forward, reverse, ut;
+real gm, imax, gout_vin, gout_gnd, cout, vos, ubal, vtop, swing_top, swing_bottom;
+real shift, follow, uref, gf, ipull, vdrop, isink, utrip, wtrip, iq;
 
 analog function real level;
   input v, threshold, sharp;
@@ -95,26 +119,41 @@ analog begin
 
   gm = blend(gm_eco, gm_fast, fast);
   imax = blend(imax_eco, imax_fast, fast);
-  rout = blend(rout_eco, rout_fast, fast);
+  gout_vin = blend(gout_vin_eco, gout_vin_fast, fast);
+  gout_gnd = blend(gout_gnd_eco, gout_gnd_fast, fast);
   cout = blend(cout_eco, cout_fast, fast);
   vos = blend(vos_eco, vos_fast, fast);
   ubal = blend(ubal_eco, ubal_fast, fast);
+  vtop = blend(vtop_eco, vtop_fast, fast);
   swing_top = blend(swing_top_eco, swing_top_fast, fast);
   swing_bottom = blend(swing_bottom_eco, swing_bottom_fast, fast);
   shift = blend(shift_eco, shift_fast, fast);
   follow = blend(follow_eco, follow_fast, fast);
   uref = blend(uref_eco, uref_fast, fast);
   gf = blend(gf_eco, gf_fast, fast);
+  ipull = blend(ipull_eco, ipull_fast, fast);
+  vdrop = blend(vdrop_eco, vdrop_fast, fast);
+  isink = blend(isink_eco, isink_fast, fast);
+  utrip = blend(utrip_eco, utrip_fast, fast);
+  wtrip = blend(wtrip_eco, wtrip_fast, fast);
   iq = blend(iq_eco, iq_fast, fast);
 
-  // divider
-  I(VOUT, GND) <+ V(VOUT, GND) / rdivider;
+  // divider on sense, and the resistor that joins sense to vout inside the macro
+  I(SENSE, GND) <+ V(SENSE, GND) / rdivider;
+  I(VOUT, SENSE) <+ V(VOUT, SENSE) / rsense;
 
   // ota: u is the output's distance below vin, which falls as fb rises
-  vd = ratio * V(VOUT, GND) - V(VREF, GND);
+  vd = ratio * V(SENSE, GND) - V(VREF, GND);
   u = V(VIN, ota);
-  I(VIN, ota) <+ imax * tanh(gm * (vd - vos) / imax);
-  I(ota, VIN) <+ (ubal - u) / rout;
+  drive = tanh(gm * (vd - vos) / imax);
+
+  // output source from vin, which leaves saturation as the output nears vin, and output sink to gnd
+  I(VIN, ota) <+ 0.5 * imax * (1 + drive) * tanh(u / vtop) / tanh(ubal / vtop);
+  I(ota, GND) <+ 0.5 * imax * (1 - drive);
+
+  // output conductances to vin and to gnd, balanced at ubal below the card's supply
+  I(ota, VIN) <+ gout_vin * (V(ota, VIN) + ubal);
+  I(ota, GND) <+ gout_gnd * (V(ota, GND) - (vsupply - ubal));
   I(ota, VIN) <+ ddt(cout * V(ota, VIN));
 
   // output swing
@@ -122,10 +161,23 @@ analog begin
   I(ota, VIN) <+ softplus(swing_top - u, vclamp) / rclamp;
   I(GND, ota) <+ softplus(swing_bottom - V(ota, GND), vclamp) / rclamp;
 
-  // follower: the gate sits a level shift above the ota output, behind one pole
+  // follower: target is the gate's distance below vin that it settles at
   target = uref - shift + follow * (u - uref);
-  I(gate, VIN) <+ gf * (V(gate, VIN) + target);
-  I(gate, VIN) <+ ddt(cgate * V(gate, VIN));
+
+  // pull-up by its current source, which runs out of drop as the gate nears vin
+  I(VIN, gate) <+ ipull * tanh(V(VIN, gate) / vdrop);
+
+  // follower pull-down: the pull-up's current with the gate at its target, exponential around it as in
+  // weak inversion. a target above vin leaves the follower cut off and the gate below vin
+  I(gate, GND) <+ ipull * tanh(softplus(target, vclamp) / vdrop) * limexp(gf * (V(gate, VIN) + target) / ipull);
+
+  // a teraohm to vin keeps the gate's row of the matrix alive when follower and source are both off
+  I(gate, VIN) <+ V(gate, VIN) / 1T;
+
+  // gate capacitance: pass device to vin and vout, follower and wiring to gnd
+  I(gate, VIN) <+ ddt(cgs * V(gate, VIN));
+  I(gate, VOUT) <+ ddt(cgd * V(gate, VOUT));
+  I(gate, GND) <+ ddt(cgate * V(gate, GND));
 
   // pass device
   // channel-length modulation acts on |vsd|, so that a reversed device cannot turn its current round
@@ -134,6 +186,9 @@ analog begin
   forward = ln(1 + limexp((vsg - vth) / (2 * slope * ut)));
   reverse = ln(1 + limexp((vsg - vth - slope * vsd) / (2 * slope * ut)));
   I(VIN, VOUT) <+ ispec * (forward * forward - reverse * reverse) * (1 + lambda * sqrt(vsd * vsd + 1e-4));
+
+  // output sink: on once the ota output rises within utrip of vin, off with the output at gnd
+  I(VOUT, GND) <+ isink / (1 + limexp((u - utrip) / wtrip)) * tanh(V(VOUT, GND) / vsink);
 
   // quiescent current of bias, ota and follower, and the bias pin
   I(VIN, GND) <+ iq;

@@ -11,6 +11,9 @@ from torva.spiceout import OutputError
 # turn its current round
 CLM_SMOOTHING = 0.01
 
+# a vtop that leaves tanh(u / vtop) at 1 wherever the ota output can sit
+UNCOMPRESSED = 1e-3
+
 
 def _columns(x, y):
     x = numpy.asarray(x, dtype=float)
@@ -145,3 +148,90 @@ def pass_device(vsg, vsd, current, ut, floor=1e-7):
     worst = float(numpy.max(numpy.abs(fitted.fun)))
     return {"ispec": math.exp(log_ispec), "vth": float(vth), "slope": float(slope_factor),
             "lambda": float(lambda_), "worst_log_error": worst}
+
+
+def pull_up(headroom, current):
+    """The follower's pull-up as ipull tanh(headroom / vdrop): ipull at the widest headroom, vdrop from its half-current point."""
+    headroom, current = _columns(headroom, current)
+    ipull = float(current[-1])
+    if ipull <= 0:
+        raise OutputError(f"the pull-up carries {ipull:.3g} A at {headroom[-1]:.3g} V of headroom")
+    half = crossing(headroom, current, 0.5 * ipull)
+    if half <= 0:
+        raise OutputError(f"the pull-up carries half its current at {half:.3g} V of headroom")
+    return {"ipull": ipull, "vdrop": half / math.atanh(0.5)}
+
+
+def sink(headroom, current, full):
+    """The sink as full / (1 + exp((u - utrip) / wtrip)) in the ota output's headroom u below VIN.
+
+    utrip is the headroom at half the full current, and wtrip puts the tail through a twentieth of it,
+    near the currents that hold the output at no load.
+    """
+    headroom, current = _columns(headroom, current)
+    if full <= 0:
+        raise OutputError(f"the sink's full current is {full:.3g} A")
+    trip = crossing(headroom, current, 0.5 * full)
+    tail = crossing(headroom, current, full / 20)
+    if tail <= trip:
+        raise OutputError(f"the sink reaches a twentieth of its current at {tail:.4g} V and half at {trip:.4g} V")
+    return {"isink": float(full), "utrip": trip, "wtrip": (tail - trip) / math.log(19)}
+
+
+def saturation(voltage, current, full):
+    """v in full tanh(voltage / v), from one point below saturation."""
+    share = current / full
+    if not 0 < share < 1:
+        raise OutputError(f"{current:.3g} A at {voltage:.3g} V against {full:.3g} A in saturation")
+    return voltage / math.atanh(share)
+
+
+def supply_share(supply_slope, output_slope):
+    """The ota output's conductance to VIN as a share of its whole, from the held output's current against each."""
+    total = -output_slope
+    if total <= 0:
+        raise OutputError(f"the ota output's conductance is {total:.3g}, not positive")
+    # a small negative share is real: the ota's bias can rise with VIN faster than its output conductance
+    share = supply_slope / total
+    if not -1 < share < 1:
+        raise OutputError(f"the ota output follows VIN in a share of {share:.3g}, outside -1 to 1")
+    return share
+
+
+def top_compression(ota_values, hold_heavy, offset_heavy, headroom, offset):
+    """vtop and rout such that the model's ota balances at the full-load and no-load levels as the block does.
+
+    The output source is 0.5 imax (1 + t) tanh(u / vtop) / tanh(ubal / vtop), against 0.5 imax (1 - t)
+    and (ubal - u) / rout, so the light-load balance stays at vos. Where the block needs no more input at
+    no load than the plain model, the source is left uncompressed.
+    """
+    imax, gm, vos, ubal = (ota_values[key] for key in ("imax", "gm", "vos", "ubal"))
+    drive_heavy = math.tanh(gm * (offset_heavy - vos) / imax)
+    drive = math.tanh(gm * (offset - vos) / imax)
+
+    def factor(u, vtop):
+        return math.tanh(u / vtop) / math.tanh(ubal / vtop)
+
+    vtop = UNCOMPRESSED
+    rout = ota_values["rout"]
+    for _ in range(50):
+        source = 0.5 * imax * ((1 + drive_heavy) * factor(hold_heavy, vtop) - (1 - drive_heavy))
+        if source >= 0:
+            raise OutputError("the ota sources current at the full-load level with a falling input")
+        rout = (ubal - hold_heavy) / source
+        needed = (0.5 * imax * (1 - drive) + (ubal - headroom) / rout) / (0.5 * imax * (1 + drive))
+        if headroom >= ubal or needed >= 1:
+            return {"vtop": UNCOMPRESSED, "rout": rout}
+        if needed <= headroom / ubal:
+            raise OutputError(f"no vtop holds the ota's balance at {headroom:.4g} V")
+        low, high = math.log(UNCOMPRESSED), math.log(10.0)
+        for _ in range(100):
+            middle = 0.5 * (low + high)
+            if factor(headroom, math.exp(middle)) > needed:
+                low = middle
+            else:
+                high = middle
+        if abs(math.exp(middle) - vtop) < 1e-9:
+            break
+        vtop = math.exp(middle)
+    return {"vtop": vtop, "rout": rout}

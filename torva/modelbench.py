@@ -20,6 +20,15 @@ ESR_VALUES = (0.01, 0.3)
 STEP_START = 20e-6
 STEP_END = 420e-6
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+# the supply steps as the specification's line step does, and the output by a small signal
+SUPPLY_STEP = 0.25
+LEVEL_STEP = 0.01
+START_CAPACITOR = 0.47e-6
+START_SHARE = 0.2
+START_FLOOR = 1e-3
+SINK_LOW = 0.1
+SPEED_PARAMETERS = ("gm", "imax", "gout_vin", "gout_gnd", "cout", "vos", "ubal", "vtop", "swing_top", "swing_bottom",
+                    "shift", "follow", "uref", "gf", "ipull", "vdrop", "isink", "utrip", "wtrip", "iq")
 BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches")
 
 
@@ -81,33 +90,44 @@ def characterise_pass(folder, vdd, temp):
 
 def characterise_divider(folder):
     text = simulate(folder, "divider", deck("model_divider", output=OUTPUT))
-    current = read_values(text, ["current_ua"])["current_ua"] * 1e-6
-    if current <= 0:
-        raise OutputError(f"the divider draws {current:.3g} A")
-    return {"rdivider": OUTPUT / current, "current": current}
+    values = read_values(text, ["current_ua", "sense_ua"])
+    current = values["current_ua"] * 1e-6
+    sense = values["sense_ua"] * 1e-6
+    if current <= 0 or sense <= 0:
+        raise OutputError(f"the divider draws {current:.3g} A and the sense resistor {sense:.3g} A")
+    return {"rdivider": OUTPUT / current, "rsense": OUTPUT / sense, "current": current}
 
 
 def characterise_speed(folder, vdd, vref, fast, divider_current):
     name = speed_name(fast)
 
-    # follower and pass together: the inputs that give the light and full loads
+    # follower, pass device and sink together: the inputs that give the light and full loads and no load
     simulate(folder, f"follower_{name}_sweep", deck("model_follower", fast=fast, output=OUTPUT, sweep_top=vdd - 0.02))
-    sweep = kept_table(folder, "follower.txt", f"follower_{name}.txt", 3)
-    drive, gate, current = sweep
+    sweep = kept_table(folder, "follower.txt", f"follower_{name}.txt", 4)
+    drive, gate, current, sink_current = sweep
     light = LIGHT_LOAD + divider_current
     heavy = HEAVY_LOAD + divider_current
     input_light = extract.crossing(drive, numpy.log(numpy.maximum(current, 1e-15)), math.log(light))
     input_heavy = extract.crossing(drive, numpy.log(numpy.maximum(current, 1e-15)), math.log(heavy))
+    input_none = extract.crossing(drive, current - sink_current, divider_current)
     gate_light = float(numpy.interp(input_light, drive, gate))
     gate_heavy = float(numpy.interp(input_heavy, drive, gate))
 
     follower_text = simulate(folder, f"follower_{name}", deck(
         "model_follower_ac", fast=fast, output=OUTPUT, input_heavy=input_heavy))
-    follower = read_values(follower_text, ["gf_us", "gate_pf"])
+    follower = read_values(follower_text, ["gf_us", "gate_pf", "source_pf", "drain_pf"])
 
-    # ota with its output held at the two levels: a coarse line, then a fine one at its crossing
+    # pull-up with the follower cut off, and the sink's full current
+    pullup_text = simulate(folder, f"pullup_{name}", deck("model_pullup", fast=fast, output=OUTPUT, sink_low=SINK_LOW))
+    pullup = extract.pull_up(*kept_table(folder, "pullup.txt", f"pullup_{name}.txt", 3)[1:])
+    full = read_values(pullup_text, ["sink_ua", "sink_low_ua"])
+    sink = extract.sink(vdd - drive, sink_current, full["sink_ua"] * 1e-6)
+    sink["vsink"] = extract.saturation(SINK_LOW, full["sink_low_ua"], full["sink_ua"])
+
+    # ota with its output held at each level: a coarse line, then finer ones at its crossing
     hold_light = vdd - input_light
     hold_heavy = vdd - input_heavy
+    hold_none = vdd - input_none
 
     def balance(label, hold, centre, spread, bracketed=True):
         drives = [centre - spread, centre, centre + spread]
@@ -124,6 +144,11 @@ def characterise_speed(folder, vdd, vref, fast, divider_current):
     heavy_offset = balance("fine_heavy", hold_heavy, coarse_heavy["offset"], 0.5e-3)["offset"]
     transconductor = fine_light
 
+    # near vin the output source leaves saturation, so the no-load level takes a third, middle step
+    coarse_none = balance("coarse_none", hold_none, fine_light["offset"], 8e-3, bracketed=False)
+    middle_none = balance("middle_none", hold_none, coarse_none["offset"], 2e-3, bracketed=False)
+    none_offset = balance("fine_none", hold_none, middle_none["offset"], 0.5e-3)["offset"]
+
     ota_text = simulate(folder, f"ota_{name}_open_loop", deck(
         "model_ota_ac", fast=fast, output=OUTPUT, level=vdd - hold_light, input_source=vref + 0.15,
         input_sink=vref - 0.15, input_balance=vref + transconductor["offset"]))
@@ -133,6 +158,14 @@ def characterise_speed(folder, vdd, vref, fast, divider_current):
     frequency, gain = response[0], response[1] + 1j * response[2]
     dc_gain, pole = extract.single_pole(frequency, gain)
 
+    # the full-load output against the supply, for the line step
+    supply_text = simulate(folder, f"ota_{name}_supply", deck(
+        "model_ota_supply", fast=fast, output=OUTPUT, level=vdd - hold_heavy, input_balance=vref + heavy_offset,
+        supply_step=vdd + SUPPLY_STEP, level_step=vdd - hold_heavy + LEVEL_STEP))
+    supply = read_values(supply_text, ["held_ua", "supply_ua", "output_ua"])
+    share = extract.supply_share((supply["supply_ua"] - supply["held_ua"]) / SUPPLY_STEP,
+                                 (supply["output_ua"] - supply["held_ua"]) / LEVEL_STEP)
+
     swing_text = simulate(folder, f"swing_{name}", deck(
         "model_swing", fast=fast, output=OUTPUT, input_high=vref + 0.15, input_low=vref - 0.15))
     swing = read_values(swing_text, ["swing_top", "swing_bottom"])
@@ -141,13 +174,21 @@ def characterise_speed(folder, vdd, vref, fast, divider_current):
     ota = extract.ota(transconductor["gm"], transconductor["offset"], heavy_offset, hold_light, hold_heavy,
                       operating["source_ua"] * 1e-6, operating["sink_ua"] * 1e-6, dc_gain, pole)
     follow = (gate_light - gate_heavy) / (hold_heavy - hold_light)
+    top = extract.top_compression(ota, hold_heavy, heavy_offset, hold_none, none_offset)
+    ota["rout"] = top["rout"]
 
     return {
         "gm": ota["gm"], "imax": ota["imax"], "rout": ota["rout"], "cout": ota["cout"],
+        "gout_vin": share / ota["rout"], "gout_gnd": (1 - share) / ota["rout"], "supply_share": share,
         "vos": ota["vos"], "ubal": ota["ubal"], "slew": ota["slew"],
+        "vtop": top["vtop"],
         "swing_top": swing["swing_top"], "swing_bottom": swing["swing_bottom"],
         "shift": hold_light - (vdd - gate_light), "follow": follow, "uref": hold_light,
-        "gf": follower["gf_us"] * 1e-6, "cgate": follower["gate_pf"] * 1e-12,
+        "gf": follower["gf_us"] * 1e-6, "ipull": pullup["ipull"], "vdrop": pullup["vdrop"],
+        "gate_total": follower["gate_pf"] * 1e-12, "cgs": follower["source_pf"] * 1e-12,
+        "cgd": follower["drain_pf"] * 1e-12,
+        "isink": sink["isink"], "utrip": sink["utrip"], "wtrip": sink["wtrip"], "vsink": sink["vsink"],
+        "hold_none": hold_none, "none_offset": none_offset,
         "iq": operating["iq_ua"] * 1e-6, "bias_v": operating["bias_v"],
         "chord_gain_db": 20 * math.log10(ota["chord_gain"]), "small_signal_gain_db": 20 * math.log10(dc_gain),
         "ota_pole_hz": pole,
@@ -161,17 +202,25 @@ def characterise(folder, vdd, vref, temp):
     return pass_fit, divider, speeds
 
 
-def model_card(pass_fit, divider, speeds, ibias):
+def model_card(pass_fit, divider, speeds, ibias, vdd):
+    # the pass device's capacitances at its full-load gate, and the rest of the gate node to gnd
+    gate = speeds[1]
+    rest = gate["gate_total"] - gate["cgs"] - gate["cgd"]
+    if min(gate["cgs"], gate["cgd"], rest) < 0:
+        raise OutputError(f"the gate's {1e12 * gate['gate_total']:.4g} pF do not hold {1e12 * gate['cgs']:.4g} pF "
+                          f"to the source and {1e12 * gate['cgd']:.4g} pF to the drain")
     values = {
+        "vsupply": vdd,
         "ispec": pass_fit["ispec"], "vth": pass_fit["vth"], "slope": pass_fit["slope"], "lambda": pass_fit["lambda"],
-        "rdivider": divider["rdivider"], "total_units": trim.TOTAL_UNITS, "tap_base": trim.TAP_BASE,
+        "cgs": gate["cgs"], "cgd": gate["cgd"], "cgate": rest,
+        "rdivider": divider["rdivider"], "rsense": divider["rsense"],
+        "total_units": trim.TOTAL_UNITS, "tap_base": trim.TAP_BASE,
         "rbias": speeds[0]["bias_v"] / ibias,
-        # the gate capacitance that the follower sees, pass device and wiring together
-        "cgate": speeds[1]["cgate"],
+        # the sink devices' saturation is the same in both speeds
+        "vsink": speeds[0]["vsink"],
     }
     for fast, name in ((0, "eco"), (1, "fast")):
-        for key in ("gm", "imax", "rout", "cout", "vos", "ubal", "swing_top", "swing_bottom",
-                    "shift", "follow", "uref", "gf", "iq"):
+        for key in SPEED_PARAMETERS:
             values[f"{key}_{name}"] = speeds[fast][key]
     lines = "".join(f"\n+ {key}={value:.8g}" for key, value in values.items())
     return f".model torva_model torva{lines}"
@@ -208,15 +257,7 @@ def prepare(root, folder, model):
             handle.write(f"osdi {os.path.join(root, OSDI)}\n")
 
 
-def run(root, folder, vdd, vref, temp, ibias, fast):
-    check_model(root)
-    prepare(root, folder, model=True)
-
-    pass_fit, divider, speeds = characterise(folder, vdd, vref, temp)
-    card = model_card(pass_fit, divider, speeds, ibias)
-    with open(os.path.join(folder, "torva_model.card"), "w") as handle:
-        handle.write(card + "\n")
-
+def load_steps(folder, fast):
     result = {}
     errors = []
     differences = []
@@ -234,24 +275,84 @@ def run(root, folder, vdd, vref, temp, ibias, fast):
         differences.append(waveform_difference(transistor_wave, model_wave))
         result[f"transistors_mv_{label}"] = transistors
         result[f"model_mv_{label}"] = model
-
-    speed = speeds[fast]
     result["undershoot_error_pct"] = max(errors)
     result["waveform_difference_mv"] = max(differences)
     result["light_load_difference_mv"] = max(levels, key=abs)
-    result["gm_us"] = 1e6 * speed["gm"]
-    result["imax_ua"] = 1e6 * speed["imax"]
-    result["rout_mohm"] = 1e-6 * speed["rout"]
-    result["cout_ff"] = 1e15 * speed["cout"]
-    result["ota_pole_khz"] = 1e-3 * speed["ota_pole_hz"]
-    result["slew_v_per_us"] = 1e-6 * speed["slew"]
-    result["chord_gain_db"] = speed["chord_gain_db"]
-    result["small_signal_gain_db"] = speed["small_signal_gain_db"]
-    result["gf_us"] = 1e6 * speed["gf"]
-    result["cgate_pf"] = 1e12 * speed["cgate"]
-    result["iq_ua"] = 1e6 * (speed["iq"] + ibias + divider["current"])
-    result["pass_vth"] = pass_fit["vth"]
-    result["pass_fit_log_error"] = pass_fit["worst_log_error"]
+    return result
+
+
+def line_step(folder, fast):
+    """The specification's line step at 1.1 mA on both: the larger output move of each, and their error."""
+    moves = {}
+    for label, bench in (("transistors", "model_line"), ("model", "model_line_model")):
+        text = simulate(folder, f"line_{label}", deck(bench, fast=fast, code=trim.NOMINAL_CODE))
+        moves[label] = read_values(text, ["deviation_mv"])["deviation_mv"]
+    if moves["transistors"] <= 0:
+        raise OutputError(f"the transistors' output does not move on the line step ({moves['transistors']:.4g} mV)")
+    return {"line_transistors_mv": moves["transistors"], "line_model_mv": moves["model"],
+            "line_error_pct": 100 * abs(moves["model"] - moves["transistors"]) / moves["transistors"]}
+
+
+def agreement(transistors, model):
+    """Distance of two distances from the output's 1.5 V, as a share of 20 % of the transistors' or 1 mV, whichever is larger."""
+    allowance = max(START_SHARE * abs(transistors - OUTPUT), START_FLOOR)
+    return abs(model - transistors) / allowance
+
+
+def no_load(folder, fast):
+    """Settled output at no load, and the power-up into no load, on both."""
+    values = {}
+    for label, bench in (("transistors", "model_noload"), ("model", "model_noload_model")):
+        for ramp in (0, 1):
+            text = simulate(folder, f"noload_{label}_ramp{ramp}", deck(
+                bench, fast=fast, code=trim.NOMINAL_CODE, cval=START_CAPACITOR, ramp=ramp))
+            values[label, ramp] = read_values(text, ["peak_v", "early_v", "settled_v"])
+    transistors, model = values["transistors", 0]["settled_v"], values["model", 0]["settled_v"]
+    start_t, start_m = values["transistors", 1], values["model", 1]
+    return {
+        "noload_transistors_v": transistors, "noload_model_v": model,
+        "noload_difference_mv": 1e3 * abs(model - transistors),
+        "start_peak_transistors_mv": 1e3 * (start_t["peak_v"] - OUTPUT),
+        "start_peak_model_mv": 1e3 * (start_m["peak_v"] - OUTPUT),
+        "start_early_transistors_mv": 1e3 * (start_t["early_v"] - OUTPUT),
+        "start_early_model_mv": 1e3 * (start_m["early_v"] - OUTPUT),
+        "start_agreement": max(agreement(start_t["peak_v"], start_m["peak_v"]),
+                               agreement(start_t["early_v"], start_m["early_v"])),
+    }
+
+
+def parameters(pass_fit, divider, speed, ibias):
+    return {
+        "gm_us": 1e6 * speed["gm"], "imax_ua": 1e6 * speed["imax"], "rout_mohm": 1e-6 * speed["rout"],
+        "supply_share": speed["supply_share"], "cout_ff": 1e15 * speed["cout"],
+        "ota_pole_khz": 1e-3 * speed["ota_pole_hz"], "slew_v_per_us": 1e-6 * speed["slew"],
+        "chord_gain_db": speed["chord_gain_db"], "small_signal_gain_db": speed["small_signal_gain_db"],
+        "vtop_mv": 1e3 * speed["vtop"], "noload_headroom_v": speed["hold_none"],
+        "noload_offset_mv": 1e3 * speed["none_offset"],
+        "gf_us": 1e6 * speed["gf"], "ipull_ua": 1e6 * speed["ipull"], "vdrop_mv": 1e3 * speed["vdrop"],
+        "cgate_pf": 1e12 * speed["gate_total"], "cgs_pf": 1e12 * speed["cgs"], "cgd_pf": 1e12 * speed["cgd"],
+        "isink_ua": 1e6 * speed["isink"], "utrip_mv": 1e3 * speed["utrip"], "wtrip_mv": 1e3 * speed["wtrip"],
+        "iq_ua": 1e6 * (speed["iq"] + ibias + divider["current"]),
+        "rsense_kohm": 1e-3 * divider["rsense"],
+        "pass_vth": pass_fit["vth"], "pass_fit_log_error": pass_fit["worst_log_error"],
+    }
+
+
+def run(root, folder, vdd, vref, temp, ibias, fast, case):
+    check_model(root)
+    prepare(root, folder, model=True)
+
+    pass_fit, divider, speeds = characterise(folder, vdd, vref, temp)
+    card = model_card(pass_fit, divider, speeds, ibias, vdd)
+    with open(os.path.join(folder, "torva_model.card"), "w") as handle:
+        handle.write(card + "\n")
+
+    if case == "noload":
+        result = no_load(folder, fast)
+    else:
+        result = load_steps(folder, fast)
+        result.update(line_step(folder, fast))
+    result.update(parameters(pass_fit, divider, speeds[fast], ibias))
     return result
 
 
@@ -281,10 +382,15 @@ def command(prefix, compute, extra=()):
     return 0
 
 
-def main():
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
+    if arguments not in ([], ["noload"]):
+        print(f"modelbench: unknown arguments {' '.join(arguments)}; the only one is noload", file=sys.stderr)
+        return 2
+    case = arguments[0] if arguments else "steps"
     return command("modelbench", lambda setting: run(
         os.getcwd(), setting["folder"], setting["vdd"], setting["vref"], setting["temp"], setting["ibias"],
-        int(setting["fast"])), extra=("fast",))
+        int(setting["fast"]), case), extra=("fast",))
 
 
 if __name__ == "__main__":
