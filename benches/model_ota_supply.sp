@@ -1,4 +1,4 @@
-torva model characterisation: ota output against its supply, held at the full-load level
+torva model characterisation: ota output current at the full-load level, and with supply and output stepped together
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -7,7 +7,7 @@ torva model characterisation: ota output against its supply, held at the full-lo
 .csparam level={vdd-0.78}
 .csparam input_balance={vref}
 .csparam supply_step={vdd+0.25}
-.csparam level_step={vdd-0.77}
+.csparam level_step={vdd-0.53}
 
 .include benches/model_ota_circuit.spice
 
@@ -24,17 +24,11 @@ op
 let held_ua = 1e6 * i(vhold)
 echo "held_ua = $&held_ua"
 
-* supply up with the output held
+* supply and output up together, as the line step moves them
 alter @vsupply[dc] = supply_step
-op
-let supply_ua = 1e6 * i(vhold)
-echo "supply_ua = $&supply_ua"
-
-* output up with the supply back
-alter @vsupply[dc] = vdd
 alter @vhold[dc] = level_step
 op
-let output_ua = 1e6 * i(vhold)
-echo "output_ua = $&output_ua"
+let stepped_ua = 1e6 * i(vhold)
+echo "stepped_ua = $&stepped_ua"
 .endc
 .end

@@ -20,9 +20,8 @@ ESR_VALUES = (0.01, 0.3)
 STEP_START = 20e-6
 STEP_END = 420e-6
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
-# the supply steps as the specification's line step does, and the output by a small signal
+# supply and ota output step together as in the specification's line step
 SUPPLY_STEP = 0.25
-LEVEL_STEP = 0.01
 START_CAPACITOR = 0.47e-6
 START_SHARE = 0.2
 START_FLOOR = 1e-3
@@ -161,10 +160,9 @@ def characterise_speed(folder, vdd, vref, fast, divider_current):
     # the full-load output against the supply, for the line step
     supply_text = simulate(folder, f"ota_{name}_supply", deck(
         "model_ota_supply", fast=fast, output=OUTPUT, level=vdd - hold_heavy, input_balance=vref + heavy_offset,
-        supply_step=vdd + SUPPLY_STEP, level_step=vdd - hold_heavy + LEVEL_STEP))
-    supply = read_values(supply_text, ["held_ua", "supply_ua", "output_ua"])
-    share = extract.supply_share((supply["supply_ua"] - supply["held_ua"]) / SUPPLY_STEP,
-                                 (supply["output_ua"] - supply["held_ua"]) / LEVEL_STEP)
+        supply_step=vdd + SUPPLY_STEP, level_step=vdd - hold_heavy + SUPPLY_STEP))
+    supply = read_values(supply_text, ["held_ua", "stepped_ua"])
+    ground = (supply["held_ua"] - supply["stepped_ua"]) * 1e-6 / SUPPLY_STEP
 
     swing_text = simulate(folder, f"swing_{name}", deck(
         "model_swing", fast=fast, output=OUTPUT, input_high=vref + 0.15, input_low=vref - 0.15))
@@ -179,7 +177,7 @@ def characterise_speed(folder, vdd, vref, fast, divider_current):
 
     return {
         "gm": ota["gm"], "imax": ota["imax"], "rout": ota["rout"], "cout": ota["cout"],
-        "gout_vin": share / ota["rout"], "gout_gnd": (1 - share) / ota["rout"], "supply_share": share,
+        "gout_vin": 1 / ota["rout"] - ground, "gout_gnd": ground, "supply_share": 1 - ground * ota["rout"],
         "vos": ota["vos"], "ubal": ota["ubal"], "slew": ota["slew"],
         "vtop": top["vtop"],
         "swing_top": swing["swing_top"], "swing_bottom": swing["swing_bottom"],
