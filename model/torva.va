@@ -4,7 +4,7 @@
 module torva(VIN, GND, VOUT, SENSE, VREF, IBIAS, RANGE, TRIM0, TRIM1, TRIM2, TRIM3);
 inout VIN, GND, VOUT, SENSE, VREF, IBIAS, RANGE, TRIM0, TRIM1, TRIM2, TRIM3;
 electrical VIN, GND, VOUT, SENSE, VREF, IBIAS, RANGE, TRIM0, TRIM1, TRIM2, TRIM3;
-electrical ota, gate;
+electrical ota, gate, mirror;
 
 // static pins
 parameter real vlogic = 1.5 from (0:inf);
@@ -24,6 +24,8 @@ parameter real gout_gnd_eco = 0.1u from (0:inf);
 parameter real gout_gnd_fast = 0.3u from (0:inf);
 parameter real cout_eco = 100f from (0:inf);
 parameter real cout_fast = 100f from (0:inf);
+parameter real tmirror_eco = 1n from (0:inf);
+parameter real tmirror_fast = 1n from (0:inf);
 parameter real vos_eco = 0;
 parameter real vos_fast = 0;
 parameter real ubal_eco = 0.6;
@@ -82,7 +84,7 @@ parameter real iq_fast = 20u from [0:inf);
 parameter real rbias = 1M from (0:inf);
 
 real fast, code, ratio, vd, u, drive, target, vsg, vsd, forward, reverse, ut;
-real gm, imax, gout_vin, gout_gnd, cout, vos, ubal, vtop, swing_top, swing_bottom;
+real gm, imax, gout_vin, gout_gnd, cout, tmirror, vos, ubal, vtop, swing_top, swing_bottom;
 real shift, follow, uref, gf, ipull, vdrop, isink, utrip, wtrip, iq;
 
 analog function real level;
@@ -122,6 +124,7 @@ analog begin
   gout_vin = blend(gout_vin_eco, gout_vin_fast, fast);
   gout_gnd = blend(gout_gnd_eco, gout_gnd_fast, fast);
   cout = blend(cout_eco, cout_fast, fast);
+  tmirror = blend(tmirror_eco, tmirror_fast, fast);
   vos = blend(vos_eco, vos_fast, fast);
   ubal = blend(ubal_eco, ubal_fast, fast);
   vtop = blend(vtop_eco, vtop_fast, fast);
@@ -147,9 +150,13 @@ analog begin
   u = V(VIN, ota);
   drive = tanh(gm * (vd - vos) / imax);
 
+  // the input pair's share of the tail reaches the output through mirrors that lag it by tmirror
+  I(mirror, GND) <+ V(mirror, GND) - drive;
+  I(mirror, GND) <+ ddt(tmirror * V(mirror, GND));
+
   // output source from vin, which leaves saturation as the output nears vin, and output sink to gnd
-  I(VIN, ota) <+ 0.5 * imax * (1 + drive) * tanh(u / vtop) / tanh(ubal / vtop);
-  I(ota, GND) <+ 0.5 * imax * (1 - drive);
+  I(VIN, ota) <+ 0.5 * imax * (1 + V(mirror, GND)) * tanh(u / vtop) / tanh(ubal / vtop);
+  I(ota, GND) <+ 0.5 * imax * (1 - V(mirror, GND));
 
   // output conductances to vin and to gnd, balanced at ubal below the card's supply
   I(ota, VIN) <+ gout_vin * (V(ota, VIN) + ubal);

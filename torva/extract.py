@@ -74,6 +74,28 @@ def single_pole(frequency, gain):
     return dc_gain, pole
 
 
+def two_pole(frequency, gain, top):
+    """DC gain and two real poles fitted to a complex response up to frequency top."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    gain = numpy.asarray(gain, dtype=complex)
+    used = frequency <= top
+    if used.sum() < 6:
+        raise OutputError("a two-pole fit needs six points below its top frequency")
+    dc_gain, pole = single_pole(frequency, gain)
+
+    def residual(values):
+        first, second = numpy.exp(values)
+        model = dc_gain / ((1 + 1j * frequency[used] / first) * (1 + 1j * frequency[used] / second))
+        error = numpy.log(model / gain[used])
+        return numpy.concatenate([error.real, error.imag])
+
+    fitted = least_squares(residual, [math.log(pole), math.log(4 * pole)])
+    if not fitted.success:
+        raise OutputError(f"the two-pole fit failed: {fitted.message}")
+    first, second = sorted(numpy.exp(fitted.x))
+    return dc_gain, float(first), float(second)
+
+
 def transconductor(drive, current, bracketed=True):
     """Input offset (zero output current) and transconductance, from a straight line through points near balance."""
     drive, current = _columns(drive, current)

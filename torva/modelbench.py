@@ -22,12 +22,13 @@ STEP_END = 420e-6
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 # supply and ota output step together as in the specification's line step
 SUPPLY_STEP = 0.25
+OTA_FIT_TOP = 5e6
 START_CAPACITOR = 0.47e-6
 START_SHARE = 0.2
 START_FLOOR = 1e-3
 SINK_LOW = 0.1
 SPEED_PARAMETERS = ("gm", "imax", "gout_vin", "gout_gnd", "cout", "vos", "ubal", "vtop", "swing_top", "swing_bottom",
-                    "shift", "follow", "uref", "gf", "ipull", "vdrop", "isink", "utrip", "wtrip", "iq")
+                    "tmirror", "shift", "follow", "uref", "gf", "ipull", "vdrop", "isink", "utrip", "wtrip", "iq")
 BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches")
 
 
@@ -155,7 +156,8 @@ def characterise_speed(folder, vdd, vref, fast, divider_current):
     operating["sink_ua"] = -operating["sink_ua"]
     response = kept_table(folder, "ota_ac.txt", f"ota_ac_{name}.txt", 3)
     frequency, gain = response[0], response[1] + 1j * response[2]
-    dc_gain, pole = extract.single_pole(frequency, gain)
+    # the diode loads of the ota's mirrors give it a second pole near its first
+    dc_gain, pole, second_pole = extract.two_pole(frequency, gain, OTA_FIT_TOP)
 
     # the full-load output against the supply, for the line step
     supply_text = simulate(folder, f"ota_{name}_supply", deck(
@@ -189,7 +191,7 @@ def characterise_speed(folder, vdd, vref, fast, divider_current):
         "hold_none": hold_none, "none_offset": none_offset,
         "iq": operating["iq_ua"] * 1e-6, "bias_v": operating["bias_v"],
         "chord_gain_db": 20 * math.log10(ota["chord_gain"]), "small_signal_gain_db": 20 * math.log10(dc_gain),
-        "ota_pole_hz": pole,
+        "ota_pole_hz": pole, "tmirror": 1 / (2 * math.pi * second_pole),
     }
 
 
@@ -323,7 +325,7 @@ def parameters(pass_fit, divider, speed, ibias):
     return {
         "gm_us": 1e6 * speed["gm"], "imax_ua": 1e6 * speed["imax"], "rout_mohm": 1e-6 * speed["rout"],
         "supply_share": speed["supply_share"], "cout_ff": 1e15 * speed["cout"],
-        "ota_pole_khz": 1e-3 * speed["ota_pole_hz"], "slew_v_per_us": 1e-6 * speed["slew"],
+        "ota_pole_khz": 1e-3 * speed["ota_pole_hz"], "mirror_pole_mhz": 1e-6 / (2 * math.pi * speed["tmirror"]), "slew_v_per_us": 1e-6 * speed["slew"],
         "chord_gain_db": speed["chord_gain_db"], "small_signal_gain_db": speed["small_signal_gain_db"],
         "vtop_mv": 1e3 * speed["vtop"], "noload_headroom_v": speed["hold_none"],
         "noload_offset_mv": 1e3 * speed["none_offset"],
