@@ -7,6 +7,7 @@ import pytest
 from torva import trim, trimyield
 from torva.spiceout import OutputError
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
@@ -153,23 +154,27 @@ def test_part_card_adds_its_mismatch():
     assert values["gm_eco"] == pytest.approx(base["gm_eco"])
 
 
-def test_deck_gives_each_instance_its_own_nodes_and_each_part_its_own_card():
+def test_deck_gives_each_instance_its_own_nodes_and_each_part_its_own_card(tmp_path):
     base = trimyield.parse_card(case("yield_card.txt"))
     conditions = {"temp": 85.0, "vdd": 1.95, "vref": 1.2, "ibias": 5e-7, "vlogic": 1.5}
     parts = [trimyield.Part("tt", 0, 1e-3, 1e-3, 0), trimyield.Part("tt", 1, -1e-3, -1e-3, 0)]
     parts[0].code, parts[1].code = 6, 11
-    text, names = trimyield.deck("/root", "test", (base, conditions), parts,
-                                 lambda part: [(iload, fast, part.code) for iload, fast in trimyield.HELD_INSTANCES])
-    lines = text.splitlines()
-    assert lines[1] == ".temp 85"
+    (folder, name, text), names = trimyield.prepare_deck(
+        ROOT, str(tmp_path), "held_test", "test", (base, conditions), parts,
+        lambda part: [(iload, fast, part.code) for iload, fast in trimyield.HELD_INSTANCES])
+    assert folder == str(tmp_path / "held_test") and name == "held_test"
+    assert ".csparam celsius=85.0" in text.splitlines() and ".param vdd=1.95" in text.splitlines()
+    assert "print all" in text.splitlines()
+    lines = (tmp_path / "held_test" / trimyield.PARTS).read_text().splitlines()
     assert names == [f"vout{node}" for node in range(8)]
     assert sum(line.startswith(".model part") for line in lines) == 2
     instances = [line for line in lines if line.startswith("n")]
     assert len(instances) == 8
     assert len({line.split()[3] for line in instances}) == 8
+    assert all(line.split()[3] == line.split()[4] for line in instances)
     assert instances[0].endswith(" part0") and instances[7].endswith(" part1")
     assert "code=6" in lines[lines.index(instances[0]) - 1] and "code=11" in lines[lines.index(instances[7]) - 1]
-    assert "print all" in lines
+    assert "osdi" in (tmp_path / "held_test" / ".spiceinit").read_text()
 
 
 # model outputs

@@ -12,7 +12,7 @@ def run(root, folder, vdd, vref, temp, ibias):
     modelbench.prepare(root, folder, model=False)
 
     pass_fit, divider, speeds = modelbench.characterise(folder, vdd, vref, temp)
-    card = modelbench.model_card(pass_fit, divider, speeds, ibias)
+    card = modelbench.model_card(pass_fit, divider, speeds, ibias, vdd)
     with open(os.path.join(folder, CARD), "w") as handle:
         handle.write(card + "\n")
 

@@ -42,12 +42,7 @@ PARAMETER = re.compile(r"^\.param\s+(\w+)=(\S+)\s*$")
 TEMPERATURE = re.compile(r"^\.temp\s+(\S+)\s*$")
 SEED_LINE = re.compile(r"^\.option\s+seed=(\d+)\s*$")
 
-FIXTURE_PART = """.subckt yield_part vin vout vref ibias range trim0 trim1 trim2 trim3 params: fast=0 code=8 iload=100u esr=0.1
-vsupply supply 0 {{vdd}}
-iload vout 0 {{iload}}
-.include {root}/benches/fixture.spice
-.ends yield_part
-"""
+PARTS = "yield_parts.spice"
 
 
 @dataclass
@@ -267,29 +262,35 @@ def part_card(name, base, part):
 
 # model decks
 
-def deck(root, title, card, parts, instances):
-    """Every part gets its own card, and every instance (iload, fast, code) its own fixture nodes."""
-    values, conditions = card
-    lines = [f"torva trim yield on the model: {title}",
-             f".temp {conditions['temp']:g}",
-             f".param vdd={conditions['vdd']:g} vref={conditions['vref']:g} "
-             f"ibias={conditions['ibias']:g} vlogic={conditions['vlogic']:g}",
-             FIXTURE_PART.format(root=root)]
-    names = []
+def parts_netlist(card, parts, instances):
+    """A card for every part, and for every instance (iload, fast, code) a fixture and a model on nodes of its own."""
+    lines, names = [], []
     for number, part in enumerate(parts):
         model = f"part{number}"
-        lines.append(part_card(model, values, part))
+        lines.append(part_card(model, card, part))
         for iload, fast, code in instances(part):
             node = len(names)
             pins = " ".join(f"{pin}{node}" for pin in ("vin", "vout", "vref", "ibias", "range", "trima", "trimb", "trimc", "trimd"))
             lines.append(f"x{node} {pins} yield_part fast={fast} code={code} iload={iload:g}")
-            lines.append(f"n{node} vin{node} 0 vout{node} vref{node} ibias{node} range{node} "
+            # sense joined to vout, as torva joins them
+            lines.append(f"n{node} vin{node} 0 vout{node} vout{node} vref{node} ibias{node} range{node} "
                          f"trima{node} trimb{node} trimc{node} trimd{node} {model}")
             names.append(f"vout{node}")
-    osdi = os.path.join(root, modelbench.OSDI)
-    # one print all, because a let and an echo for every node slow the deck down with the square of its size
-    lines += [".control", f"pre_osdi {osdi}", "set num_threads=1", "op", "print all", ".endc", ".end"]
     return "\n".join(lines) + "\n", names
+
+
+def prepare_deck(root, folder, name, title, card, parts, instances):
+    """A folder for one run of benches/yield.sp: its parts file, its .spiceinit and the deck set to the card's conditions."""
+    values, conditions = card
+    run = os.path.join(folder, name)
+    os.makedirs(run, exist_ok=True)
+    modelbench.prepare(root, run, model=True)
+    netlist, names = parts_netlist(values, parts, instances)
+    with open(os.path.join(run, PARTS), "w") as handle:
+        handle.write(f"* {title}, written by the trim yield sweep\n" + netlist)
+    text = modelbench.deck("yield", celsius=conditions["temp"], vdd=conditions["vdd"], vref=conditions["vref"],
+                           ibias=conditions["ibias"], vlogic=conditions["vlogic"])
+    return (run, name, text), names
 
 
 def read_outputs(text, names):
@@ -301,10 +302,10 @@ def chunks(items, size):
     return [items[start:start + size] for start in range(0, len(items), size)]
 
 
-def simulate_all(folder, jobs):
-    """Run (name, text) decks two at a time; any failure stops the sweep."""
+def simulate_all(jobs):
+    """Run (folder, name, text) decks two at a time; any failure stops the sweep."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=CORES) as pool:
-        futures = [pool.submit(modelbench.simulate, folder, name, text) for name, text in jobs]
+        futures = [pool.submit(modelbench.simulate, folder, name, text) for folder, name, text in jobs]
         return [future.result() for future in futures]
 
 
@@ -314,11 +315,12 @@ def read_parts(root, folder, cards, parts):
         group = [part for part in parts if part.corner == corner]
         card = cards[process, READING["temp"], READING["vdd"]]
         for number, chunk in enumerate(chunks(group, CHUNK)):
-            text, names = deck(root, f"reading, {corner}, parts {chunk[0].index} to {chunk[-1].index}", card, chunk,
-                               lambda part: [(READING["iload"], READING["fast"], trim.NOMINAL_CODE)])
-            jobs.append((f"reading_{corner}_{number}", text))
+            job, names = prepare_deck(root, folder, f"reading_{corner}_{number}",
+                                      f"reading, {corner}, parts {chunk[0].index} to {chunk[-1].index}", card, chunk,
+                                      lambda part: [(READING["iload"], READING["fast"], trim.NOMINAL_CODE)])
+            jobs.append(job)
             plans.append((chunk, names))
-    for (chunk, names), output in zip(plans, simulate_all(folder, jobs)):
+    for (chunk, names), output in zip(plans, simulate_all(jobs)):
         for part, value in zip(chunk, read_outputs(output, names)):
             part.reading = value
 
@@ -339,14 +341,15 @@ def hold_parts(root, folder, cards, parts):
         for temp, vdd in HELD_CONDITIONS:
             card = cards[process, temp, vdd]
             for number, chunk in enumerate(chunks(group, CHUNK)):
-                text, names = deck(root, f"held, {corner}, {temp:g} C, {vdd:g} V, parts {chunk[0].index} to {chunk[-1].index}",
-                                   card, chunk, lambda part: [(iload, fast, part.code) for iload, fast in HELD_INSTANCES])
                 label = condition_corner(process, temp, vdd)
-                jobs.append((f"held_{corner}_{label}_{number}", text))
+                job, names = prepare_deck(root, folder, f"held_{corner}_{label}_{number}",
+                                          f"held, {corner}, {temp:g} C, {vdd:g} V, parts {chunk[0].index} to {chunk[-1].index}",
+                                          card, chunk, lambda part: [(iload, fast, part.code) for iload, fast in HELD_INSTANCES])
+                jobs.append(job)
                 plans.append((chunk, temp, vdd, names))
 
     held = {part.label: [] for part in trimmed}
-    for (chunk, temp, vdd, names), output in zip(plans, simulate_all(folder, jobs)):
+    for (chunk, temp, vdd, names), output in zip(plans, simulate_all(jobs)):
         values = iter(read_outputs(output, names))
         for part in chunk:
             for iload, fast in HELD_INSTANCES:
@@ -470,8 +473,6 @@ def main(argv=None):
         spreads = read_spreads(RUNS)
         cards = read_cards(RUNS)
 
-        with open(os.path.join(decks, ".spiceinit"), "w") as handle:
-            handle.write(modelbench.SPICEINIT)
         parts = draw_parts(spreads, PARTS_PER_CORNER, SEED)
         read_parts(root, decks, cards, parts)
         trim_parts(parts)
