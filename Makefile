@@ -4,7 +4,7 @@ INSTALL := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 CONFIGS := signoff/torva.toml signoff/torva_skew.toml signoff/torva_ota.toml signoff/torva_buffer.toml signoff/torva_bias.toml signoff/torva_pass.toml signoff/torva_sink.toml signoff/torva_trim.toml signoff/torva_core.toml
 BENCHES := powerup iq dropout loop loadstep linestep codes trim model
 
-.PHONY: sim test unit signoff layout model figures datasheet yield sim-packages test-packages datasheet-packages
+.PHONY: sim test unit signoff layout model card figures datasheet yield sim-packages test-packages datasheet-packages
 
 sim: sim-packages layout model
 	@for bench in $(BENCHES); do signoff sim signoff/torva.toml $$bench --corner tt || exit 1; done
@@ -24,6 +24,11 @@ model: build/model/torva.osdi
 build/model/torva.osdi: model/torva.va
 	mkdir -p build/model
 	openvaf model/torva.va -o $@
+
+# the committed typical model card, from the card testbench at tt, 27 C, 1.8 V
+card: sim-packages layout model
+	signoff sim signoff/yield.toml card --corner tt_27c_1v80 --out build/card
+	$(PYTHON) -m torva.cardbench --keep build/card/spec/card/tt_27c_1v80 model/torva_tt.card
 
 # the committed layout pictures in doc/
 figures:

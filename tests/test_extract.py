@@ -141,3 +141,76 @@ def test_pass_device_refuses_a_non_finite_point():
     current[10] = numpy.nan
     with pytest.raises(OutputError, match="non-finite"):
         extract.pass_device(vsg, vsd, current, UT)
+
+
+def test_pull_up_known_answer():
+    headroom = numpy.linspace(0, 0.5, 251)
+    fitted = extract.pull_up(headroom, 1.6e-6 * numpy.tanh(headroom / 0.09))
+    assert fitted["ipull"] == pytest.approx(1.6e-6 * math.tanh(0.5 / 0.09))
+    assert fitted["vdrop"] == pytest.approx(0.09, rel=0.02)
+
+
+def test_pull_up_without_current_fails():
+    with pytest.raises(OutputError, match="pull-up carries"):
+        extract.pull_up(numpy.linspace(0, 0.5, 11), numpy.zeros(11))
+
+
+def test_sink_known_answer():
+    headroom = numpy.linspace(0.02, 1.0, 491)
+    current = 30e-6 / (1 + numpy.exp((headroom - 0.2) / 0.025))
+    fitted = extract.sink(headroom, current, 30e-6)
+    assert fitted["utrip"] == pytest.approx(0.2, abs=1e-3)
+    assert fitted["wtrip"] == pytest.approx(0.025, rel=0.02)
+
+
+def test_sink_that_never_trips_fails():
+    headroom = numpy.linspace(0.02, 1.0, 50)
+    with pytest.raises(OutputError, match="never reaches"):
+        extract.sink(headroom, numpy.full(50, 1e-9), 30e-6)
+
+
+def test_saturation_known_answer():
+    assert extract.saturation(0.1, 30e-6 * math.tanh(0.1 / 0.06), 30e-6) == pytest.approx(0.06)
+    with pytest.raises(OutputError):
+        extract.saturation(0.1, 31e-6, 30e-6)
+
+
+def test_supply_share_known_answer():
+    assert extract.supply_share(0.02e-6, -0.14e-6) == pytest.approx(1 / 7)
+    with pytest.raises(OutputError, match="not positive"):
+        extract.supply_share(0.02e-6, 0.14e-6)
+    with pytest.raises(OutputError, match="outside"):
+        extract.supply_share(0.3e-6, -0.14e-6)
+
+
+def ota_values():
+    return {"gm": 17e-6, "imax": 1.3e-6, "vos": 3e-3, "ubal": 0.8, "rout": 7e6}
+
+
+def model_balance(values, u, vtop, rout, offset):
+    drive = math.tanh(values["gm"] * (offset - values["vos"]) / values["imax"])
+    factor = math.tanh(u / vtop) / math.tanh(values["ubal"] / vtop)
+    return 0.5 * values["imax"] * ((1 + drive) * factor - (1 - drive)) - (values["ubal"] - u) / rout
+
+
+def test_top_compression_balances_both_levels():
+    values = ota_values()
+    fitted = extract.top_compression(values, 1.0, 1.2e-3, 0.2, 9e-3)
+    assert fitted["vtop"] > extract.UNCOMPRESSED
+    assert model_balance(values, 1.0, fitted["vtop"], fitted["rout"], 1.2e-3) == pytest.approx(0, abs=1e-15)
+    assert model_balance(values, 0.2, fitted["vtop"], fitted["rout"], 9e-3) == pytest.approx(0, abs=1e-14)
+
+
+def test_top_compression_leaves_a_linear_ota_alone():
+    values = ota_values()
+    fitted = extract.top_compression(values, 1.0, 1.2e-3, 0.7, 3.5e-3)
+    assert fitted["vtop"] == extract.UNCOMPRESSED
+
+
+def test_two_pole_known_answer():
+    frequency = numpy.logspace(2, 9, 141)
+    gain = 120 / ((1 + 1j * frequency / 8e5) * (1 + 1j * frequency / 1.5e6))
+    dc_gain, first, second = extract.two_pole(frequency, gain, 5e6)
+    assert dc_gain == pytest.approx(120, rel=1e-3)
+    assert first == pytest.approx(8e5, rel=1e-3)
+    assert second == pytest.approx(1.5e6, rel=1e-3)
