@@ -1,4 +1,8 @@
-"""Model testbench: characterise the blocks at this corner, then take the load step on model and transistors."""
+"""Model testbench: characterise the blocks at this corner, then run the same case on model and transistors.
+
+With no argument the case is the load step and the line step, with noload the settled output at no load
+and the power-up into no load.
+"""
 
 import math
 import os
