@@ -192,38 +192,74 @@ exit and no code. Code k sets VOUT to VREF x 250 / (208 - k).
 
 ## Model
 
-model/torva.va is a continuous Verilog-A model of the whole regulator with the macro's own pins.
-`make model` compiles it with OpenVAF into build/model/torva.osdi, which a deck loads with
-`pre_osdi`. The model is written as its equations, each block with one parameter set a speed,
-blended by the RANGE pin.
+model/torva.va is a continuous Verilog-A model of the whole regulator with the pins of torva_core, in
+its order (VIN GND VOUT SENSE VREF IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3). `make model` compiles it
+with OpenVAF into build/model/torva.osdi, which a deck loads with `pre_osdi` or an `osdi` line in
+.spiceinit. Each block is written as its equations, with one parameter set a speed, blended by the
+RANGE pin. The resistor from VOUT to SENSE is inside, as in the macro, and the divider hangs on
+SENSE, so a testbench joins SENSE to VOUT as torva does.
+
+```
+nmodel VIN GND VOUT SENSE VREF IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3 torva_model
+```
 
 | Block | Equation | Parameters |
 |---|---|---|
-| OTA | output current imax tanh(gm (vd - vos) / imax) into rout and cout, referred to VIN, with soft clamps at its output swing | gm, imax, rout, cout, vos, ubal, swing_top, swing_bottom |
-| follower | the gate follows the OTA output with a level shift and a gain, behind the pole of gf into cgate | shift, follow, uref, gf, cgate |
+| OTA | drive t = tanh(gm (vd - vos) / imax), reaching the output through a mirror lag tmirror; output source 0.5 imax (1 + t) from VIN, which leaves saturation as the output nears VIN (vtop), and output sink 0.5 imax (1 - t) to GND; output conductances gout_vin to VIN and gout_gnd to GND, balanced at ubal below the card's supply vsupply; cout to VIN; soft clamps at the output swing | gm, imax, tmirror, vtop, gout_vin, gout_gnd, ubal, vos, cout, swing_top, swing_bottom, vsupply |
+| follower | pull-up ipull tanh((VIN - gate) / vdrop) by its current source, and a pull-down exponential in the gate's distance from its target, VIN less a level shift that follows the OTA output (shift, follow, uref), with slope gf | ipull, vdrop, gf, shift, follow, uref |
+| gate | pass device capacitance cgs to VIN and cgd to VOUT, the follower and wiring cgate to GND | cgs, cgd, cgate |
 | pass device | EKV drain current with source and bulk on VIN (subthreshold, saturation and triode), times 1 + lambda abs(vsd) | ispec, vth, slope, lambda |
-| divider | FB = VOUT (208 - code) / 250 (1 + ratio_error), and VOUT / rdivider of load | rdivider, ratio_error |
+| sink | isink / (1 + exp((u - utrip) / wtrip)) from VOUT to GND, in the OTA output's distance u below VIN, times tanh(VOUT / vsink) | isink, utrip, wtrip, vsink |
+| divider | FB = SENSE (208 - code) / 250 (1 + ratio_error), SENSE / rdivider of load, and rsense from VOUT to SENSE | rdivider, rsense, ratio_error |
 | supply | a constant VIN current a speed, and the IBIAS pin as a resistor | iq, rbias |
 
 Every parameter comes from block simulations that the model testbench (torva/modelbench.py, the
-model bench of signoff/torva.toml) runs at the corner that it is given. Its decks are plain
-ngspice decks, benches/model_*.sp, which include the sign-off's header and netlists, so the drawn
-blocks are their extractions, and the module sets their .param lines for each run. The pass device is fitted to a gate
-sweep at the regulating drain voltage and to two drain sweeps. The follower and pass device
-together give the OTA output levels for 9 uA and 1 mA, and the OTA is then held at each level
-to find its balance input, so rout reproduces the block's own static gain between the two. The
-OTA's open-loop response with its real loads gives cout, operating points at 150 mV of input give
-imax, and a current injection at the pass gate gives gf and cgate. The testbench then runs the
-specification's load step (9 uA to 1 mA, 1 us edges, 10 and 300 mOhm) on the model and on the
-transistors and prints the undershoot of each, their error (the model_agreement row), the largest
-distance between the two waveforms and every extracted parameter.
+model and model_noload benches of signoff/torva.toml) runs at the corner that it is given, on the
+blocks' extracted netlists. Its decks are plain ngspice decks, benches/model_*.sp, whose .param
+lines the testbench sets for each run.
 
-The model does not limit the follower's pull-up to its current source, so it is fast where the
-transistors slew the pass gate upward (the overshoot at power-up and after a load release). It
-also leaves out the couplings through device capacitance to VIN, noise, and any dependence on
-temperature or supply beyond that of the pass device, because each parameter set belongs to one
-corner. The output sink is not modelled, so at no load the model's output is held only by the
-divider.
+| Parameters | Block simulation |
+|---|---|
+| ispec, vth, slope, lambda | pass device alone: a gate sweep at the regulating drain voltage and two drain sweeps, fitted in log current (model_pass.sp) |
+| shift, follow, uref | follower, pass device and sink swept together (model_follower.sp): the OTA output levels for 9 uA and 1 mA, and the gate at each |
+| gf, cgs, cgd, cgate | a current injected into the gate at the 1 mA point (model_follower_ac.sp): the conductance, the whole capacitance and the pass device's currents into its source and drain |
+| ipull, vdrop, isink, vsink | gate held and swept with the follower cut off (model_pullup.sp), and the sink fully on at 1.5 V and 0.1 V |
+| utrip, wtrip | the sink's current in the same sweep as the follower: its half-current point and a twentieth of it |
+| gm, vos, ubal, gout_vin, gout_gnd, vtop | OTA with its real loads and its output held at the 9 uA, 1 mA and no-load levels (model_ota.sp): the balance input at each, so the model's static gain between the three is the block's own. The no-load level is where the pass device carries the divider's current and the sink's. The full-load output with VIN and the output stepped 0.25 V together (model_ota_supply.sp) gives the conductance to GND |
+| imax, iq, rbias, cout, tmirror | operating points at 150 mV of input each way and balanced, and the open-loop response fitted with two poles (model_ota_ac.sp) |
+| swing_top, swing_bottom | OTA output at 150 mV of input each way (model_swing.sp) |
+| rdivider, rsense | the divider at code 8 and the five divider units of the SENSE resistor from an ideal 1.5 V (model_divider.sp) |
+
+The model testbench then runs each case on the model and on the transistors and prints both, with
+every extracted parameter.
+
+| Row | Case | Limit | Worst |
+|---|---|---|---|
+| model_agreement | load step 9 uA to 1 mA, 1 us edges, 10 and 300 mOhm: undershoot | at most 20 % | 0.72 % (tt, eco) |
+| model_line_agreement | VIN up 0.25 V and back, 1 us edges, 1.1 mA: the larger output move | at most 20 % | LINE_WORST |
+| model_noload_agreement | settled output at no load, code 8 | at most 3 mV | NOLOAD_WORST |
+| model_start_agreement | power-up into no load, VIN from 0 in 50 us, 0.47 uF: the peak and the output at 0.9 ms, each as a distance from 1.5 V, against 20 % of the transistors' or 1 mV, whichever is larger (1 is the limit) | at most 1 | START_WORST |
+
+The figures come from `signoff sim` of the model and model_noload benches at tt, ss_cold and ff_hot,
+both speeds, and of signoff/torva_skew.toml at fs, 85 C, 1.95 V with high resistors, each on the
+model and on the extracted blocks. On the line step the transistors' output follows VIN only
+through the OTA's output conductance to GND, which the model now has, and the move is the static
+line regulation.
+
+`make card` writes model/torva_tt.card, the typical card at tt, 27 C, 1.8 V, from the card
+testbench of signoff/yield.toml. A deck that includes it, sets `osdi build/model/torva.osdi` in
+its .spiceinit and instantiates the line above simulates the typical part.
+
+The model still leaves out:
+
+- the power-up overshoot's peak, which the model shows a fifth to a third lower than the
+  transistors, because it lacks the large-signal recovery of the OTA's mirrors from the rail
+  (model_start_agreement is pending);
+- the sink's slow drive node, so the model's sink follows the OTA output at once;
+- the couplings through device capacitance other than the pass gate's, and noise;
+- any dependence on temperature or supply beyond that of the pass device and of the OTA output's
+  conductances, because each parameter set belongs to one corner;
+- mismatch, which the trim yield adds to vos and ratio_error itself.
 
 ## Running
 
