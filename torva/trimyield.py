@@ -25,7 +25,10 @@ PARTS_PER_CORNER = 1000
 SEED = 20171
 CHUNK = 50
 
-DRAWN = ("torva_ota", "torva_buffer", "torva_bias", "torva_pass", "torva_trim")
+DRAWN = ("torva_ota", "torva_buffer", "torva_bias", "torva_pass", "torva_sink", "torva_trim")
+
+# signoff's netlist of a run holds only the cells that its bench instantiates
+SPREAD_CELLS = {"ota": ("torva_ota", "torva_buffer", "torva_bias", "torva_pass"), "divider": ("torva_trim",)}
 
 # each mismatch corner and the process (with its passives) of its parts' model cards
 CORNERS = {"tt": "tt", "ss_cold": "ss", "ff_hot": "ff"}
@@ -98,14 +101,14 @@ def run_signoff(command, log):
         raise OutputError(f"{shlex.join(command)} failed (exit {result.returncode}), see {log}")
 
 
-def check_extracted(folder):
-    """The run's cells.spice must hold every drawn block as signoff's extraction."""
+def check_extracted(folder, cells=DRAWN):
+    """The run's cells.spice must hold each of cells as signoff's extraction."""
     try:
         with open(os.path.join(folder, "cells.spice")) as handle:
             lines = {line.strip() for line in handle}
     except OSError as error:
         raise OutputError(f"{folder}: {error.strerror}") from None
-    missing = [cell for cell in DRAWN if f"* {cell}, extracted by Magic" not in lines]
+    missing = [cell for cell in cells if f"* {cell}, extracted by Magic" not in lines]
     if missing:
         raise OutputError(f"{folder}/cells.spice does not hold the extracted {', '.join(missing)}")
 
@@ -117,7 +120,7 @@ def sample_folder(out, bench, corner, sample, fast=None):
     return os.path.join(out, "spec", bench, f"{corner}{sweep}_sample_{sample}")
 
 
-def read_sample(folder, figure, sample):
+def read_sample(folder, figure, sample, cells):
     """One figure of one mismatch sample, after checking that the sample ran on its own fixed seed."""
     try:
         with open(os.path.join(folder, "run.sp")) as handle:
@@ -131,12 +134,12 @@ def read_sample(folder, figure, sample):
         raise OutputError(f"{folder}/run.sp sets seeds {seeds}, expected [{sample}]")
     if ".param MC_MM_SWITCH=1" not in deck.splitlines():
         raise OutputError(f"{folder}/run.sp does not switch mismatch on")
-    check_extracted(folder)
+    check_extracted(folder, cells)
     return read_values(log, [figure])[figure]
 
 
 def read_spread(out, bench, figure, corner, samples, fast=None):
-    return numpy.array([read_sample(sample_folder(out, bench, corner, sample, fast), figure, sample)
+    return numpy.array([read_sample(sample_folder(out, bench, corner, sample, fast), figure, sample, SPREAD_CELLS[bench])
                         for sample in range(1, samples + 1)])
 
 
