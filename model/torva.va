@@ -174,9 +174,9 @@ analog begin
   // pull-up by its current source, which runs out of drop as the gate nears vin
   I(VIN, gate) <+ ipull * tanh(V(VIN, gate) / vdrop);
 
-  // follower pull-down: the pull-up's current with the gate at its target, exponential around it as in
-  // weak inversion. a target above vin leaves the follower cut off and the gate below vin
-  I(gate, GND) <+ ipull * tanh(softplus(target, vclamp) / vdrop) * limexp(gf * (V(gate, VIN) + target) / ipull);
+  // follower pull-down, exponential in the gate's distance from its target as in weak inversion. the
+  // target holds the pull-up's drop, so the gate settles on the block's own level and stays below vin
+  I(gate, GND) <+ ipull * limexp(gf * (V(gate, VIN) + target) / ipull);
 
   // a teraohm to vin keeps the gate's row of the matrix alive when follower and source are both off
   I(gate, VIN) <+ V(gate, VIN) / 1T;

@@ -214,3 +214,12 @@ def test_two_pole_known_answer():
     assert dc_gain == pytest.approx(120, rel=1e-3)
     assert first == pytest.approx(8e5, rel=1e-3)
     assert second == pytest.approx(1.5e6, rel=1e-3)
+
+
+def test_follower_target_meets_the_pull_up():
+    target = extract.follower_target(0.066, 1.77e-6, 0.0975, 22.6e-6)
+    down = 1.77e-6 * math.exp(22.6e-6 * (target - 0.066) / 1.77e-6)
+    assert down == pytest.approx(1.77e-6 * math.tanh(0.066 / 0.0975))
+    assert extract.follower_target(0.6, 1.77e-6, 0.0975, 22.6e-6) == pytest.approx(0.6, abs=1e-6)
+    with pytest.raises(OutputError, match="above VIN"):
+        extract.follower_target(-0.01, 1.77e-6, 0.0975, 22.6e-6)

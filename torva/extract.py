@@ -184,6 +184,13 @@ def pull_up(headroom, current):
     return {"ipull": ipull, "vdrop": half / math.atanh(0.5)}
 
 
+def follower_target(headroom, ipull, vdrop, gf):
+    """The target t at which ipull exp(gf (t - headroom) / ipull) equals the pull-up ipull tanh(headroom / vdrop)."""
+    if headroom <= 0:
+        raise OutputError(f"the gate sits {-1e3 * headroom:.4g} mV above VIN")
+    return headroom + ipull / gf * math.log(math.tanh(headroom / vdrop))
+
+
 def sink(headroom, current, full):
     """The sink as full / (1 + exp((u - utrip) / wtrip)) in the ota output's headroom u below VIN.
 

@@ -177,7 +177,10 @@ def characterise_speed(folder, vdd, vref, fast, divider_current):
     # the chord gain between the two held levels sets the static load regulation
     ota = extract.ota(transconductor["gm"], transconductor["offset"], heavy_offset, hold_light, hold_heavy,
                       operating["source_ua"] * 1e-6, operating["sink_ua"] * 1e-6, dc_gain, pole)
-    follow = (gate_light - gate_heavy) / (hold_heavy - hold_light)
+    # the follower's target where its exponential pull-down meets the pull-up at the block's own gate
+    target_light = extract.follower_target(vdd - gate_light, pullup["ipull"], pullup["vdrop"], follower["gf_us"] * 1e-6)
+    target_heavy = extract.follower_target(vdd - gate_heavy, pullup["ipull"], pullup["vdrop"], follower["gf_us"] * 1e-6)
+    follow = (target_heavy - target_light) / (hold_heavy - hold_light)
     top = extract.top_compression(ota, hold_heavy, heavy_offset, hold_none, none_offset)
     ota["rout"] = top["rout"]
 
@@ -187,7 +190,7 @@ def characterise_speed(folder, vdd, vref, fast, divider_current):
         "vos": ota["vos"], "ubal": ota["ubal"], "slew": ota["slew"],
         "vtop": top["vtop"],
         "swing_top": swing["swing_top"], "swing_bottom": swing["swing_bottom"],
-        "shift": hold_light - (vdd - gate_light), "follow": follow, "uref": hold_light,
+        "shift": hold_light - target_light, "follow": follow, "uref": hold_light,
         "gf": follower["gf_us"] * 1e-6, "ipull": pullup["ipull"], "vdrop": pullup["vdrop"],
         "gate_total": follower["gate_pf"] * 1e-12, "cgs": follower["source_pf"] * 1e-12,
         "cgd": follower["drain_pf"] * 1e-12,
