@@ -206,7 +206,7 @@ nmodel VIN GND VOUT SENSE VREF IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3 torva_model
 | Block | Equation | Parameters |
 |---|---|---|
 | OTA | drive t = tanh(gm (vd - vos) / imax), reaching the output through a mirror lag tmirror; output source 0.5 imax (1 + t) from VIN, which leaves saturation as the output nears VIN (vtop), and output sink 0.5 imax (1 - t) to GND; output conductances gout_vin to VIN and gout_gnd to GND, balanced at ubal below the card's supply vsupply; cout to VIN; soft clamps at the output swing | gm, imax, tmirror, vtop, gout_vin, gout_gnd, ubal, vos, cout, swing_top, swing_bottom, vsupply |
-| follower | pull-up ipull tanh((VIN - gate) / vdrop) by its current source, and a pull-down exponential in the gate's distance from its target, VIN less a level shift that follows the OTA output (shift, follow, uref), with slope gf | ipull, vdrop, gf, shift, follow, uref |
+| follower | pull-up ipull tanh((VIN - gate) / vdrop) by its current source, and a pull-down ipull exp(gf (gate - VIN + target) / ipull), whose target follows the OTA output (shift, follow, uref). The target holds the pull-up's drop, so the gate settles at the block's own level and stays below VIN when the follower is nearly cut off | ipull, vdrop, gf, shift, follow, uref |
 | gate | pass device capacitance cgs to VIN and cgd to VOUT, the follower and wiring cgate to GND | cgs, cgd, cgate |
 | pass device | EKV drain current with source and bulk on VIN (subthreshold, saturation and triode), times 1 + lambda abs(vsd) | ispec, vth, slope, lambda |
 | sink | isink / (1 + exp((u - utrip) / wtrip)) from VOUT to GND, in the OTA output's distance u below VIN, times tanh(VOUT / vsink) | isink, utrip, wtrip, vsink |
@@ -221,7 +221,7 @@ lines the testbench sets for each run.
 | Parameters | Block simulation |
 |---|---|
 | ispec, vth, slope, lambda | pass device alone: a gate sweep at the regulating drain voltage and two drain sweeps, fitted in log current (model_pass.sp) |
-| shift, follow, uref | follower, pass device and sink swept together (model_follower.sp): the OTA output levels for 9 uA and 1 mA, and the gate at each |
+| shift, follow, uref | follower, pass device and sink swept together (model_follower.sp): the OTA output levels for 9 uA and 1 mA, and the gate at each, where the pull-down meets the pull-up |
 | gf, cgs, cgd, cgate | a current injected into the gate at the 1 mA point (model_follower_ac.sp): the conductance, the whole capacitance and the pass device's currents into its source and drain |
 | ipull, vdrop, isink, vsink | gate held and swept with the follower cut off (model_pullup.sp), and the sink fully on at 1.5 V and 0.1 V |
 | utrip, wtrip | the sink's current in the same sweep as the follower: its half-current point and a twentieth of it |
