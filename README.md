@@ -236,13 +236,13 @@ every extracted parameter.
 | Row | Case | Limit | Worst |
 |---|---|---|---|
 | model_agreement | load step 9 uA to 1 mA, 1 us edges, 10 and 300 mOhm: undershoot | at most 20 % | 0.72 % (tt, eco) |
-| model_line_agreement | VIN up 0.25 V and back, 1 us edges, 1.1 mA: the larger output move | at most 20 % | 10.35 % (ff_hot, eco) |
-| model_noload_agreement | settled output at no load, code 8 | at most 3 mV | 1.21 mV (ff_hot, fast) |
-| model_start_agreement | power-up into no load, VIN from 0 in 50 us, 0.47 uF: the peak and the output at 0.9 ms, each as a distance from 1.5 V, against 20 % of the transistors' or 1 mV, whichever is larger (1 is the limit) | at most 1 | 1.68 (ff_hot, fast), and 2.87 at fs, 85 C, 1.95 V (eco): pending |
+| model_line_agreement | VIN up 0.25 V and back, 1 us edges, 1.1 mA: the larger output move | at most 20 % | 9.51 % (ff_hot, eco) |
+| model_noload_agreement | settled output at no load, code 8 | at most 3 mV | 0.37 mV (ff_hot, fast) |
+| model_start_agreement | power-up into no load, VIN from 0 in 50 us, 0.47 uF: the peak and the output at 0.9 ms, each as a distance from 1.5 V, against 20 % of the transistors' or 1 mV, whichever is larger (1 is the limit) | at most 1 | 1.10 (tt, eco), and 1.13 at fs, 85 C, 1.95 V (eco): pending |
 
 The figures come from `signoff sim` of the model and model_noload benches of signoff/torva.toml at
 tt, ss_cold and ff_hot, both speeds, and of the model_noload bench of signoff/torva_skew.toml at fs,
-85 C, 1.95 V with high resistors (0.78 mV and 2.87 there), each on the model and on the extracted
+85 C, 1.95 V with high resistors (1.70 mV and 1.13 there, both in eco), each on the model and on the extracted
 blocks. On the line step the transistors' output follows VIN only
 through the OTA's output conductance to GND, which the model now has, and the move is the static
 line regulation.
@@ -253,10 +253,10 @@ its .spiceinit and instantiates the line above simulates the typical part.
 
 The model still leaves out:
 
-- the power-up overshoot's peak, which the model shows 22 to 57 % lower than the transistors
-  wherever they overshoot by more than a few millivolts, because it lacks the large-signal recovery
-  of the OTA's mirrors from the rail (model_start_agreement is pending). The output 0.9 ms after the
-  power-up agrees within 1.3 mV;
+- part of the power-up overshoot's peak, which the model shows up to 23 % lower than the
+  transistors in eco (8.46 against 10.85 mV at tt), because it lacks the large-signal recovery of
+  the OTA's mirrors from the rail (model_start_agreement is pending). The output 0.9 ms after the
+  power-up agrees within 0.7 mV;
 - the sink's slow drive node, so the model's sink follows the OTA output at once;
 - the couplings through device capacitance other than the pass gate's, and noise;
 - any dependence on temperature or supply beyond that of the pass device and of the OTA output's
