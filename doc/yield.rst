@@ -40,9 +40,13 @@ choose_code refuses (implausible, or out of the trim range) is a failed part and
 failed simulation, missing output or unreadable value stops the run with a non-zero exit, so that no
 part is counted from a simulation that did not finish.
 
-The model decks hold many parts at once. Each part has a .model card of its own, and each of its
-instances has a separate copy of the common fixture (benches/fixture.spice), so one operating point
-solves 50 parts at the reading point, or 50 parts at four held points. The decks run two at a time.
+The model deck, benches/yield.sp, holds many parts at once. Its run folder gets a file of parts,
+yield_parts.spice, which the script writes and the deck includes: a .model card for each part and,
+for each of its instances, a copy of the common fixture (benches/yield_part.spice around
+benches/fixture.spice) and a model instance with SENSE joined to VOUT, so one operating point
+solves 50 parts at the reading point, or 50 parts at four held points. The script sets the deck's
+temperature, supply, reference, bias and pin level by its .param lines, as the model testbench
+does, and the decks run two at a time.
 
 Mismatch spread
 ---------------
@@ -76,8 +80,9 @@ The card testbench (``python3 -m torva.cardbench``, a command bench of signoff/y
 model testbench's characterisation through signoff's header and netlist and writes
 torva_model.card into its run folder. signoff/yield.toml includes signoff/torva.toml, so the drawn
 blocks are taken from their extraction by their layout keys, as at sign-off. The script checks
-every spread sample and every card run for the extracted OTA, buffer, bias mirror, pass device and
-divider, and checks each card run's temperature and supply. The command is:
+every card run for the extracted OTA, buffer, bias mirror, pass device, sink and divider, every
+spread sample for the extracted blocks that its testbench holds (the OTA, buffer, bias mirror and
+pass device, or the divider), and each card run's temperature and supply. The command is:
 
 ::
 
@@ -89,11 +94,11 @@ Results
 -------
 
 All figures below come from the model, characterised from the extracted drawn blocks, the
-divider included, in one ``make yield`` run on the design with the OTA's PMOS devices at
-l = 1.3 um and eight eco and twelve fast buffer sink units. The model has no output sink, which
-draws current only when the pass device leaks more than the load takes. The script took 679 s on two cores
-while other runs shared the machine. It prints the same tables and writes them to
-build/yield/yield.txt, with every part in build/yield/parts.csv.
+divider included, in one ``make yield`` run on the model with SENSE, the OTA output's conductances
+to VIN and GND, the follower's pull-up and the output sink, and the decks of benches/yield.sp. The
+script took 920 s on two cores (15 min 24 s for the whole make target) while other runs shared the
+machine. It prints the same tables and writes them to build/yield/yield.txt, with every part in
+build/yield/parts.csv.
 
 =========  =====  ======  ==================  ==================  =========
 Corner     Parts  Passed  Failed at trim      Failed when held    Yield
@@ -110,9 +115,9 @@ No part failed. The worst held part of each corner is given below. Every one is 
 =========  ====  =============  ==============  ============  ==========  ====  ========
 Corner     Part  Offset, eco    Offset, fast    Ratio error   Reading     Code  Worst
 =========  ====  =============  ==============  ============  ==========  ====  ========
-tt         44    +8.157 mV      +5.530 mV       +0.0827 %     1.511548 V  6     -0.779 %
-ss_cold    83    +1.546 mV      +0.222 mV       -0.0872 %     1.503893 V  7     -0.693 %
-ff_hot     712   +5.275 mV      +3.225 mV       -0.0466 %     1.511854 V  6     -0.757 %
+tt         44    +8.157 mV      +5.530 mV       +0.0827 %     1.511538 V  6     -0.779 %
+ss_cold    83    +1.546 mV      +0.222 mV       -0.0872 %     1.503887 V  7     -0.693 %
+ff_hot     712   +5.275 mV      +3.225 mV       -0.0466 %     1.511833 V  6     -0.757 %
 =========  ====  =============  ==============  ============  ==========  ====  ========
 
 The worst part of the whole sweep is tt part 44, at -0.779 %, which leaves 0.72 % of the
@@ -121,10 +126,10 @@ window. Before trim, the readings lie this far from 1.5 V:
 =========  =========  ==========  ==================
 Corner     Mean       Sigma       Range
 =========  =========  ==========  ==================
-tt         +0.182 %   0.319 %     -0.822 to +1.299 %
+tt         +0.182 %   0.319 %     -0.822 to +1.298 %
 ss_cold    +0.050 %   0.305 %     -1.109 to +0.982 %
-ff_hot     +0.317 %   0.317 %     -0.663 to +1.178 %
-All        +0.183 %   0.332 %     -1.109 to +1.299 %
+ff_hot     +0.315 %   0.317 %     -0.664 to +1.177 %
+All        +0.182 %   0.332 %     -1.109 to +1.298 %
 =========  =========  ==========  ==================
 
 The trim codes chosen are given below. Other stands for codes 0 to 4 and 12 to 15 and for parts
@@ -133,10 +138,10 @@ with no code.
 =========  ====  ====  ====  ====  ====  ====  ====  =====
 Corner     5     6     7     8     9     10    11    Other
 =========  ====  ====  ====  ====  ====  ====  ====  =====
-tt         1     37    366   508   87    1     0     0
+tt         1     37    366   507   88    1     0     0
 ss_cold    0     11    246   584   156   3     0     0
-ff_hot     0     91    500   378   31    0     0     0
-All        1     139   1112  1470  274   4     0     0
+ff_hot     0     89    502   378   31    0     0     0
+All        1     137   1114  1469  275   4     0     0
 =========  ====  ====  ====  ====  ====  ====  ====  =====
 
 Codes 6 to 9 cover 99.8 % of the parts, and no part needs a code below 5 or above 10.
