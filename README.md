@@ -247,6 +247,11 @@ blocks. On the line step the transistors' output follows VIN only
 through the OTA's output conductance to GND, which the model now has, and the move is the static
 line regulation.
 
+At no load the model's gate settles below VIN by the pull-up's drop, as the transistors' does: at
+ff_hot in eco 22.6 mV, with the OTA output 219 mV below VIN, against 17 and 224 mV on the
+transistors, and at fs, 85 C, 1.95 V in eco 13.9 and 138 mV against 14 and 151 mV (operating points
+of the model's no-load testbench and of the iq testbench on the extracted blocks).
+
 `make card` writes model/torva_tt.card, the typical card at tt, 27 C, 1.8 V, from the card
 testbench of signoff/yield.toml. A deck that includes it, sets `osdi build/model/torva.osdi` in
 its .spiceinit and instantiates the line above simulates the typical part.
