@@ -10,7 +10,7 @@ INSTALL := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 CONFIGS := signoff/torva.toml signoff/torva_skew.toml signoff/torva_ota.toml signoff/torva_buffer.toml signoff/torva_bias.toml signoff/torva_pass.toml signoff/torva_sink.toml signoff/torva_trim.toml signoff/torva_core.toml
 BENCHES := powerup iq noload dropout loop loadstep linestep sense_open codes trim model
 
-.PHONY: sim test unit signoff layout model figures datasheet yield venv sim-packages test-packages datasheet-packages
+.PHONY: sim test unit signoff layout model card figures datasheet yield venv sim-packages test-packages datasheet-packages
 
 sim: sim-packages layout model
 	@for bench in $(BENCHES); do signoff sim signoff/torva.toml $$bench --corner tt || exit 1; done
@@ -33,6 +33,11 @@ model: build/model/torva.osdi
 build/model/torva.osdi: model/torva.va
 	mkdir -p build/model
 	openvaf model/torva.va -o $@
+
+# the committed typical model card, from the card testbench at tt, 27 C, 1.8 V
+card: sim-packages layout model
+	signoff sim signoff/yield.toml card --corner tt_27c_1v80 --out build/card
+	$(PYTHON) -m torva.cardbench --keep build/card/spec/card/tt_27c_1v80 model/torva_tt.card
 
 # the committed layout pictures in doc/
 figures:
