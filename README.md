@@ -69,9 +69,15 @@ gives every pin's rectangle.
 | GDS | build/gds/torva_core.gds, with every leaf as build/gds/CELL.gds | `make layout` |
 | LEF abstract | build/gds/torva_core.lef (the size, each pin on its metal, the rest as obstruction) | `make layout` |
 | SPICE | cells/torva.spice (torva_core and torva) with the leaves' cells/CELL.spice | committed |
-| Model | build/model/torva.osdi from model/torva.va, with the pins of torva | `make model` |
+| Model | build/model/torva.osdi from model/torva.va, with the pins of torva_core | `make model` |
+| Typical model card | model/torva_tt.card, the model's parameters at tt, 27 C, 1.8 V | `make card`, committed |
+| Schematic symbol | xschem/torva_core.sym, torva_core with its pins in the subcircuit's order | committed |
+| Example testbench | xschem/torva_tb.sch, the macro with 1 uF and 0.1 Ohm of ESR, a 1 mA load and the static pins, on its transistors or on the model (section transistors or model of xschem/torva_core.lib) | committed; `make unit` netlists it with `xschem --rcfile xschem/xschemrc` into build/xschem/ and simulates both views at tt |
 
-Neither the GDS nor the LEF is committed, because the layout script builds both in seconds.
+Neither the GDS nor the LEF is committed, because the layout script builds both in seconds. In
+the example testbench the macro's output reads 1.50068 V on its transistors and 1.50064 V on the
+model with the typical card (tests/test_xschem.py, an operating point at tt, the transistors from
+their schematics).
 
 ## Results
 
@@ -107,18 +113,24 @@ workers).
 | phase_margin_light | at least 45 deg | 87.6 deg | ff_hot, fast, 1 uA, 10 mOhm | met |
 | phase_margin_capacitor | at least 45 deg | 49.5 deg | tt, eco, 1.1 mA, 10 mOhm, 0.47 uF | met |
 | sense_open | at most 1.6 V | 1.541 V | ff_hot, eco, 9 uA | met |
+| model_line_agreement | at most 20 % | 9.51 % | ff_hot, eco | met |
+| model_noload_agreement | at most 3 mV | 0.37 mV | ff_hot, fast | met |
+| model_start_agreement | at most 1 | 1.10 | tt, eco | missed, pending |
 
 The power-up testbench starts four times, three times at 1.1 mA and once into 9 uA from the first
 instant, and function_corners is worst on the start into 9 uA.
 
-The last eight rows are the project's own. trim_step_max, trim_step_min and trim_ratio step all
+The last eleven rows are the project's own. trim_step_max, trim_step_min and trim_ratio step all
 16 trim codes on the whole regulator and hold each code's output to the divider's nominal ratio,
 which is the ratio that the trim procedure uses. noload_settled holds the settled output at no
 load at every corner, and noload_start the output 0.9 and 1.9 ms after a power-up into no load
 (VIN from 0 in 50 us) with 0.47 and 1 uF. phase_margin_light holds the loop at no load, 1 uA and
 9 uA, across the sink's handover, and phase_margin_capacitor at 0.47 and 2.2 uF, both ESR ends,
 both speeds, 9 uA and 1.1 mA. sense_open holds the output with SENSE left open at 9 uA and
-1.1 mA. Everything not built yet is listed in signoff/pending, which CI prints.
+1.1 mA. The three model rows compare the model with the transistors on the line step, at no load
+and at a power-up into no load (the model section below). model_start_agreement is missed on the
+power-up's peak and stands in signoff/pending with its attempts in the design failures. Everything
+not built yet or not met is listed in signoff/pending, which CI prints.
 
 The drawn blocks each have a configuration of kind analog with rows on the block alone from its
 block testbench, on its extracted layout: one row each, and two for the bias mirror. Each passes DRC (the kit's KLayout deck and Magic's
@@ -273,7 +285,8 @@ The model still leaves out:
 
 The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, KLayout's Python module (in
 `$PYTHON_EXE`, or else in python3) for the layout script, Magic and Netgen for the drawn blocks'
-checks, OpenVAF for the model, python3 with its venv module, and `signoff`, the project's sign-off tool.
+checks, OpenVAF for the model, xschem for the example testbench, python3 with its venv module, and
+`signoff`, the project's sign-off tool.
 
 Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that every
 failure is on the pending list.
@@ -292,6 +305,7 @@ in a fault's copy of the project, which inherits that PATH. A testbench run by h
 | `make test` | installs numpy, scipy, pytest and matplotlib, runs the unit tests, draws the layouts, compiles the model and runs `signoff run` on every configuration in CONFIGS |
 | `make layout` | writes build/gds/CELL.gds for the OTA, buffer, bias mirror, pass device, output sink, divider and the macro torva_core, and build/gds/torva_core.lef |
 | `make model` | compiles model/torva.va into build/model/torva.osdi with OpenVAF |
+| `make card` | characterises the blocks at tt, 27 C, 1.8 V with the card testbench of signoff/yield.toml and writes the typical model card, model/torva_tt.card |
 | `make figures` | redraws the layout pictures of every leaf and of the macro in doc/ |
 | `make datasheet` | installs numpy and matplotlib, draws the layouts, runs the datasheet testbenches of signoff/datasheet.toml one at a time at tt, ss_cold and ff_hot, prints their figures and redraws the datasheet curves in doc/ (about 9 minutes on one core) |
 | `make yield` | installs numpy and scipy, draws the layouts, builds the model, runs the mismatch spread and the model cards of signoff/yield.toml, then trims and holds 1000 model parts at each of tt, ss_cold and ff_hot and prints the trim yield, the worst part and the code histogram (about 12 to 16 minutes on two cores) |
@@ -308,7 +322,8 @@ which holds only the datasheet's testbenches, nor signoff/yield.toml, which only
 | cells/ | one SPICE subcircuit a block, and torva.spice, the top level |
 | benches/ | ngspice testbenches, one a figure group, and one a block |
 | layout/ | the klayout.db scripts, one a cell, that draw the six leaf cells, the macro and its LEF abstract, and their shared drawing primitives |
-| model/ | the Verilog-A model of the regulator |
+| model/ | the Verilog-A model of the regulator and its typical card |
+| xschem/ | the macro's symbol, an example testbench and the library file that selects transistors or model |
 | torva/ | the trim procedure, the trim testbench, the loop-gain reader, the model testbench and its parameter extraction, the trim yield sweep and the datasheet script |
 | signoff/ | the sign-off configurations, the locked limits and corners, and the pending list |
 | tests/ | unit tests, with their own inputs in tests/cases/ and the planted faults in tests/faults/ |
