@@ -338,3 +338,61 @@ below were found in the straps by ``signoff extract`` and ``signoff run signoff/
 - With the compact divider the trim code pins first clashed with each other and with the feedback
   pad on met3, because the code trunks are shorter. Each code trunk is now reached at its own
   height, clear of the last strap and of the feedback pad.
+
+Model peak at a power-up into no load
+-------------------------------------
+
+The model's power-up into no load (VIN from 0 in 50 us, 0.47 uF, code 8) peaks lower than the
+transistors'. model_start_agreement holds the peak and the output at 0.9 ms, each as a distance
+from 1.5 V, to 20 % of the transistors' distance or 1 mV, whichever is larger, and prints the
+model's error as a multiple of that allowance, so 1 is the limit. Each attempt below was measured
+with the model_noload testbench (``signoff sim signoff/torva.toml model_noload`` at tt, ss_cold and
+ff_hot, and of signoff/torva_skew.toml at fs_85c_1v95, both speeds).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Model change
+     - tt, eco
+     - ff_hot, eco
+     - ff_hot, fast
+     - fs_85c_1v95, eco
+   * - The follower's pull-up limit alone
+     - 2.13
+     - 1.95
+     -
+     -
+   * - A second OTA pole from its mirrors (1.45 MHz at tt in eco)
+     - 1.10
+     - 1.49
+     - 1.68
+     - 2.87
+   * - The mirror lag slowed further while a mirror is starved (not kept)
+     - 1.14
+     - 1.42
+     -
+     -
+   * - The follower's target fitted to hold the pull-up's drop, so the gate settles below VIN
+     - 1.10
+     - 0.80
+     - under 1
+     - 1.13
+   * - The OTA's output sink and its conductance to GND faded near GND (not kept)
+     - 1.10
+     -
+     -
+     -
+
+At tt in eco the model peaks 8.46 mV above 1.5 V against 10.85 mV on the transistors, and at
+fs_85c_1v95 39.2 against 50.7 mV. The output at 0.9 ms agrees within 0.7 mV in every case. The
+remaining gap is the large-signal recovery of the OTA's mirrors from the rail after FB crosses
+VREF, which a continuous model with one parameter set a speed does not hold. The row stays in
+signoff/pending with the fourth attempt's figures. An empty cell was not run for that attempt.
+
+scipy missing on a fresh machine
+--------------------------------
+
+``make sim`` and ``make yield`` installed numpy but not scipy, which the model testbench's fit
+imports. This went unseen while pyenv's python3, which already had scipy, came first on PATH. Both
+targets install scipy into the virtual environment under build/ now.
