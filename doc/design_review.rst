@@ -61,7 +61,7 @@ Plan review
      - serious
      - The fault is a doubled fast leg of the bias mirror's reference, which moves the quiescent
        current and the OTA's parameters on the transistors and on the model. iq_fast misses it,
-       because the slip reads 37.5 uA against 40 uA, so it is a listed miss on the pending list (the
+       because the slip reads 37.48 uA against 40 uA (``signoff sim`` of the iq testbench at tt on a patched copy), so it is a listed miss on the pending list (the
        design failures, Doubled RANGE leg not caught by iq_fast). Circuit fault 3 (below) is the
        one that a row of the specification catches.
      - Faults check of signoff/torva.toml (missed under iq_fast), and of
@@ -321,8 +321,12 @@ run.
    * - (19) The model's supply path. On a line step at tt (eco, 1.1 mA, 100 mOhm) the model moved
        0.24 mV and the transistors 2.34 mV, because the model's OTA output follows VIN exactly.
      - serious
-     - Open. It is the plan's Model fidelity step, which follows the whole macro drawn.
-     - None yet.
+     - The model's OTA output has its conductances to VIN and to GND apart, from an OTA run with
+       VIN and the output stepped together, so on a line step it follows VIN only in their ratio.
+       At tt the model now moves 2.84 mV in eco against 2.61 mV on the transistors, and 1.78
+       against 1.76 mV in fast (model bench).
+     - model, model_line_agreement (the line step on model and transistors, at most 20 %): 9.51 %
+       at ff_hot in eco.
    * - (20) Circuit fault 2, the doubled fast reference leg, is seen by no locked row
        (37.5 uA against the 40 uA of iq_fast).
      - minor
@@ -363,7 +367,7 @@ run.
      - The reference leg's range switch has its gate on VIN in the schematic and in the layout
        script (tests/faults/bias_range_switch_on.patch), and the fault builds with
        ``make layout``.
-     - Faults check of signoff/torva.toml: iq_eco reads 20.50 uA against 10 uA on the patched
+     - Faults check of signoff/torva.toml: iq_eco reads 20.49 uA against 10 uA on the patched
        copy (``signoff sim signoff/torva.toml iq --corner tt``), and the check passes.
    * - (26) Order of work. A macro drawn before the sink would be drawn twice, and a replica pass
        finger away from the pass array matches only in simulation.
@@ -505,3 +509,100 @@ signoff/torva_core.toml torva_core``, less the leaves' own capacitance on their 
 The OTA output and FB came close to their estimates, and the pass gate and VOUT carry much less,
 because the pass gate is a drop of about 5 um from the buffer and the VOUT strap runs straight
 from the pass device to the pin.
+
+Review of the model's supply path, a fresh machine and the macro's views
+------------------------------------------------------------------------
+
+The plan's sections on model fidelity and the capless variant were given, with the specification
+and the design as built, to a reviewer with no part in them, who worked by reading and hand
+calculation. Findings 30 to 33, 35 and 36 concern the capless variant, which is not built yet
+(the torva_cl row of signoff/pending). The landed sink, capacitor range and drawn macro were
+read again with a fresh-clone ``.ci/run``. The figures in the last column come from the runs that
+each row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, with today's figure
+   * - (34) The model's gate has no ceiling at VIN. With the gate a level shift above the OTA
+       output and the output free up to 50 mV below VIN, the gate can settle 0.2 to 0.3 V above
+       VIN at no load, the leakage falls by about e^-5, and the model holds no load for the wrong
+       reason, with no sink current in its Iq.
+     - serious
+     - The follower is a pull-up current source beside an exponential pull-down, about a target
+       that holds the pull-up's drop, so the gate settles where the block's own does and stays
+       below VIN. The sink trips on the OTA output's distance below VIN, fitted to the block. At
+       no load in eco the model's gate sits 22.6 mV below VIN at ff_hot (17 mV on the
+       transistors) and 13.9 mV below at fs, 85 C, 1.95 V (14 mV).
+     - model_noload, model_noload_agreement: 0.37 mV at ff_hot in fast, and
+       model_noload_agreement_skew 1.70 mV at fs_85c_1v95 in eco, against 3 mV.
+       model_start_agreement misses on the power-up's peak (1.10 at tt in eco and 1.13 at
+       fs_85c_1v95 in eco, against 1) and is listed in signoff/pending.
+   * - (37) The model comparisons named no tolerance, so they could not fail.
+     - minor
+     - Three rows of the project's own hold them: 20 % on the line step, 20 % or 1 mV on the
+       power-up into no load, and 3 mV at no load, at tt, ss_cold and ff_hot in both speeds, and
+       the no-load and power-up rows at fs_85c_1v95 too.
+     - model and model_noload benches of signoff/torva.toml and signoff/torva_skew.toml.
+   * - (38) A fresh machine whose python3 is the system's own (Debian 13, externally managed).
+       ``.ci/run`` with the standard PATH (no pyenv shims) stopped at its first pip install with
+       "externally-managed-environment", so neither ``make sim`` nor ``make test`` set itself up.
+     - serious
+     - Every make target that runs the project's Python makes build/venv with the system's
+       python3 and puts its bin/ first on PATH, which signoff's command benches, post scripts and
+       fault copies inherit. ``.ci/run`` installs make and the venv module with apt-get when
+       either is missing. ``make sim`` and ``make yield`` also install scipy, which the model
+       testbench's fit imports and which only pyenv's python3 had.
+     - CI_ROW
+   * - (39) The README's table of configurations ran into the next paragraph with no blank line
+       and rendered as one broken table, and the crossings were said to be run once by hand.
+     - minor
+     - A blank line after the table, and the crossings named by their command,
+       ``signoff run signoff/crossings.toml``, run outside CI.
+     - Reading of the README.
+   * - (40) The layout script was 1,177 lines in one file (the divider alone 327) where the
+       netlists hold one block a file, so a change to the OTA's drawing meant reading the
+       divider's.
+     - minor
+     - One file a cell under layout/, the macro and its LEF in one file, and the shared drawing
+       primitives in one module, with ``make layout`` still the one command. A KLayout XOR of
+       every cell's GDS from the old script and the new found no difference on any layer, and the
+       files were byte-identical. The planted faults' layout hunks were moved onto the new files.
+     - tests/test_layout.py rebuilds every cell and compares it, layer by layer, with committed
+       fingerprints of its merged geometry and labels (tests/cases/layout/, written by the script
+       beside them), and names each cell and layer that moves. It is not an XOR of two GDS files,
+       because no GDS is committed.
+   * - (41) The trim testbench and the trim yield sweep wrote their ngspice decks from Python
+       strings.
+     - minor
+     - benches/trim.sp is a plain deck whose held code the command bench sets by .csparam lines,
+       and which loops over line, load, temperature and speed itself. The trim yield sweep's deck is benches/yield.sp, which includes a file of parts that the sweep writes into its run folder, and gave the same outputs as the old deck on the same card and parts.
+     - ``signoff sim signoff/torva.toml trim --corner tt --samples 3`` printed the same figures
+       before and after (accuracy_trimmed 0.589 %, untrimmed -0.303 %). tests/test_trimbench.py
+       checks that the deck holds the points that the bench names. ``make yield`` on the new model: 3000 of 3000 parts within 1.5 %, the worst 0.779 % low (the trim yield document).
+   * - (42) The macro's GDS spanned x = -0.3 to 220.505 um while the LEF's SIZE was 221.505 um
+       from an origin at 0, so the TRIM and VREF straps and their obstructions stood 0.3 um
+       outside the abstract and the last micron was empty. The README and datasheet gave two
+       areas (33,658 and 33,551 um2).
+     - serious for an integrator
+     - The left-edge straps end at x = 0 and the outline ends at the rightmost leaf, so the macro
+       is 220.505 by 151.950 um (33,506 um2), the one area that the README, the datasheet and
+       signoff give. The layout script refuses a macro whose drawing differs from its outline.
+       The right edge now has no margin: the substrate ring's implant reaches the outline and its
+       met1 stands 0.125 um inside.
+     - tests/test_layout.py (the GDS's bounding box equals the LEF's ORIGIN and SIZE, and every
+       LEF shape lies inside it). ``signoff run signoff/torva_core.toml``: LEF, DRC and LVS pass,
+       33,506 um2, phase_margin_macro 46.7 deg.
+   * - (43) Stale figures. The README gave the sink detector's fast current as 0.14 uA against
+       0.13 uA in the datasheet's table, the CI and ``make yield`` times of an earlier run, one
+       row for the bias mirror's configuration (it has two), ``make sim`` as printing every
+       figure while it left out the no-load and SENSE-open testbenches, and model figures in the
+       fault patches with no run named.
+     - minor
+     - Each figure is taken from its table or its run, which is named beside it. ``make sim``
+       runs the no-load and SENSE-open testbenches as well.
+     - Reading of the README, the datasheet and the fault patches.

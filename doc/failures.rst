@@ -376,7 +376,7 @@ ff_hot, and of signoff/torva_skew.toml at fs_85c_1v95, both speeds).
    * - The follower's target fitted to hold the pull-up's drop, so the gate settles below VIN
      - 1.10
      - 0.80
-     - under 1
+     - 0.80 or less
      - 1.13
    * - The OTA's output sink and its conductance to GND faded near GND (not kept)
      - 1.10

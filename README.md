@@ -308,7 +308,7 @@ in a fault's copy of the project, which inherits that PATH. A testbench run by h
 | `make card` | characterises the blocks at tt, 27 C, 1.8 V with the card testbench of signoff/yield.toml and writes the typical model card, model/torva_tt.card |
 | `make figures` | redraws the layout pictures of every leaf and of the macro in doc/ |
 | `make datasheet` | installs numpy and matplotlib, draws the layouts, runs the datasheet testbenches of signoff/datasheet.toml one at a time at tt, ss_cold and ff_hot, prints their figures and redraws the datasheet curves in doc/ (about 9 minutes on one core) |
-| `make yield` | installs numpy and scipy, draws the layouts, builds the model, runs the mismatch spread and the model cards of signoff/yield.toml, then trims and holds 1000 model parts at each of tt, ss_cold and ff_hot and prints the trim yield, the worst part and the code histogram (about 12 to 16 minutes on two cores) |
+| `make yield` | installs numpy and scipy, draws the layouts, builds the model, runs the mismatch spread and the model cards of signoff/yield.toml, then trims and holds 1000 model parts at each of tt, ss_cold and ff_hot and prints the trim yield, the worst part and the code histogram (15 min 24 s on two cores in the run of the trim yield document) |
 
 `make test` is what CI runs (`.ci/run`). On 8 cores a whole `.ci/run` in a fresh clone took 8 minutes
 27 seconds. The rows of signoff/torva.toml took 371 s and its faults 45 s, signoff/torva_skew.toml
