@@ -601,78 +601,86 @@ held. The README's trim section describes the procedure and its errors.
 Behavioural model
 -----------------
 
-model/torva.va is a continuous Verilog-A model of the macro with the same pins, compiled with
-OpenVAF (``make model``). The README's model section gives its equations. Its parameters are taken
-at each corner from block simulations of the extracted OTA, buffer, bias mirror, pass device and
-divider, by the model testbench of signoff/torva.toml, which then runs the
-specification's load step (9 uA to 1 mA, 1 us edges) on the model and on the transistors, with
-the extracted output sink in place. The
-figures below come from that testbench in ``make signoff``. The undershoot is the larger of the
-10 mOhm and 300 mOhm runs, and the waveform figure is the largest distance between the two outputs
-over the step, each from its own light-load level.
+model/torva.va is a continuous Verilog-A model of the macro with the pins of torva_core, SENSE
+and the resistor from VOUT to SENSE included, compiled with OpenVAF (``make model``). The README's
+model section gives its equations, and model/torva_tt.card holds its typical parameters. Its
+parameters are taken at each corner from block simulations of the extracted OTA, buffer, bias
+mirror, pass device, output sink and divider, by the model testbenches of signoff/torva.toml
+(model and model_noload), which then run the same cases on the model and on the transistors. The
+figures below come from those testbenches in the fresh-clone ``.ci/run`` of the README. The
+load-step error is that of the larger of the 10 mOhm and 300 mOhm undershoots, the line-step
+error that of the larger output move for VIN stepped 0.25 V up and back at 1.1 mA, the no-load
+figure the distance between the two settled outputs, and the start-up figure the error of the
+peak and of the output at 0.9 ms after a power-up into no load with 0.47 uF, as a multiple of
+their allowance (20 % of the transistors' distance from 1.5 V, or 1 mV).
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 10 16 16 14 16 14
+   :widths: 14 10 16 16 16 16
 
    * - Corner
      - Bias
-     - Undershoot, transistors (mV)
-     - Undershoot, model (mV)
-     - Error (%)
-     - Waveform distance (mV)
-     - OTA gain (dB)
+     - Load step error (%)
+     - Line step error (%)
+     - No load (mV)
+     - Start-up (allowances)
    * - tt
      - eco
-     - 3.325
-     - 3.302
-     - 0.69
-     - 0.063
-     - 41.6
-   * - tt
-     - fast
-     - 2.081
-     - 2.066
      - 0.72
-     - 0.045
-     - 45.7
+     - 8.66
+     - 0.05
+     - 1.10
+   * - tt
+     - fast
+     - 0.72
+     - 1.48
+     - 0.04
+     - 0.04
    * - ss_cold
      - eco
-     - 3.167
-     - 3.175
-     - 0.25
-     - 0.042
-     - 41.5
+     - 0.28
+     - 7.69
+     - 0.06
+     - 0.06
    * - ss_cold
      - fast
-     - 2.788
-     - 2.805
-     - 0.61
-     - 0.225
-     - 42.6
+     - 0.65
+     - 2.22
+     - 0.22
+     - 0.22
    * - ff_hot
      - eco
-     - 4.596
-     - 4.604
-     - 0.17
-     - 0.114
-     - 40.3
-   * - ff_hot
-     - fast
-     - 3.269
-     - 3.272
      - 0.09
-     - 0.148
-     - 43.5
+     - 9.51
+     - 0.23
+     - 0.80
+   * - ff_hot
+     - fast
+     - 0.49
+     - 3.79
+     - 0.37
+     - 0.21
+   * - fs, 85 C, 1.95 V
+     - eco
+     -
+     -
+     - 1.70
+     - 1.13
+   * - fs, 85 C, 1.95 V
+     - fast
+     -
+     -
+     - 0.61
+     - 0.70
 
-The specification's limit on the error is 20 % (model_agreement). The OTA gain is the model's
-static gain between the light-load and full-load output levels, which sets the undershoot, because
-the lowest output of this step is the settled full-load output. The agreement therefore checks the
-static chain of OTA, follower and pass device more than the loop's dynamics. The model leaves out
-the follower's limited pull-up current, so it does not show the overshoot of a power-up into 9 uA
-or the slow return after a load release. It also leaves out the output sink, so it does not hold
-the output at no load where the pass device leaks. The trim yield document records ``make yield``, which
-runs the production trim procedure on 1000 model parts at each corner.
+The limits are 20 % on the load step (model_agreement, the specification's) and, as rows of the
+project's own, 20 % on the line step, 3 mV at no load and 1 allowance at start-up. The start-up
+row is missed at tt in eco and at fs, 85 C, 1.95 V in eco, where the model's peak is 8.46 mV above
+1.5 V against 10.85 mV on the transistors and 39.2 against 50.7 mV, because the model lacks the
+large-signal recovery of the OTA's mirrors from the rail. The output at 0.9 ms agrees within
+0.7 mV. The fs rows come from signoff/torva_skew.toml, which does not run the load and line steps.
+The trim yield document records ``make yield``, which runs the production trim procedure on 1000
+model parts at each corner.
 
 Typical characteristics
 -----------------------

@@ -557,7 +557,8 @@ each row names.
        fault copies inherit. ``.ci/run`` installs make and the venv module with apt-get when
        either is missing. ``make sim`` and ``make yield`` also install scipy, which the model
        testbench's fit imports and which only pyenv's python3 had.
-     - CI_ROW
+     - ``.ci/run`` on a fresh clone with the locked files beside it, an empty HOME and the standard PATH,
+       so that Debian's python3 3.13 made the environment: green in 11 min 13 s on 8 cores.
    * - (39) The README's table of configurations ran into the next paragraph with no blank line
        and rendered as one broken table, and the crossings were said to be run once by hand.
      - minor

@@ -56,13 +56,14 @@ torva in cells/torva.spice joins the two pins for the testbenches.
 
 ## Macro
 
-torva_core is drawn whole by the layout script (layout/torva_layout.py, one file a cell beside it) from its leaf cells, with straight straps and
-no router. The pass device lies along the bottom edge with 8 um straps to the VIN and VOUT pins,
+torva_core is drawn whole by the layout script (layout/torva_layout.py, with one file a cell
+beside it) from its leaf cells, with straight straps and no router. The pass device lies along the bottom edge with 8 um straps to the VIN and VOUT pins,
 the buffer abuts the OTA and the sink abuts the buffer, so the OTA output strap is short, the bias
 mirror runs along the top and the divider sits in the lower left corner. VIN, VOUT, SENSE and GND
 are on met3 at the bottom edge, VREF and TRIM0 to TRIM3 on met3 at the left edge, and IBIAS and
-RANGE on met4 at the top edge. The macro is 220.505 by 151.950 um (33,506 um2), with its origin at the lower-left corner, and every shape lies inside the LEF's outline. The datasheet
-gives every pin's rectangle.
+RANGE on met4 at the top edge. The macro is 220.505 by 151.950 um (33,506 um2), with its origin
+at the lower-left corner, and every shape lies inside the LEF's outline. The datasheet gives every
+pin's rectangle.
 
 | View | Where | Made by |
 |---|---|---|
@@ -87,8 +88,8 @@ simulated from its extracted layout (capacitance only), as the layout keys of
 signoff/torva_cells.toml select, and signoff's notes name no cell simulated from its SPICE
 netlist. The top level of torva_core is its schematic in cells/torva.spice, without wiring loads,
 and the drawn macro's own configuration holds the loop with its straps (below). The worst figure
-of every corner and condition is given, from `signoff run signoff/torva.toml` (9.5 min on six
-workers).
+of every corner and condition is given, from `signoff run signoff/torva.toml` in the fresh-clone
+`.ci/run` below.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -133,8 +134,8 @@ power-up's peak and stands in signoff/pending with its attempts in the design fa
 not built yet or not met is listed in signoff/pending, which CI prints.
 
 The drawn blocks each have a configuration of kind analog with rows on the block alone from its
-block testbench, on its extracted layout: one row each, and two for the bias mirror. Each passes DRC (the kit's KLayout deck and Magic's
-full rules) and LVS, and ends SIGNOFF PASS. signoff/torva_core.toml lists torva_core alone, so its
+block testbench, on its extracted layout, one row each and two for the bias mirror. Each passes
+DRC (the kit's KLayout deck and Magic's full rules) and LVS, and ends SIGNOFF PASS. signoff/torva_core.toml lists torva_core alone, so its
 row simulates the whole macro extracted flat, straps and every leaf included, and it also checks
 the LEF abstract.
 
@@ -310,10 +311,10 @@ in a fault's copy of the project, which inherits that PATH. A testbench run by h
 | `make datasheet` | installs numpy and matplotlib, draws the layouts, runs the datasheet testbenches of signoff/datasheet.toml one at a time at tt, ss_cold and ff_hot, prints their figures and redraws the datasheet curves in doc/ (about 9 minutes on one core) |
 | `make yield` | installs numpy and scipy, draws the layouts, builds the model, runs the mismatch spread and the model cards of signoff/yield.toml, then trims and holds 1000 model parts at each of tt, ss_cold and ff_hot and prints the trim yield, the worst part and the code histogram (15 min 24 s on two cores in the run of the trim yield document) |
 
-`make test` is what CI runs (`.ci/run`). On 8 cores a whole `.ci/run` in a fresh clone took 8 minutes
-27 seconds. The rows of signoff/torva.toml took 371 s and its faults 45 s, signoff/torva_skew.toml
-34 s, and each leaf's configuration and signoff/torva_core.toml, whose row simulates the flat
-macro, under 30 s each. signoff/crossings.toml is not in CONFIGS, because the crossings are run
+`make test` is what CI runs (`.ci/run`). On 8 cores a whole `.ci/run` in a fresh clone, with an
+empty HOME and Debian's python3 first on PATH, took 11 min 13 s. The rows of signoff/torva.toml
+took 431 s and its faults 46 s, signoff/torva_skew.toml 94 s, and each leaf's configuration and
+signoff/torva_core.toml, whose row simulates the flat macro, under 35 s each. signoff/crossings.toml is not in CONFIGS, because the crossings are run
 outside CI, by `signoff run signoff/crossings.toml`, and neither is signoff/datasheet.toml,
 which holds only the datasheet's testbenches, nor signoff/yield.toml, which only `make yield` runs.
 
