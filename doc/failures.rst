@@ -396,3 +396,15 @@ scipy missing on a fresh machine
 ``make sim`` and ``make yield`` installed numpy but not scipy, which the model testbench's fit
 imports. This went unseen while pyenv's python3, which already had scipy, came first on PATH. Both
 targets install scipy into the virtual environment under build/ now.
+
+Model supply current counted twice
+----------------------------------
+
+With the OTA's output source and sink and the follower's pull-up drawn from VIN to GND, the model
+still took the blocks' whole supply current as its constant iq, so with the first typical card it
+drew 8.36 uA at no load in eco and 31.49 uA in fast, against 5.98 and 23.24 uA on the transistors
+(an operating point of the model at tt, 1.8 V, code 8, and iq_eco and iq_fast of the fresh-clone
+CI run). The regulated figures did not move, because a constant supply current does not reach the
+output. The model testbench now sets iq to the blocks' supply current less half the OTA's imax
+and the follower's ipull, and the card gives 6.07 and 23.42 uA. model_agreement and the model
+rows read as before at tt (``signoff sim signoff/torva.toml model model_noload --corner tt``).

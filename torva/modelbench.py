@@ -184,6 +184,13 @@ def characterise_speed(folder, vdd, vref, fast, divider_current):
     top = extract.top_compression(ota, hold_heavy, heavy_offset, hold_none, none_offset)
     ota["rout"] = top["rout"]
 
+    # the model draws the ota's output branch and the follower's current from vin itself, so its
+    # constant supply current is the rest of what the blocks draw
+    rest = operating["iq_ua"] * 1e-6 - 0.5 * ota["imax"] - pullup["ipull"]
+    if rest < 0:
+        raise OutputError(f"the blocks draw {operating['iq_ua']:.4g} uA, less than the ota's output branch "
+                          f"({0.5e6 * ota['imax']:.4g} uA) and the follower ({1e6 * pullup['ipull']:.4g} uA)")
+
     return {
         "gm": ota["gm"], "imax": ota["imax"], "rout": ota["rout"], "cout": ota["cout"],
         "gout_vin": 1 / ota["rout"] - ground, "gout_gnd": ground, "supply_share": 1 - ground * ota["rout"],
@@ -196,7 +203,7 @@ def characterise_speed(folder, vdd, vref, fast, divider_current):
         "cgd": follower["drain_pf"] * 1e-12,
         "isink": sink["isink"], "utrip": sink["utrip"], "wtrip": sink["wtrip"], "vsink": sink["vsink"],
         "hold_none": hold_none, "none_offset": none_offset,
-        "iq": operating["iq_ua"] * 1e-6, "bias_v": operating["bias_v"],
+        "iq": rest, "supply": operating["iq_ua"] * 1e-6, "bias_v": operating["bias_v"],
         "chord_gain_db": 20 * math.log10(ota["chord_gain"]), "small_signal_gain_db": 20 * math.log10(dc_gain),
         "ota_pole_hz": pole, "tmirror": 1 / (2 * math.pi * second_pole),
     }
@@ -339,7 +346,7 @@ def parameters(pass_fit, divider, speed, ibias):
         "gf_us": 1e6 * speed["gf"], "ipull_ua": 1e6 * speed["ipull"], "vdrop_mv": 1e3 * speed["vdrop"],
         "cgate_pf": 1e12 * speed["gate_total"], "cgs_pf": 1e12 * speed["cgs"], "cgd_pf": 1e12 * speed["cgd"],
         "isink_ua": 1e6 * speed["isink"], "utrip_mv": 1e3 * speed["utrip"], "wtrip_mv": 1e3 * speed["wtrip"],
-        "iq_ua": 1e6 * (speed["iq"] + ibias + divider["current"]),
+        "iq_ua": 1e6 * (speed["supply"] + ibias + divider["current"]),
         "rsense_kohm": 1e-3 * divider["rsense"],
         "pass_vth": pass_fit["vth"], "pass_fit_log_error": pass_fit["worst_log_error"],
     }

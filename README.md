@@ -225,7 +225,7 @@ nmodel VIN GND VOUT SENSE VREF IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3 torva_model
 | pass device | EKV drain current with source and bulk on VIN (subthreshold, saturation and triode), times 1 + lambda abs(vsd) | ispec, vth, slope, lambda |
 | sink | isink / (1 + exp((u - utrip) / wtrip)) from VOUT to GND, in the OTA output's distance u below VIN, times tanh(VOUT / vsink) | isink, utrip, wtrip, vsink |
 | divider | FB = SENSE (208 - code) / 250 (1 + ratio_error), SENSE / rdivider of load, and rsense from VOUT to SENSE | rdivider, rsense, ratio_error |
-| supply | a constant VIN current a speed, and the IBIAS pin as a resistor | iq, rbias |
+| supply | a constant VIN current a speed, which with the OTA's output branch (0.5 imax at balance) and the follower's pull-up (ipull), both drawn from VIN above, gives the blocks' own supply current, and the IBIAS pin as a resistor | iq, rbias |
 
 Every parameter comes from block simulations that the model testbench (torva/modelbench.py, the
 model and model_noload benches of signoff/torva.toml) runs at the corner that it is given, on the
@@ -240,7 +240,7 @@ lines the testbench sets for each run.
 | ipull, vdrop, isink, vsink | gate held and swept with the follower cut off (model_pullup.sp), and the sink fully on at 1.5 V and 0.1 V |
 | utrip, wtrip | the sink's current in the same sweep as the follower: its half-current point and a twentieth of it |
 | gm, vos, ubal, gout_vin, gout_gnd, vtop | OTA with its real loads and its output held at the 9 uA, 1 mA and no-load levels (model_ota.sp): the balance input at each, so the model's static gain between the three is the block's own. The no-load level is where the pass device carries the divider's current and the sink's. The full-load output with VIN and the output stepped 0.25 V together (model_ota_supply.sp) gives the conductance to GND |
-| imax, iq, rbias, cout, tmirror | operating points at 150 mV of input each way and balanced, and the open-loop response fitted with two poles (model_ota_ac.sp) |
+| imax, iq, rbias, cout, tmirror | operating points at 150 mV of input each way and balanced, and the open-loop response fitted with two poles (model_ota_ac.sp). iq is the supply current of the bias mirror, OTA and follower at balance, less 0.5 imax and ipull |
 | swing_top, swing_bottom | OTA output at 150 mV of input each way (model_swing.sp) |
 | rdivider, rsense | the divider at code 8 and the five divider units of the SENSE resistor from an ideal 1.5 V (model_divider.sp) |
 
@@ -267,7 +267,10 @@ transistors, and at fs, 85 C, 1.95 V in eco 13.9 and 138 mV against 14 and 151 m
 of the model's no-load testbench and of the iq testbench on the extracted blocks).
 
 `make card` writes model/torva_tt.card, the typical card at tt, 27 C, 1.8 V, from the card
-testbench of signoff/yield.toml. A deck that includes it, sets `osdi build/model/torva.osdi` in
+testbench of signoff/yield.toml. With it the model draws 6.07 uA at no load in eco and 23.42 uA in
+fast (an operating point at tt, 1.8 V, code 8), against 5.98 and 23.24 uA of iq_eco and iq_fast on
+the transistors, because the model leaves out the sink's detector and counts the follower's
+nominal current. A deck that includes it, sets `osdi build/model/torva.osdi` in
 its .spiceinit and instantiates the line above simulates the typical part.
 
 The model still leaves out:
