@@ -56,14 +56,14 @@ torva in cells/torva.spice joins the two pins for the testbenches.
 
 ## Macro
 
-torva_core is drawn whole by the layout script (layout/torva_layout.py, with one file a cell
-beside it) from its leaf cells, with straight straps and no router. The pass device lies along the bottom edge with 8 um straps to the VIN and VOUT pins,
-the buffer abuts the OTA and the sink abuts the buffer, so the OTA output strap is short, the bias
-mirror runs along the top and the divider sits in the lower left corner. VIN, VOUT, SENSE and GND
-are on met3 at the bottom edge, VREF and TRIM0 to TRIM3 on met3 at the left edge, and IBIAS and
-RANGE on met4 at the top edge. The macro is 220.505 by 151.950 um (33,506 um2), with its origin
-at the lower-left corner, and every shape lies inside the LEF's outline. The datasheet gives every
-pin's rectangle.
+torva_core is drawn whole by the layout script (layout/torva_layout.py, with one file a cell beside
+it) from its leaf cells, with straight straps and no router. The pass device lies along the bottom
+edge with 8 um straps to the VIN and VOUT pins, the buffer abuts the OTA and the sink abuts the
+buffer, so the OTA output strap is short, the bias mirror runs along the top and the divider sits in
+the lower left corner. VIN, VOUT, SENSE and GND are on met3 at the bottom edge, VREF and TRIM0 to
+TRIM3 on met3 at the left edge, and IBIAS and RANGE on met4 at the top edge. The macro is 220.505 by
+151.950 um (33,506 um2), with its origin at the lower-left corner, and every shape lies inside the
+LEF's outline. The datasheet gives every pin's rectangle.
 
 | View | Where | Made by |
 |---|---|---|
@@ -134,10 +134,10 @@ power-up's peak and stands in signoff/pending with its attempts in the design fa
 not built yet or not met is listed in signoff/pending, which CI prints.
 
 The drawn blocks each have a configuration of kind analog with rows on the block alone from its
-block testbench, on its extracted layout, one row each and two for the bias mirror. Each passes
-DRC (the kit's KLayout deck and Magic's full rules) and LVS, and ends SIGNOFF PASS. signoff/torva_core.toml lists torva_core alone, so its
-row simulates the whole macro extracted flat, straps and every leaf included, and it also checks
-the LEF abstract.
+block testbench, on its extracted layout, one row each and two for the bias mirror. Each passes DRC
+(the kit's KLayout deck and Magic's full rules) and LVS, and ends SIGNOFF PASS.
+signoff/torva_core.toml lists torva_core alone, so its row simulates the whole macro extracted flat,
+straps and every leaf included, and it also checks the LEF abstract.
 
 | Block | Row | Limit | Worst | Area |
 |---|---|---|---|---|
@@ -169,11 +169,12 @@ Four faults are planted as patches in tests/faults/, each applied by signoff to 
 project. Swapping the OTA inputs at the top level fails function_typical, and leaving out the diode
 strap of one OTA load in the layout script fails LVS of torva_ota. Holding the bias mirror's
 reference-leg range switch on, in the schematic and the layout script, runs the OTA at its fast
-current in eco, and iq_eco reads 20.49 uA against 10 uA (the faults check of `signoff run signoff/torva.toml`). Doubling the fast leg of the bias
-mirror's reference moves the model's quiescent current and OTA parameters as well, and raises
-iq_fast from 23.2 to 37.48 uA (`signoff sim` of the iq testbench at tt on a patched copy), which the specification's 40 uA does not catch. That miss is listed
-in signoff/pending, and the bias mirror's own row bias_iota_fast catches the same slip. Each
-patch gives the run behind its figures.
+current in eco, and iq_eco reads 20.49 uA against 10 uA (the faults check of `signoff run
+signoff/torva.toml`). Doubling the fast leg of the bias mirror's reference moves the model's
+quiescent current and OTA parameters as well, and raises iq_fast from 23.2 to 37.48 uA (`signoff
+sim` of the iq testbench at tt on a patched copy), which the specification's 40 uA does not catch.
+That miss is listed in signoff/pending, and the bias mirror's own row bias_iota_fast catches the
+same slip. Each patch gives the run behind its figures.
 
 The ranges were also crossed outside CI (slow and cold at both supplies, fast and hot at 1.7 V,
 passives against transistors, and the skewed corners), as the crossings document records. At fs,
@@ -206,8 +207,8 @@ exit and no code. Code k sets VOUT to VREF x 250 / (208 - k).
 
 ## Model
 
-model/torva.va is a continuous Verilog-A model of the whole regulator with the pins of torva_core, in
-its order (VIN GND VOUT SENSE VREF IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3). `make model` compiles it
+model/torva.va is a continuous Verilog-A model of the whole regulator with the pins of torva_core,
+in its order (VIN GND VOUT SENSE VREF IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3). `make model` compiles it
 with OpenVAF into build/model/torva.osdi, which a deck loads with `pre_osdi` or an `osdi` line in
 .spiceinit. Each block is written as its equations, with one parameter set a speed, blended by the
 RANGE pin. The resistor from VOUT to SENSE is inside, as in the macro, and the divider hangs on
@@ -256,10 +257,9 @@ every extracted parameter.
 
 The figures come from `signoff sim` of the model and model_noload benches of signoff/torva.toml at
 tt, ss_cold and ff_hot, both speeds, and of the model_noload bench of signoff/torva_skew.toml at fs,
-85 C, 1.95 V with high resistors (1.70 mV and 1.13 there, both in eco), each on the model and on the extracted
-blocks. On the line step the transistors' output follows VIN only
-through the OTA's output conductance to GND, which the model now has, and the move is the static
-line regulation.
+85 C, 1.95 V with high resistors (1.70 mV and 1.13 there, both in eco), each on the model and on the
+extracted blocks. On the line step the transistors' output follows VIN only through the OTA's output
+conductance to GND, which the model now has, and the move is the static line regulation.
 
 At no load the model's gate settles below VIN by the pull-up's drop, as the transistors' does: at
 ff_hot in eco 22.6 mV, with the OTA output 219 mV below VIN, against 17 and 224 mV on the
@@ -315,11 +315,12 @@ in a fault's copy of the project, which inherits that PATH. A testbench run by h
 | `make yield` | installs numpy and scipy, draws the layouts, builds the model, runs the mismatch spread and the model cards of signoff/yield.toml, then trims and holds 1000 model parts at each of tt, ss_cold and ff_hot and prints the trim yield, the worst part and the code histogram (15 min 24 s on two cores in the run of the trim yield document) |
 
 `make test` is what CI runs (`.ci/run`). On 8 cores a whole `.ci/run` in a fresh clone, with an
-empty HOME and Debian's python3 first on PATH, took 11 min 13 s. The rows of signoff/torva.toml
-took 431 s and its faults 46 s, signoff/torva_skew.toml 94 s, and each leaf's configuration and
-signoff/torva_core.toml, whose row simulates the flat macro, under 35 s each. signoff/crossings.toml is not in CONFIGS, because the crossings are run
-outside CI, by `signoff run signoff/crossings.toml`, and neither is signoff/datasheet.toml,
-which holds only the datasheet's testbenches, nor signoff/yield.toml, which only `make yield` runs.
+empty HOME and Debian's python3 first on PATH, took 11 min 13 s. The rows of signoff/torva.toml took
+431 s and its faults 46 s, signoff/torva_skew.toml 94 s, and each leaf's configuration and
+signoff/torva_core.toml, whose row simulates the flat macro, under 35 s each. signoff/crossings.toml
+is not in CONFIGS, because the crossings are run outside CI, by `signoff run
+signoff/crossings.toml`, and neither is signoff/datasheet.toml, which holds only the datasheet's
+testbenches, nor signoff/yield.toml, which only `make yield` runs.
 
 | Folder | Contents |
 |---|---|
