@@ -175,14 +175,6 @@ def test_saturation_known_answer():
         extract.saturation(0.1, 31e-6, 30e-6)
 
 
-def test_supply_share_known_answer():
-    assert extract.supply_share(0.02e-6, -0.14e-6) == pytest.approx(1 / 7)
-    with pytest.raises(OutputError, match="not positive"):
-        extract.supply_share(0.02e-6, 0.14e-6)
-    with pytest.raises(OutputError, match="outside"):
-        extract.supply_share(0.3e-6, -0.14e-6)
-
-
 def ota_values():
     return {"gm": 17e-6, "imax": 1.3e-6, "vos": 3e-3, "ubal": 0.8, "rout": 7e6}
 

@@ -215,18 +215,6 @@ def saturation(voltage, current, full):
     return voltage / math.atanh(share)
 
 
-def supply_share(supply_slope, output_slope):
-    """The ota output's conductance to VIN as a share of its whole, from the held output's current against each."""
-    total = -output_slope
-    if total <= 0:
-        raise OutputError(f"the ota output's conductance is {total:.3g}, not positive")
-    # a small negative share is real: the ota's bias can rise with VIN faster than its output conductance
-    share = supply_slope / total
-    if not -1 < share < 1:
-        raise OutputError(f"the ota output follows VIN in a share of {share:.3g}, outside -1 to 1")
-    return share
-
-
 def top_compression(ota_values, hold_heavy, offset_heavy, headroom, offset):
     """vtop and rout such that the model's ota balances at the full-load and no-load levels as the block does.
 

@@ -186,8 +186,8 @@ def characterise_speed(folder, vdd, vref, fast, divider_current):
 
     # the model draws the ota's output branch and the follower's current from vin itself, so its
     # constant supply current is the rest of what the blocks draw
-    rest = operating["iq_ua"] * 1e-6 - 0.5 * ota["imax"] - pullup["ipull"]
-    if rest < 0:
+    constant_supply = operating["iq_ua"] * 1e-6 - 0.5 * ota["imax"] - pullup["ipull"]
+    if constant_supply < 0:
         raise OutputError(f"the blocks draw {operating['iq_ua']:.4g} uA, less than the ota's output branch "
                           f"({0.5e6 * ota['imax']:.4g} uA) and the follower ({1e6 * pullup['ipull']:.4g} uA)")
 
@@ -203,7 +203,7 @@ def characterise_speed(folder, vdd, vref, fast, divider_current):
         "cgd": follower["drain_pf"] * 1e-12,
         "isink": sink["isink"], "utrip": sink["utrip"], "wtrip": sink["wtrip"], "vsink": sink["vsink"],
         "hold_none": hold_none, "none_offset": none_offset,
-        "iq": rest, "supply": operating["iq_ua"] * 1e-6, "bias_v": operating["bias_v"],
+        "iq": constant_supply, "supply": operating["iq_ua"] * 1e-6, "bias_v": operating["bias_v"],
         "chord_gain_db": 20 * math.log10(ota["chord_gain"]), "small_signal_gain_db": 20 * math.log10(dc_gain),
         "ota_pole_hz": pole, "tmirror": 1 / (2 * math.pi * second_pole),
     }
@@ -339,7 +339,8 @@ def parameters(pass_fit, divider, speed, ibias):
     return {
         "gm_us": 1e6 * speed["gm"], "imax_ua": 1e6 * speed["imax"], "rout_mohm": 1e-6 * speed["rout"],
         "supply_share": speed["supply_share"], "cout_ff": 1e15 * speed["cout"],
-        "ota_pole_khz": 1e-3 * speed["ota_pole_hz"], "mirror_pole_mhz": 1e-6 / (2 * math.pi * speed["tmirror"]), "slew_v_per_us": 1e-6 * speed["slew"],
+        "ota_pole_khz": 1e-3 * speed["ota_pole_hz"], "mirror_pole_mhz": 1e-6 / (2 * math.pi * speed["tmirror"]),
+        "slew_v_per_us": 1e-6 * speed["slew"],
         "chord_gain_db": speed["chord_gain_db"], "small_signal_gain_db": speed["small_signal_gain_db"],
         "vtop_mv": 1e3 * speed["vtop"], "noload_headroom_v": speed["hold_none"],
         "noload_offset_mv": 1e3 * speed["none_offset"],
