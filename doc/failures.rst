@@ -385,7 +385,8 @@ ff_hot, and of signoff/torva_skew.toml at fs_85c_1v95, both speeds).
      -
 
 At tt in eco the model peaks 8.46 mV above 1.5 V against 10.85 mV on the transistors, and at
-fs_85c_1v95 39.2 against 50.7 mV. The output at 0.9 ms agrees within 0.7 mV in every case. The
+fs_85c_1v95 39.2 against 50.7 mV (38.6 mV and 1.20 once the model's supply current was corrected,
+below). The output at 0.9 ms agrees within 0.7 mV in every case. The
 remaining gap is the large-signal recovery of the OTA's mirrors from the rail after FB crosses
 VREF, which a continuous model with one parameter set a speed does not hold. The row stays in
 signoff/pending with the fourth attempt's figures. An empty cell was not run for that attempt.
@@ -407,4 +408,6 @@ drew 8.36 uA at no load in eco and 31.49 uA in fast, against 5.98 and 23.24 uA o
 CI run). The regulated figures did not move, because a constant supply current does not reach the
 output. The model testbench now sets iq to the blocks' supply current less half the OTA's imax
 and the follower's ipull, and the card gives 6.07 and 23.42 uA. model_agreement and the model
-rows read as before at tt (``signoff sim signoff/torva.toml model model_noload --corner tt``).
+rows read as before at tt (``signoff sim signoff/torva.toml model model_noload --corner tt``). At
+fs_85c_1v95 in eco the model's power-up peak moved from 39.2 to 38.6 mV above 1.5 V, and
+model_start_agreement_skew from 1.13 to 1.20 (``.ci/run`` on a fresh clone), which stays pending.

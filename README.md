@@ -253,11 +253,11 @@ every extracted parameter.
 | model_agreement | load step 9 uA to 1 mA, 1 us edges, 10 and 300 mOhm: undershoot | at most 20 % | 0.72 % (tt, eco) |
 | model_line_agreement | VIN up 0.25 V and back, 1 us edges, 1.1 mA: the larger output move | at most 20 % | 9.51 % (ff_hot, eco) |
 | model_noload_agreement | settled output at no load, code 8 | at most 3 mV | 0.37 mV (ff_hot, fast) |
-| model_start_agreement | power-up into no load, VIN from 0 in 50 us, 0.47 uF: the peak and the output at 0.9 ms, each as a distance from 1.5 V, against 20 % of the transistors' or 1 mV, whichever is larger (1 is the limit) | at most 1 | 1.10 (tt, eco), and 1.13 at fs, 85 C, 1.95 V (eco): pending |
+| model_start_agreement | power-up into no load, VIN from 0 in 50 us, 0.47 uF: the peak and the output at 0.9 ms, each as a distance from 1.5 V, against 20 % of the transistors' or 1 mV, whichever is larger (1 is the limit) | at most 1 | 1.10 (tt, eco), and 1.20 at fs, 85 C, 1.95 V (eco): pending |
 
 The figures come from `signoff sim` of the model and model_noload benches of signoff/torva.toml at
 tt, ss_cold and ff_hot, both speeds, and of the model_noload bench of signoff/torva_skew.toml at fs,
-85 C, 1.95 V with high resistors (1.70 mV and 1.13 there, both in eco), each on the model and on the
+85 C, 1.95 V with high resistors (1.70 mV and 1.20 there, both in eco), each on the model and on the
 extracted blocks. On the line step the transistors' output follows VIN only through the OTA's output
 conductance to GND, which the model now has, and the move is the static line regulation.
 
