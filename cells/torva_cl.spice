@@ -1,0 +1,25 @@
+.subckt torva_cl VIN GND VOUT VREF IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3
+xcore VIN GND VOUT VOUT VREF IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3 torva_cl_core
+.ends torva_cl
+
+* the capless macro: torva_core's pins and divider, compensated inside by cc from VOUT onto the
+* ota output, decoupled by c_d, biased from replica fingers of the pass device
+.subckt torva_cl_core VIN GND VOUT SENSE VREF IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3
+
+* the ota and follower of torva_core, fed by their own pins
+* the tail replica of the pass array adds to the ota's iota diode, so the tail follows the load
+xbias VIN GND IBIAS RANGE iota ibuf torva_cl_bias
+xota VIN GND fb VREF ota_out iota torva_ota
+xbuffer VIN GND ota_out gate ibuf torva_buffer
+xpass VIN gate VOUT iota leak torva_cl_pass
+xbleed GND VOUT IBIAS RANGE leak torva_cl_bleed
+xdecap GND VOUT ota_out torva_cl_decap
+xtrim SENSE GND fb TRIM0 TRIM1 TRIM2 TRIM3 torva_trim
+
+* the same five units from VOUT to SENSE as torva_core
+xsense1 VOUT sense1 GND sky130_fd_pr__res_high_po w=0.35 l=5.06
+xsense2 sense1 sense2 GND sky130_fd_pr__res_high_po w=0.35 l=5.06
+xsense3 sense2 sense3 GND sky130_fd_pr__res_high_po w=0.35 l=5.06
+xsense4 sense3 sense4 GND sky130_fd_pr__res_high_po w=0.35 l=5.06
+xsense5 sense4 SENSE GND sky130_fd_pr__res_high_po w=0.35 l=5.06
+.ends torva_cl_core
