@@ -10,11 +10,16 @@ xcore VIN GND VOUT VOUT VREF IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3 torva_cl_core
 * the tail replica of the pass array adds to the ota's iota diode, so the tail follows the load
 xbias VIN GND IBIAS RANGE iota ibuf torva_cl_bias
 xota VIN GND fb VREF ota_out iota torva_ota
-xbuffer VIN GND ota_out gate ibuf torva_buffer
+xbuffer VIN GND ota_out gate ibuf torva_cl_buffer
 xpass VIN gate VOUT iota leak torva_cl_pass
 xbleed GND VOUT IBIAS RANGE leak torva_cl_bleed
 xdecap GND VOUT ota_out torva_cl_decap
 xtrim SENSE GND fb TRIM0 TRIM1 TRIM2 TRIM3 torva_trim
+
+* feedforward across the divider and tree, mim as both plates sit above 1.2 v
+* the 310 kohm at fb and the ota's input gates put a pole near 2.6 mhz, which cost 27 degrees at
+* the 1.3 mhz crossing of 1.1 ma. 1 pf carries the output straight onto fb above 0.5 mhz
+xfeedforward fb SENSE sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * the same five units from VOUT to SENSE as torva_core
 xsense1 VOUT sense1 GND sky130_fd_pr__res_high_po w=0.35 l=5.06

@@ -17,14 +17,13 @@ xdiode8 IBIAS IBIAS GND torva_cl_bias_unit
 xdiode9 IBIAS IBIAS GND torva_cl_bias_unit
 xdiode10 IBIAS IBIAS GND torva_cl_bias_unit
 
-* reference leg, 1 unit eco plus 4 fast
-* the fixed tail is a quarter of torva_core's, 0.2 ua eco and 1 ua fast, because without the
+* reference leg, 1 unit eco plus 3 fast
+* the fixed tail is a quarter of torva_core's, 0.2 ua eco and 0.8 ua fast, because without the
 * microfarad the output pole at no load sits near 50 khz and the crossing must stay below half of it
 xref1 pref IBIAS GND torva_cl_bias_unit
 xref2 ref_fast IBIAS GND torva_cl_bias_unit
 xref3 ref_fast IBIAS GND torva_cl_bias_unit
 xref4 ref_fast IBIAS GND torva_cl_bias_unit
-xref5 ref_fast IBIAS GND torva_cl_bias_unit
 xref_switch pref RANGE ref_fast GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference diode and iota mirror, as in torva_bias
@@ -59,8 +58,9 @@ xdummy1 GND GND GND torva_cl_bias_unit
 xdummy2 GND GND GND torva_cl_bias_unit
 xdummy3 GND GND GND torva_cl_bias_unit
 xdummy4 GND GND GND torva_cl_bias_unit
-xdummy5 GND GND GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdummy6 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdummy5 GND GND GND torva_cl_bias_unit
+xdummy6 GND GND GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdummy7 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wiring estimates
 cw_pref pref GND 3f

@@ -15,28 +15,12 @@ xbleed8 VOUT LEAK GND GND sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.5
 xbleed9 VOUT LEAK GND GND sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbleed10 VOUT LEAK GND GND sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* fixed floor, 1 ua eco plus 4 ua fast from the bench current
+* fixed floor, 2 ua eco plus 14 ua fast from the bench current, ten units' width a device
 * the floor is most of the pass current at no load, and so sets the output pole there
-xfloor1 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor2 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor3 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor4 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor5 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor6 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor7 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor8 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor9 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor10 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor11 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor12 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor13 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor14 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor15 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor16 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor17 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor18 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor19 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor20 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfloor1 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor2 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor3 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor4 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
 xfloor_fast1 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
 xfloor_fast2 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
 xfloor_fast3 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
@@ -45,6 +29,26 @@ xfloor_fast5 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.21
 xfloor_fast6 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
 xfloor_fast7 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
 xfloor_fast8 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor_fast9 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor_fast10 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor_fast11 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor_fast12 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor_fast13 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor_fast14 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor_fast15 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor_fast16 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor_fast17 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor_fast18 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor_fast19 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor_fast20 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor_fast21 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor_fast22 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor_fast23 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor_fast24 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor_fast25 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor_fast26 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor_fast27 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor_fast28 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
 xfloor_switch VOUT RANGE floor_fast GND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wiring estimates
