@@ -18,16 +18,18 @@ xdiode9 IBIAS IBIAS GND torva_cl_bias_unit
 xdiode10 IBIAS IBIAS GND torva_cl_bias_unit
 
 * reference leg, 1 unit eco plus 3 fast
-* the fixed tail is a quarter of torva_core's, 0.2 ua eco and 0.8 ua fast, because without the
-* microfarad the output pole at no load sits near 50 khz and the crossing must stay below half of it
+* without the microfarad the output pole at no load sits near 50 khz, and the crossing must stay
+* below half of it, so the fixed tail is an eighth of torva_core's
 xref1 pref IBIAS GND torva_cl_bias_unit
 xref2 ref_fast IBIAS GND torva_cl_bias_unit
 xref3 ref_fast IBIAS GND torva_cl_bias_unit
 xref4 ref_fast IBIAS GND torva_cl_bias_unit
 xref_switch pref RANGE ref_fast GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* reference diode and iota mirror, as in torva_bias
-xpref pref pref VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* reference diode of two units and iota mirror of one
+* halves the reference into iota, so the fixed tail is 0.1 ua eco and 0.4 ua fast
+xpref1 pref pref VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpref2 pref pref VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xiota IOTA pref VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * buffer sink, 8 units eco plus 12 fast, as in torva_bias

@@ -411,3 +411,30 @@ and the follower's ipull, and the card gives 6.07 and 23.42 uA. model_agreement 
 rows read as before at tt (``signoff sim signoff/torva.toml model model_noload --corner tt``). At
 fs_85c_1v95 in eco the model's power-up peak moved from 39.2 to 38.6 mV above 1.5 V, and
 model_start_agreement_skew from 1.13 to 1.20 (``.ci/run`` on a fresh clone), which stays pending.
+
+Capless variant: no-load phase margin with a fixed tail
+-------------------------------------------------------
+
+The first torva_cl had torva_core's bias ratios less three quarters of the tail (0.2 uA eco, 1 uA
+fast) and a floor of 1 uA eco and 5 uA fast. At no load with 100 pF on the output the loop crossed
+at 112 kHz in fast with 35.4 degrees, and at 34 kHz in eco with 41.7 degrees, because the pass
+device's transconductance at 2 to 6 uA puts the output pole within a factor of two of the
+crossing. The floor is 2 uA in eco and 14 uA in fast and the fast tail 0.8 uA, which gives 49.7
+and 56.6 degrees at tt (a scratch run of the loop testbench's injections at tt, with cload 100 pF).
+
+Capless variant: divider pole at full load
+------------------------------------------
+
+At ff_hot, 1.1 mA and 100 pF the loop crossed at 1.35 MHz with 43.4 degrees. The divider's tap
+and the tree leave about 310 kOhm at FB against the OTA's input gates, a pole near 2.6 MHz. A
+1 pF MIM capacitor from SENSE to FB carries the output onto FB above 0.5 MHz, and the margin
+there rose to 62.0 degrees (scratch runs of the loop injections at ff_hot).
+
+Capless variant: dropout with an adaptive follower
+--------------------------------------------------
+
+With the follower's replica at w = 5 um and torva_buffer's follower, the output at ss_cold,
+1.7 V and 1.1 mA was 1.4534 V in eco and 1.4403 V in fast. In dropout the replica carries its
+saturated current into the follower, whose VSG then held the gate at 0.94 V with the OTA output at
+0.1 V. A replica of w = 3 um and a follower of twice the width (torva_cl_buffer) give 1.4828 and
+1.4771 V (scratch operating points at ss_cold).
