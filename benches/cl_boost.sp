@@ -5,9 +5,10 @@ torva_cl_boost: dead band, drive, supply current and rise time
 vsupply vin 0 {vdd}
 vreference vref 0 {vref}
 vdiff fb vref dc 0 pwl(0 0 1u 0 1.001u {step})
-* OUT held at 0.3 V, 1.0 V or VIN - 0.35 V for level 0, 1 or 2
+* the ota output and the pass gate held together at 0.3 V, 1.0 V or VIN - 0.35 V for level 0, 1
+* or 2. only one of the two outputs conducts at a time
 vhold out 0 {level == 0 ? 0.3 : level == 1 ? 1.0 : vdd - 0.35}
-xdut vin 0 fb vref out ibias torva_cl_boost
+xdut vin 0 fb vref out out ibias torva_cl_boost
 
 * the bias mirror's input diode, ten units fed by the platform current
 ibias 0 ibias {ibias}

@@ -14,6 +14,9 @@ xbuffer VIN GND ota_out gate ibuf torva_cl_buffer
 xpass VIN gate VOUT iota leak torva_cl_pass
 xbleed GND VOUT IBIAS RANGE leak torva_cl_bleed
 xdecap GND VOUT ota_out torva_cl_decap
+
+* slew boost, idle within about 20 mV of VREF
+xboost VIN GND fb VREF ota_out gate IBIAS torva_cl_boost
 xtrim SENSE GND fb TRIM0 TRIM1 TRIM2 TRIM3 torva_trim
 
 * feedforward across the divider and tree, mim as both plates sit above 1.2 v

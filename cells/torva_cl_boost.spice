@@ -1,4 +1,4 @@
-.subckt torva_cl_boost VIN GND FB VREF OUT IBIAS
+.subckt torva_cl_boost VIN GND FB VREF OUT GATE IBIAS
 
 * input pair
 * w=2 l=1 stays in weak inversion at 200 na a side and adds only a few ff to FB
@@ -35,12 +35,18 @@ xsink_threshold3 sink_gate IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=
 xsink_threshold4 sink_gate IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsink_threshold5 sink_gate IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output switches
-* the comparators drive these gates from rail to rail, and the switch sizes alone set the drive.
-* mirroring the excess current instead would need a gain of several hundred, whose gate charge at
-* under 100 na takes microseconds. standard threshold keeps the off leakage under 1 na at ff_hot
-xsource OUT source_gate VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink OUT sink_gate GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sink onto the ota output, limited by a device on the bench current's gate
+* the ota output carries a falling output down with it through cc, and the sink moves it further
+* at its current over cc. a switch alone gave 100 ua, which overshot the gate within the 0.2 us
+* that the comparator takes to release
+xsink OUT sink_gate sink_limit GND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_limit sink_limit IBIAS GND GND sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* pull-up onto the pass gate, a long switch that limits itself
+* a source onto the ota output would land on VOUT through cc, which at light load drains only the
+* floor, so the output would rise further. the gate takes it without moving VOUT, and the follower
+* is off while a rising output carries the ota output up
+xsource GATE source_gate VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dummies
 xdummy1 GND GND GND GND sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -56,4 +62,5 @@ cw_drain_fb drain_fb GND 2f
 cw_drain_ref drain_ref GND 3f
 cw_source_gate source_gate GND 3f
 cw_sink_gate sink_gate GND 3f
+cw_sink_limit sink_limit GND 2f
 .ends torva_cl_boost
