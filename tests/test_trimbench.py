@@ -45,8 +45,9 @@ def conditions(block):
     return {name: float(value) for name, value in found.items()}
 
 
-def test_deck_holds_the_points_that_held_points_names():
-    with open(os.path.join(ROOT, "benches", "trim.sp")) as handle:
+@pytest.mark.parametrize("bench", ["trim", "cl_trim"])
+def test_deck_holds_the_points_that_held_points_names(bench):
+    with open(os.path.join(ROOT, "benches", bench + ".sp")) as handle:
         text = handle.read()
     loops = re.findall(r"^\s*foreach (\w+) (.*)$", text, re.M)
     assert [name for name, _ in loops] == ["temperature", "supply", "load", "speed"]
@@ -59,6 +60,17 @@ def test_deck_holds_the_points_that_held_points_names():
         block = text[:text.index(f"let {name} = ")]
         block = block[block.rindex("alterparam vdd="):]
         assert conditions(block) == trim_point, name
+
+
+def test_capless_variant_takes_its_own_deck():
+    assert trimbench.bench_name([]) == "trim"
+    assert trimbench.bench_name(["cl"]) == "cl_trim"
+    text = trimbench.deck(11, bench="cl_trim")
+    assert re.search(r"^xdut .* torva_cl$", text, re.M)
+    assert ".include benches/fixture_cl.spice\n" in text
+    assert ".csparam held_code=11.0\n" in text
+    with pytest.raises(OutputError, match="no trim testbench"):
+        trimbench.bench_name(["xx"])
 
 
 def test_simulation_error_voids_the_run(tmp_path, ngspice):

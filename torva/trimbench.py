@@ -15,11 +15,21 @@ SPEEDS = (0, 1)
 SAME_SAMPLE_V = 1e-6
 
 
-def deck(code=None):
-    """benches/trim.sp, for the untrimmed reading alone or, given a code, with the points held at it."""
+def bench_name(argv):
+    """benches/trim.sp for the capped macro, or benches/VARIANT_trim.sp for a variant named as the one argument."""
+    if not argv:
+        return "trim"
+    name = f"{argv[0]}_trim"
+    if len(argv) > 1 or not os.path.exists(os.path.join(modelbench.BENCHES, name + ".sp")):
+        raise OutputError(f"no trim testbench for {' '.join(argv)!r}")
+    return name
+
+
+def deck(code=None, bench="trim"):
+    """The trim testbench, for the untrimmed reading alone or, given a code, with the points held at it."""
     if code is None:
-        return modelbench.deck("trim")
-    return modelbench.deck("trim", hold=1, held_code=code)
+        return modelbench.deck(bench)
+    return modelbench.deck(bench, hold=1, held_code=code)
 
 
 def untrimmed_point(name):
@@ -33,15 +43,15 @@ def held_points(code):
     return points
 
 
-def run(root, folder):
+def run(root, folder, bench="trim"):
     modelbench.prepare(root, folder, model=False)
 
-    reading_text = simulate(folder, "reading", deck())
+    reading_text = simulate(folder, "reading", deck(bench=bench))
     reading = read_values(reading_text, ["untrimmed"])["untrimmed"]
     code = trim.choose_code(reading)
 
     points = [untrimmed_point("untrimmed")] + held_points(code) + [untrimmed_point("untrimmed_again")]
-    held_text = simulate(folder, "held", deck(code))
+    held_text = simulate(folder, "held", deck(code, bench))
     names = [point[0] for point in points]
     values = read_values(held_text, names)
 
@@ -64,14 +74,21 @@ def run(root, folder):
     }
 
 
-def main():
-    # benches/trim.sp includes the header and the netlist by these names
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        bench = bench_name(argv)
+    except OutputError as error:
+        print(f"trimbench: {error}", file=sys.stderr)
+        return 2
+
+    # the trim testbenches include the header and the netlist by these names
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
     if missing:
         print(f"trimbench: {missing[0]} is not set", file=sys.stderr)
         return 2
     try:
-        result = run(os.getcwd(), os.environ["SIGNOFF_DIR"])
+        result = run(os.getcwd(), os.environ["SIGNOFF_DIR"], bench)
     except (OSError, OutputError, trim.TrimError) as error:
         print(f"trimbench: {error}", file=sys.stderr)
         return 1

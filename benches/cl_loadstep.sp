@@ -1,0 +1,32 @@
+torva_cl load step: 9 uA to 1 mA and back, 1 us edges
+
+.param fast=1 code=8 cload=0
+.include cells/torva_cl.spice
+.include benches/fixture_cl.spice
+
+vsupply supply 0 {vdd}
+xdut vin 0 vout vref ibias range trim0 trim1 trim2 trim3 torva_cl
+iload vout 0 pwl(0 9u 10u 9u 11u 1m 40u 1m 41u 9u)
+
+.control
+set num_threads=1
+save v(vout)
+
+* without the microfarad the output falls within the 1 us edge, so the step has a 50 ns ceiling.
+* 20 ns moves either figure by under 0.3 mV, and 100 ns moves the undershoot by 3 mV
+tran 50n 80u 0 50n
+meas tran before find v(vout) at=10u
+meas tran lowest min v(vout) from=10u to=40u
+meas tran loaded find v(vout) at=40u
+meas tran highest max v(vout) from=40u to=80u
+
+* the light-load level is the output at 10 us, which the transient holds from its operating point
+* until the step
+let undershoot_mv = 1000 * (before - lowest)
+let overshoot_mv = 1000 * (highest - before)
+let regulation_mv = 1000 * (before - loaded)
+echo "undershoot_mv = $&undershoot_mv"
+echo "overshoot_mv = $&overshoot_mv"
+echo "regulation_mv = $&regulation_mv"
+.endc
+.end
