@@ -8,11 +8,12 @@ xcore VIN GND VOUT VOUT VREF IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3 torva_cl_core
 
 * the ota and follower of torva_core, fed by their own pins
 * the tail replica of the pass array adds to the ota's iota diode, so the tail follows the load
-xbias VIN GND IBIAS RANGE iota ibuf torva_cl_bias
+xrange VIN GND RANGE range_slow IBIAS torva_cl_range
+xbias VIN GND IBIAS range_slow iota ibuf torva_cl_bias
 xota VIN GND fb VREF ota_out iota torva_ota
 xbuffer VIN GND ota_out gate ibuf torva_cl_buffer
 xpass VIN gate VOUT iota leak torva_cl_pass
-xbleed GND VOUT IBIAS RANGE leak torva_cl_bleed
+xbleed GND VOUT IBIAS range_slow leak torva_cl_bleed
 xdecap GND VOUT ota_out torva_cl_decap
 
 * slew boost, idle within about 20 mV of VREF
