@@ -1,6 +1,8 @@
 .subckt torva_cl_pass VIN GATE VOUT TAIL LEAK
 
-* 66 fingers of torva_pass, one finger's width given to the replicas
+* 72 fingers of torva_pass's size
+* five more than torva_pass, because the follower's adaptive current raises its vsg in dropout,
+* and at ss_cold, 1.7 v and 1.1 ma the ota output then sat in its sink's triode region
 xf00 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xf01 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xf02 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -67,6 +69,12 @@ xf62 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=2
 xf63 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xf64 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xf65 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xf66 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xf67 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xf68 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xf69 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xf70 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xf71 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * follower replica, a diode on the gate: it pulls the gate up with 1/330 of the pass current, which
 * the follower sinks, so the gate pole follows the output pole
