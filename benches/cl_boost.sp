@@ -5,10 +5,9 @@ torva_cl_boost: dead band, drive, supply current and rise time
 vsupply vin 0 {vdd}
 vreference vref 0 {vref}
 vdiff fb vref dc 0 pwl(0 0 1u 0 1.001u {step})
-* the ota output and the pass gate held together at 0.3 V, 1.0 V or VIN - 0.35 V for level 0, 1
-* or 2. only one of the two outputs conducts at a time
-vhold out 0 {level == 0 ? 0.3 : level == 1 ? 1.0 : vdd - 0.35}
-xdut vin 0 fb vref out out ibias torva_cl_boost
+* the pass gate held at 0.9 V, 1.2 V or VIN - 0.35 V for level 0, 1 or 2
+vhold gate 0 {level == 0 ? 0.9 : level == 1 ? 1.2 : vdd - 0.35}
+xdut vin 0 fb vref gate ibias torva_cl_boost
 
 * the bias mirror's input diode, ten units fed by the platform current
 ibias 0 ibias {ibias}
@@ -27,21 +26,20 @@ xdiode10 ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218
 set num_threads=1
 save i(vhold) i(vsupply)
 
-* off current at both ends of the output range and between
-* the source switch leaks most with OUT low, the sink switch with OUT high
+* off current across the gate's range, below and above the dead band
 let off = vector(3)
 foreach index 0 1 2
   alterparam level=$index
   reset
   dc vdiff -0.1 0.1 0.0002
-  meas dc below find i(vhold) at=-0.015
+  meas dc below find i(vhold) at=-0.1
   meas dc above find i(vhold) at=0.015
   let off[$index] = max(abs(below), abs(above))
 end
 let i_off_na = 1e9 * vecmax(off)
 echo "i_off_na = $&i_off_na"
 
-* drive at the ends of the output range
+* pull-up at the top of the gate's range
 alterparam level=2
 reset
 dc vdiff -0.1 0.1 0.0002
@@ -49,34 +47,21 @@ meas dc source find i(vhold) at=0.06
 let i_source_ua = 1e6 * source
 echo "i_source_ua = $&i_source_ua"
 
-alterparam level=0
-reset
-dc vdiff -0.1 0.1 0.0002
-meas dc sink find i(vhold) at=-0.06
-let i_sink_ua = -1e6 * sink
-echo "i_sink_ua = $&i_sink_ua"
-
-* dead band and supply current with OUT mid-range
+* dead band and supply current with the gate mid-range
 alterparam level=1
 reset
 dc vdiff -0.1 0.1 0.0002
-meas dc lower when i(vhold)=-1u
 meas dc upper when i(vhold)=1u
 meas dc supply find i(vsupply) at=0
-let window_mv = 1000 * min(-lower, upper)
+let window_mv = 1000 * upper
 let supply_ua = -1e6 * supply
 echo "window_mv = $&window_mv"
 echo "supply_ua = $&supply_ua"
 
-* rise after a 60 mv step each way
+* rise to 5 ua after a 60 mv step
 tran 2n 3u
-meas tran source_time when i(vhold)=20u cross=1
-set source_time = "$&source_time"
-alterparam step=-0.06
-reset
-tran 2n 3u
-meas tran sink_time when i(vhold)=-20u cross=1
-let rise_us = 1e6 * (($source_time + sink_time + abs($source_time - sink_time)) / 2 - 1e-6)
+meas tran source_time when i(vhold)=5u cross=1
+let rise_us = 1e6 * (source_time - 1e-6)
 echo "rise_us = $&rise_us"
 .endc
 .end

@@ -17,7 +17,7 @@ xbleed GND VOUT IBIAS range_slow leak torva_cl_bleed
 xdecap GND VOUT ota_out torva_cl_decap
 
 * slew boost, idle within about 20 mV of VREF
-xboost VIN GND fb VREF ota_out gate IBIAS torva_cl_boost
+xboost VIN GND fb VREF gate IBIAS torva_cl_boost
 xtrim SENSE GND fb TRIM0 TRIM1 TRIM2 TRIM3 torva_trim
 
 * feedforward across the divider and tree, mim as both plates sit above 1.2 v

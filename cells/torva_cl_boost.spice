@@ -1,11 +1,13 @@
-.subckt torva_cl_boost VIN GND FB VREF OUT GATE IBIAS
+.subckt torva_cl_boost VIN GND FB VREF GATE IBIAS
 
 * input pair
 * w=2 l=1 stays in weak inversion at 200 na a side and adds only a few ff to FB
 xfb drain_fb FB tail GND sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xref drain_ref VREF tail GND sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail, eight units
+* tail, sixteen units
+* 0.8 ua brings the comparators within 0.1 us. at 0.4 ua they took 0.2 us, by which time a
+* light-load step had already pulled the output 190 mV down through cc alone
 xtail1 tail IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtail2 tail IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtail3 tail IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -14,33 +16,28 @@ xtail5 tail IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.121
 xtail6 tail IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtail7 tail IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtail8 tail IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtail9 tail IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtail10 tail IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtail11 tail IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtail12 tail IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtail13 tail IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtail14 tail IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtail15 tail IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtail16 tail IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * diode loads and copies of the VREF side
 xload_fb drain_fb drain_fb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_ref drain_ref drain_ref VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcopy_source source_gate drain_ref VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcopy_sink sink_gate drain_ref VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* source threshold, three units
+* source threshold, six units
 * the copy falls below 3/8 of the tail about 23 mv above VREF at tt, where source_gate drops
 xsource_threshold1 source_gate IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsource_threshold2 source_gate IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsource_threshold3 source_gate IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* sink threshold, five units
-* the copy passes 5/8 of the tail about 20 mv below VREF at tt, where sink_gate rises
-xsink_threshold1 sink_gate IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsink_threshold2 sink_gate IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsink_threshold3 sink_gate IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsink_threshold4 sink_gate IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsink_threshold5 sink_gate IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* sink onto the ota output, limited by a device on the bench current's gate
-* the ota output carries a falling output down with it through cc, and the sink moves it further
-* at its current over cc. a switch alone gave 100 ua, which overshot the gate within the 0.2 us
-* that the comparator takes to release
-xsink OUT sink_gate sink_limit GND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_limit sink_limit IBIAS GND GND sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsource_threshold4 source_gate IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsource_threshold5 source_gate IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsource_threshold6 source_gate IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pull-up onto the pass gate, a long switch that limits itself
 * a source onto the ota output would land on VOUT through cc, which at light load drains only the
@@ -61,6 +58,4 @@ cw_tail tail GND 2f
 cw_drain_fb drain_fb GND 2f
 cw_drain_ref drain_ref GND 3f
 cw_source_gate source_gate GND 3f
-cw_sink_gate sink_gate GND 3f
-cw_sink_limit sink_limit GND 2f
 .ends torva_cl_boost
