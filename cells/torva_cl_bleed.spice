@@ -15,12 +15,15 @@ xbleed8 VOUT LEAK GND GND sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.5
 xbleed9 VOUT LEAK GND GND sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbleed10 VOUT LEAK GND GND sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* fixed floor, 2 ua eco plus 14 ua fast from the bench current, ten units' width a device
-* the floor is most of the pass current at no load, and so sets the output pole there
+* fixed floor, 3 ua eco plus 14 ua fast from the bench current, ten units' width a device
+* the floor is most of the pass current at no load, and so sets the output pole there. 3 ua eco
+* also drains the charge that the ota output pushes through cc in a power-up into no load
 xfloor1 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
 xfloor2 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
 xfloor3 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
 xfloor4 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor5 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
+xfloor6 VOUT IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
 xfloor_fast1 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
 xfloor_fast2 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98
 xfloor_fast3 floor_fast IBIAS GND GND sky130_fd_pr__nfet_01v8 w=4.2 l=16 ad=1.218 as=1.218 pd=9.98 ps=9.98

@@ -15,7 +15,7 @@ xdecap10 GND VOUT GND GND sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29 as=29 pd=200.
 xdecap11 GND VOUT GND GND sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
 xdecap12 GND VOUT GND GND sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
 
-* miller capacitor cc, 13 pf of mim over c_d, top plate on the ota output
+* miller capacitor cc, 11 pf of mim over c_d, top plate on the ota output
 * mim because both plates sit near 1.5 v, where a mos capacitor is depleted
 * the bottom plate's capacitance to the substrate lands on VOUT, beside c_d
 xcc1 OTA VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -24,7 +24,6 @@ xcc3 OTA VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc4 OTA VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc5 OTA VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc6 OTA VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc7 OTA VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wiring estimates
 cw_ota OTA GND 20f

@@ -436,5 +436,64 @@ Capless variant: dropout with an adaptive follower
 With the follower's replica at w = 5 um and torva_buffer's follower, the output at ss_cold,
 1.7 V and 1.1 mA was 1.4534 V in eco and 1.4403 V in fast. In dropout the replica carries its
 saturated current into the follower, whose VSG then held the gate at 0.94 V with the OTA output at
-0.1 V. A replica of w = 3 um and a follower of twice the width (torva_cl_buffer) give 1.4828 and
-1.4771 V (scratch operating points at ss_cold).
+0.1 V. A replica of w = 3 um and a follower of twice the width (torva_cl_buffer) gave 1.4828 and
+1.4771 V (scratch operating points at ss_cold). The trimmed accuracy at ss_cold still reached
+1.80 % on mismatch sample 2 (``signoff run signoff/torva_cl.toml``), at 0 C, 1.7 V and 1.1 mA in
+fast, where the OTA output sat in its sink's triode region and the loop gain had fallen. A replica
+of w = 2 um and 72 pass fingers give 1.4893 and 1.4851 V in dropout and 1.15 % after trim
+(``signoff sim signoff/torva_cl.toml cl_dropout cl_trim --corner ss_cold``).
+
+Capless variant: power-up peak into no load
+-------------------------------------------
+
+The output must not pass 1.6 V in a power-up into no load. Through the Miller capacitor every
+charge that moves the OTA output lands on VOUT, which at no load only the floor drains, so the
+OTA output's climb from its dropout level to its no-load level (about 0.7 V) lifts the output by
+that climb times Cc / (Cc + C_D). Every attempt was run with the power-up testbench at tt in eco,
+with no load and no load capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Peak
+   * - Cc 20 pF, no slew boost
+     - 1.647 V
+   * - the boost's first cut, comparators driving a 52 uA source and a 100 uA sink onto the OTA
+       output: a source lifted the output through Cc, which kept FB high, so the boost latched,
+       and the output went into a relaxation cycle between 1.47 V and VIN
+     - 1.88 to 1.95 V
+   * - Cc 11 pF, tail and its replica halved to keep the no-load margin
+     - 1.633 V
+   * - a 24 uA sink onto the OTA output and a 7 uA pull-up onto the pass gate
+     - 1.616 V
+   * - tail replica back to w = 1.8 um, so the OTA climbs faster while the gate is still low
+     - 1.591 V (1.611 V once Cc was raised to 13 pF for the no-load margin)
+   * - the sink onto the OTA output removed, the comparator twice as fast
+     - see the pending list
+
+Capless variant: slew boost onto the OTA output
+-----------------------------------------------
+
+The boost was planned as at least 20 uA into the OTA output in either direction outside a dead
+band of about 30 mV. A source onto the OTA output lands on VOUT through Cc, and at light load only
+the floor and the load drain it, so it lifts the output and holds its own comparator on (the
+latch above). A sink onto the OTA output, limited to 24 uA, took the undershoot of the 9 uA to
+1 mA step at tt in eco from 216 to 193 mV, but its comparator released 0.15 us late, and the
+output then rose to 1.623 V, 119 mV above its light-load level, during the load's rise (a scratch
+load step at tt). A sink of 48 uA gave 178 mV. The comparator needs about 0.1 us, while the output
+falls 190 mV within the first 0.25 us through Cc alone, because the pass device must move its
+VSG by n Ut ln(1 mA / 9 uA). The boost keeps only a pull-up of about 7 uA onto the pass gate,
+which takes the overshoot of the load's return at tt from 166 to 64 mV in eco and from 120 to
+67 mV in fast. A 14 uA pull-up gave 68 and 81 mV.
+
+Capless variant: RANGE switched at light load
+---------------------------------------------
+
+With RANGE driving the bias and floor switches directly, switching it at 9 uA with a 1 us edge
+moved the output by 146 mV at tt and 296 mV at ff_hot (``signoff run signoff/torva_cl.toml``),
+because the floor's 14 uA and the follower's VSG step reached the output faster than the
+light-load loop follows. A weak inverter of l = 20 um into 2 pF still switched within 2 us. RANGE
+now passes through a current-starved inverter (torva_cl_range), whose 50 nA move 1 pF over some
+10 us, and the output moves at most 21 mV (``signoff sim signoff/torva_cl.toml cl_range`` at
+every corner).
