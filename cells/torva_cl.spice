@@ -5,18 +5,24 @@ xcore VIN GND VOUT VOUT VREF IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3 torva_cl_core
 * the capless macro: torva_core's pins and divider, compensated inside by cc from VOUT onto the
 * ota output, decoupled by c_d, biased from replica fingers of the pass device
 .subckt torva_cl_core VIN GND VOUT SENSE VREF IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3
+xopen VIN GND VOUT SENSE VREF IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3 ota_out ota_out torva_cl_open
+.ends torva_cl_core
+
+* the ota output and the follower's input are two pins, joined in torva_cl_core, so that a
+* testbench can open the miller loop between them
+.subckt torva_cl_open VIN GND VOUT SENSE VREF IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3 OTA FOLLOW
 
 * the ota and follower of torva_core, fed by their own pins
 * the tail replica of the pass array adds to the ota's iota diode, so the tail follows the load
 xrange VIN GND RANGE range_slow IBIAS torva_cl_range
 xbias VIN GND IBIAS range_slow iota ibuf torva_cl_bias
-xota VIN GND fb VREF ota_out iota torva_ota
-xbuffer VIN GND ota_out gate ibuf torva_cl_buffer
+xota VIN GND fb VREF OTA iota torva_ota
+xbuffer VIN GND FOLLOW gate ibuf torva_cl_buffer
 xpass VIN gate VOUT iota leak torva_cl_pass
 xbleed GND VOUT IBIAS range_slow leak torva_cl_bleed
-xdecap GND VOUT ota_out torva_cl_decap
+xdecap GND VOUT OTA torva_cl_decap
 
-* slew boost, idle within about 20 mV of VREF
+* slew boost onto the pass gate, idle below about 25 mV above VREF
 xboost VIN GND fb VREF gate IBIAS torva_cl_boost
 xtrim SENSE GND fb TRIM0 TRIM1 TRIM2 TRIM3 torva_trim
 
@@ -31,4 +37,4 @@ xsense2 sense1 sense2 GND sky130_fd_pr__res_high_po w=0.35 l=5.06
 xsense3 sense2 sense3 GND sky130_fd_pr__res_high_po w=0.35 l=5.06
 xsense4 sense3 sense4 GND sky130_fd_pr__res_high_po w=0.35 l=5.06
 xsense5 sense4 SENSE GND sky130_fd_pr__res_high_po w=0.35 l=5.06
-.ends torva_cl_core
+.ends torva_cl_open
