@@ -1,12 +1,12 @@
-torva_cl line step: input up 0.25 V and back, 1 us edges, full load
+torva_cl line step: input up 0.25 V and back, 1 us edges
 
-.param fast=0 code=8 cload=0
+.param fast=0 code=8 cload=0 iload=1.1m
 .include cells/torva_cl.spice
 .include benches/fixture_cl.spice
 
 vsupply supply 0 pwl(0 {vdd} 10u {vdd} 11u {vdd+0.25} 40u {vdd+0.25} 41u {vdd})
 xdut vin 0 vout vref ibias range trim0 trim1 trim2 trim3 torva_cl
-iload vout 0 1.1m
+iload vout 0 {iload}
 
 .control
 set num_threads=1

@@ -12,9 +12,9 @@ iload vout 0 pwl(0 9u 10u 9u 11u 1m 40u 1m 41u 9u)
 set num_threads=1
 save v(vout)
 
-* without the microfarad the output falls within the 1 us edge, so the step has a 50 ns ceiling.
-* 20 ns moves either figure by under 0.3 mV, and 100 ns moves the undershoot by 3 mV
-tran 50n 80u 0 50n
+* without the microfarad the output falls within the 1 us edge, so the step has a 10 ns ceiling.
+* 50 ns read the undershoot in eco 13 mV low at ff_hot
+tran 10n 80u 0 10n
 meas tran before find v(vout) at=10u
 meas tran lowest min v(vout) from=10u to=40u
 meas tran loaded find v(vout) at=40u

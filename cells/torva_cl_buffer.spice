@@ -5,6 +5,8 @@
 * cannot go below 0.1 v, so its vsg sets how low the gate goes. two units of w=10 take 40 mv off it
 xfollow1 GND IN OUT OUT sky130_fd_pr__pfet_01v8_lvt w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xfollow2 GND IN OUT OUT sky130_fd_pr__pfet_01v8_lvt w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfollow3 GND IN OUT OUT sky130_fd_pr__pfet_01v8_lvt w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfollow4 GND IN OUT OUT sky130_fd_pr__pfet_01v8_lvt w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * bias mirror, one diode unit to four source units
 * w/l of 4 keeps vdsat under 0.14 v in fast, so the source stays saturated at light load
