@@ -1,9 +1,10 @@
 .subckt torva_cl_bleed GND VOUT IBIAS RANGE LEAK
 
-* leakage mirror, one diode to 70 outputs
+* leakage mirror, one diode to 100 outputs
 * the replica finger leaks more than a pass finger at vsg 0, because its drain sees nearly all of
-* VIN, so 70 outputs for the 72 fingers keep the bleed above the pass leakage at fs, 85 c, 1.95 v.
-* 100 outputs drew 24 ua there, and 50 left the output 17 mv high
+* VIN, so the bleed stays above the pass leakage at fs, 85 c, 1.95 v with room. it is most of the
+* pass current at no load at ff_hot, where it holds the output pole. 70 outputs cost the loop 2
+* degrees there, and 50 left the output 17 mv high at fs
 xdiode LEAK LEAK GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbleed1 VOUT LEAK GND GND sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbleed2 VOUT LEAK GND GND sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -12,6 +13,9 @@ xbleed4 VOUT LEAK GND GND sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.5
 xbleed5 VOUT LEAK GND GND sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbleed6 VOUT LEAK GND GND sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbleed7 VOUT LEAK GND GND sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbleed8 VOUT LEAK GND GND sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbleed9 VOUT LEAK GND GND sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbleed10 VOUT LEAK GND GND sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * fixed floor, 3 ua eco plus 14 ua fast from the bench current, ten units' width a device
 * the floor is most of the pass current at no load, and so sets the output pole there. 3 ua eco
