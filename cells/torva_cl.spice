@@ -12,7 +12,7 @@ xopen VIN GND VOUT SENSE VREF IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3 ota_out ota_ou
 * testbench can open the miller loop between them
 .subckt torva_cl_open VIN GND VOUT SENSE VREF IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3 OTA FOLLOW
 
-* the ota and follower of torva_core, fed by their own pins
+* torva_core's ota, fed by its own pins
 * the tail replica of the pass array adds to the ota's iota diode, so the tail follows the load
 xrange VIN GND RANGE range_slow IBIAS torva_cl_range
 xbias VIN GND IBIAS range_slow iota ibuf torva_cl_bias
@@ -22,7 +22,7 @@ xpass VIN gate VOUT iota leak torva_cl_pass
 xbleed GND VOUT IBIAS range_slow leak torva_cl_bleed
 xdecap GND VOUT OTA torva_cl_decap
 
-* slew boost onto the pass gate, idle below about 25 mV above VREF
+* slew boost onto the pass gate, idle below some 25 mv above VREF
 xboost VIN GND fb VREF gate IBIAS torva_cl_boost
 xtrim SENSE GND fb TRIM0 TRIM1 TRIM2 TRIM3 torva_trim
 

@@ -1,8 +1,9 @@
 .subckt torva_cl_buffer VIN GND IN OUT IBUF
 
-* follower in its own n-well, bulk on the source, twice torva_buffer's width
-* in dropout at ss, 0 c the follower carries its own current and the replica's, and the ota output
-* cannot go below 0.1 v, so its vsg sets how low the gate goes. two units of w=10 take 40 mv off it
+* follower in its own n-well, bulk on the source, four times torva_buffer's width
+* in dropout at ss, 0 c the follower carries its own current and the gate replica's, and the ota
+* output cannot go below 0.1 v, so its vsg sets how low the gate goes. four units of w=10 also keep
+* its transconductance, and with it the gate pole, above the output pole at 1.1 ma
 xfollow1 GND IN OUT OUT sky130_fd_pr__pfet_01v8_lvt w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xfollow2 GND IN OUT OUT sky130_fd_pr__pfet_01v8_lvt w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xfollow3 GND IN OUT OUT sky130_fd_pr__pfet_01v8_lvt w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58

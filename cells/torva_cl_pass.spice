@@ -76,10 +76,11 @@ xf69 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=2
 xf70 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xf71 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* follower replica, a diode on the gate: it pulls the gate up with 1/330 of the pass current, which
-* the follower sinks, so the gate pole follows the output pole
+* gate replica, a diode on the gate: it pulls the gate up with 1/90 of the pass current, which the
+* follower sinks, so the gate pole follows the output pole. at w=2 the miller loop kept 30 degrees
+* at 1.1 ma, ff_hot, 100 pf
 xfollow GATE GATE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* tail replica into the ota's iota diode, 1.5 ua at 1.1 ma, which the ota multiplies by four
+* tail replica into the ota's iota diode, 3 ua at 1.1 ma, which the ota multiplies by four
 xtail TAIL GATE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.6 ad=0.522 as=0.522 pd=5.38 ps=5.38
 * leakage replica, gate on VIN like a dummy
 xleak LEAK VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -607,3 +607,139 @@ each row names.
      - Each figure is taken from its table or its run, which is named beside it. ``make sim``
        runs the no-load and SENSE-open testbenches as well.
      - Reading of the README, the datasheet and the fault patches.
+
+Review of the capless variant's first cut
+-----------------------------------------
+
+torva_cl was given, once it regulated at tt, to a reviewer with no part in it, with the
+specification, the plan's section on the capless variant, findings 30 to 36 above and the design
+as built. The reviewer ran the variant's testbenches at the four corners of signoff/torva_cl.toml
+and fourteen scratch decks of its own, on the schematics, and did not run the extracted layout,
+mismatch on the load, line and range steps, the trim at fs_85c_1v95, a late VREF, overload or
+noise. The design then changed as the third column says. The last column gives the figures of
+``signoff run signoff/torva_cl.toml`` on the design as it stands (5 min 58 s on 8 cores), on the
+schematics of the new cells and the extracted layouts of torva_ota and torva_trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, with today's figure
+   * - (30) Power-up into no load: the OTA's floor-limited tail moves Cc too slowly once FB
+       crosses VREF, and the output follows VIN.
+     - serious
+     - The tail follows a replica of the pass current, which is large while the gate is low, and
+       the eco floor of 3 uA drains the charge that the OTA output pushes through Cc. The slew
+       boost pulls the pass gate up (7 uA) instead of driving the OTA output, because a source
+       onto the OTA output lands on VOUT through Cc and latched (the design failures).
+     - cl_peak: 1.596 V at tt, eco, to 1.95 V, against 1.6 V. The load-step half of the finding
+       is not answered: cl_undershoot_fast 148.3 mV at ff_hot against 75 mV, pending.
+   * - (31) The Miller Cc encloses the pass-gate pole, a lightly damped inner loop at 1.1 mA and
+       no load capacitance.
+     - serious
+     - A gate replica of w = 8 um (a diode on the gate) and a follower of four units of w = 10 um
+       keep the gate pole above the output pole. torva_cl_open brings the OTA output and the
+       follower's input out as two pins, so that the loop testbench opens the inner loop too.
+     - cl_phase_margin_inner (cl_loop_inner, opened at the follower's input): 46.5 deg at
+       ff_hot, eco, no load, 100 pF, and 47.4 deg at 1.1 mA there.
+   * - (32) The capless line step at 1.1 mA is about (dVIN/dt) / (2 pi f_u).
+     - serious
+     - The tail replica gives a crossing of 2.6 MHz at 1.1 mA.
+     - cl_line_step: 29.5 mV at ss_cold, fast, against 45 mV. At light load the finding holds
+       (finding 47 below).
+   * - (33) torva_sink inside the capless loop.
+     - serious
+     - No loop-driven sink: a leakage replica finger mirrored 1:100 onto VOUT, and the fixed
+       floor.
+     - cl_noload: 14.3 mV at ff_hot and 13.3 mV at fs_85c_1v95, both eco. cl_phase_margin at
+       fs_85c_1v95: 55.3 deg at worst.
+   * - (35) A nulling resistor flattens the loop at 1.1 mA.
+     - minor
+     - None is used. The right-half-plane zero sits about ten times above the crossing at no load.
+     - cl_phase_margin and cl_phase_margin_inner, which include it.
+   * - (36) RANGE switched at light load moves the follower's VSG, which Cc carries to VOUT.
+     - minor
+     - Found serious in the review (44). RANGE passes through torva_cl_range, a current-starved
+       inverter into 1 pF, so the bias and the floor change over some 10 us.
+     - cl_range_switch, extended to no load: 36.5 mV at tt, no load, against 45 mV.
+   * - (44) RANGE switched at 9 uA moved the output 275 mV at tt and 296 mV at ff_hot. The floor's
+       14 uA switched onto VOUT within the edge, and the boost's sink onto the OTA output then
+       overshot the gate.
+     - serious
+     - The current-starved inverter above, and the boost's sink removed. No load was added to the
+       row.
+     - cl_range_switch: 36.5 mV at worst.
+   * - (45) The inner Miller loop, opened at the follower's input: 36.1 deg at ff_hot, eco,
+       1.1 mA, 100 pF, and a 5 % step at 1.1 mA rang back 30 %. The break at SENSE read 53 deg.
+     - serious
+     - As finding 31.
+     - cl_phase_margin_inner: 46.5 deg.
+   * - (46) Load steps missed at every corner (undershoot in fast 113 to 141 mV, in eco 171 to
+       200 mV, overshoot in fast 88 to 97 mV), and the load testbench's 50 ns step read the
+       undershoot 13 mV low.
+     - serious
+     - The testbench steps at 10 ns. Four attempts on the undershoot and six on the overshoot
+       are in the design failures. The undershoot is set by the pass device's VSG swing through
+       Cc within the first 0.25 us, before a comparator can act.
+     - cl_undershoot_fast 148.3 mV, cl_undershoot_eco 218.4 mV (both ff_hot), cl_overshoot_fast
+       81.9 mV (fs_85c_1v95): pending. cl_overshoot_eco 103.3 mV: met.
+   * - (47) The line step at no load and 9 uA moved 164 to 204 mV, at 100 uA 57 to 128 mV, with the
+       boost's sink overshooting on the falling edge.
+     - serious
+     - The boost's sink is removed, and a row holds the light loads. The falling edge still lands
+       on the pass device's VSG, which the OTA's light-load current cannot move in time.
+     - cl_line_step_light: 206.0 mV at ss_cold, eco, 9 uA, against 45 mV: pending, with no
+       design attempt yet.
+   * - (48) The boost's dead band under mismatch: its centre spread 8.3 mV (sigma), one sample's
+       band was 1.8 mV wide, one closed-loop sample drew 9.78 uA with the pull-up on, and a
+       band moved 22 to 25 mV limit-cycled at no load.
+     - serious
+     - An input pair of w = 4 um, l = 2 um and loads of w = 2 um, l = 4 um. A row holds the
+       band with mismatch.
+     - cl_boost_band: 16.3 mV at worst over 20 samples at tt, against 15 mV.
+   * - (49) The power-up peak was 1.6077 V at tt to 1.95 V, a supply that no corner ran, and it
+       rises with faster rail ramps (1.73 V at 20 us, 1.79 V at 10 us, tt, 1.95 V).
+     - serious at 1.95 V, minor for the ramp
+     - cl_peak runs to 1.7 and 1.95 V at every corner. The 50 us ramp is the condition of the
+       rows, and faster ramps were not run again.
+     - cl_peak: 1.596 V.
+   * - (50) Trimmed accuracy at ss_cold 1.80 %, at the edge of dropout (0 C, 1.7 V, 1.1 mA).
+     - serious
+     - 72 pass fingers and the wider follower.
+     - cl_accuracy_trimmed: 1.30 % at ss_cold.
+   * - (51) No-load margin in eco with 100 pF 43.6 deg at tt and ff_hot, and the design failures
+       still gave 49.7 deg.
+     - serious
+     - Cc 11 pF, an eco floor of 3 uA and the leakage mirror at 1:100. The design failures give
+       the history.
+     - cl_phase_margin: 46.2 deg at ff_hot.
+   * - (52) Quiescent current away from tt: 13.3 uA in eco at ff_hot, 31.6 and 56.6 uA at fs, 85 C,
+       1.95 V, mostly the leakage bleed.
+     - minor
+     - A mirror of 1:70 left the output 15 mV high at fs and cost the no-load margin 2 deg, so
+       1:100 stays. The figures are given with the variant's results.
+     - cl_iq at every corner: 14.8 uA at ff_hot and 33.4 uA at fs_85c_1v95 in eco.
+   * - (53) Ground current at 1.1 mA 67 to 112 uA, against the plan's 2 % of the load.
+     - minor
+     - Given with the variant's results.
+     - cl_iq (ground_ua): 72.4 uA at tt in eco.
+   * - (54) The boost testbench timed its pull-up to 20 uA, which it never reaches, so the run
+       was void.
+     - minor
+     - It times the rise to 5 uA.
+     - cl_boost: runs at every corner.
+   * - (55) With IBIAS arriving 200 us after the rail, VOUT sat near 1.72 V until the bias came.
+     - minor
+     - None in the design: the bias current must be present when VIN rises, as for torva_core.
+     - The reviewer's scratch power-up only.
+   * - (56) cl_function at ss_cold in fast was 22.38 mV against 22.5 mV, mostly load regulation.
+     - minor
+     - None needed beyond the wider follower and the 72 fingers.
+     - cl_function: 16.6 mV at ss_cold, fast.
+
+The reviewer found no problem with the static pins driven from VOUT at power-up (1.591 V in eco
+and 1.536 V in fast at tt). A stimulus that forced FB high charged VOUT through the divider and
+was not taken as a finding.

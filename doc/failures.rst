@@ -416,11 +416,16 @@ Capless variant: no-load phase margin with a fixed tail
 -------------------------------------------------------
 
 The first torva_cl had torva_core's bias ratios less three quarters of the tail (0.2 uA eco, 1 uA
-fast) and a floor of 1 uA eco and 5 uA fast. At no load with 100 pF on the output the loop crossed
-at 112 kHz in fast with 35.4 degrees, and at 34 kHz in eco with 41.7 degrees, because the pass
-device's transconductance at 2 to 6 uA puts the output pole within a factor of two of the
-crossing. The floor is 2 uA in eco and 14 uA in fast and the fast tail 0.8 uA, which gives 49.7
-and 56.6 degrees at tt (a scratch run of the loop testbench's injections at tt, with cload 100 pF).
+fast), a floor of 1 uA eco and 5 uA fast and Cc = 20 pF. At no load with 100 pF on the output the
+loop crossed at 112 kHz in fast with 35.4 degrees, and at 34 kHz in eco with 41.7 degrees, because
+the pass device's transconductance at 2 to 6 uA puts the output pole within a factor of two of the
+crossing (scratch runs of the loop testbench's injections at tt). A floor of 2 uA eco and 14 uA
+fast and a fast tail of 0.8 uA gave 49.7 and 56.6 degrees. Each later change of Cc, the tail and
+its replica moved this margin again (43.6 degrees at tt with Cc = 11 pF and the tail replica at
+w = 1.8 um, in ``signoff run signoff/torva_cl.toml``). In the design as it stands the fixed tail
+is 0.1 uA eco and 0.4 uA fast, Cc is 11 pF, the eco floor is 3 uA, and the leakage mirror's 1:100
+holds the output pole at ff_hot, where 1:70 cost 2 degrees. The worst margin is 46.2 degrees at
+ff_hot, eco, no load, 100 pF (cl_phase_margin).
 
 Capless variant: divider pole at full load
 ------------------------------------------
@@ -436,12 +441,22 @@ Capless variant: dropout with an adaptive follower
 With the follower's replica at w = 5 um and torva_buffer's follower, the output at ss_cold,
 1.7 V and 1.1 mA was 1.4534 V in eco and 1.4403 V in fast. In dropout the replica carries its
 saturated current into the follower, whose VSG then held the gate at 0.94 V with the OTA output at
-0.1 V. A replica of w = 3 um and a follower of twice the width (torva_cl_buffer) gave 1.4828 and
-1.4771 V (scratch operating points at ss_cold). The trimmed accuracy at ss_cold still reached
-1.80 % on mismatch sample 2 (``signoff run signoff/torva_cl.toml``), at 0 C, 1.7 V and 1.1 mA in
-fast, where the OTA output sat in its sink's triode region and the loop gain had fallen. A replica
-of w = 2 um and 72 pass fingers give 1.4893 and 1.4851 V in dropout and 1.15 % after trim
-(``signoff sim signoff/torva_cl.toml cl_dropout cl_trim --corner ss_cold``).
+0.1 V. A replica of w = 3 um and a follower of twice the width gave 1.4828 and 1.4771 V (scratch
+operating points at ss_cold). The trimmed accuracy at ss_cold still reached 1.80 % on mismatch
+sample 2 (``signoff run signoff/torva_cl.toml``), at 0 C, 1.7 V and 1.1 mA in fast, where the OTA
+output sat in its sink's triode region and the loop gain had fallen. 72 pass fingers and a
+follower of four units (torva_cl_buffer) give 1.4862 and 1.4834 V with the replica at w = 8 um,
+which the Miller loop needs (below), and 1.30 % after trim (cl_dropout, cl_accuracy_trimmed).
+
+Capless variant: the Miller loop at full load
+---------------------------------------------
+
+Opened at the follower's input, where the Miller capacitor's own loop through the follower and the
+pass device opens too, the loop had 36.1 degrees at ff_hot, eco, 1.1 mA and 100 pF, and a 5 %
+load step at 1.1 mA rang back 30 %, while the break at SENSE read 53 degrees or more. With the
+gate replica at w = 2 um the margin there was 30.4 degrees. The gate pole must stay above the
+output pole, so the replica is w = 8 um and the follower four units of w = 10 um, which give
+47.4 degrees at that point and 46.5 degrees at worst (cl_phase_margin_inner, a row since).
 
 Capless variant: power-up peak into no load
 -------------------------------------------
@@ -450,7 +465,7 @@ The output must not pass 1.6 V in a power-up into no load. Through the Miller ca
 charge that moves the OTA output lands on VOUT, which at no load only the floor drains, so the
 OTA output's climb from its dropout level to its no-load level (about 0.7 V) lifts the output by
 that climb times Cc / (Cc + C_D). Every attempt was run with the power-up testbench at tt in eco,
-with no load and no load capacitance.
+to 1.8 V, with no load and no load capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -468,9 +483,9 @@ with no load and no load capacitance.
    * - a 24 uA sink onto the OTA output and a 7 uA pull-up onto the pass gate
      - 1.616 V
    * - tail replica back to w = 1.8 um, so the OTA climbs faster while the gate is still low
-     - 1.591 V (1.611 V once Cc was raised to 13 pF for the no-load margin)
-   * - the sink onto the OTA output removed, the comparator twice as fast
-     - see the pending list
+     - 1.591 V, and 1.611 V once Cc was raised to 13 pF for the no-load margin
+   * - Cc back to 11 pF and an eco floor of 3 uA, which drains the charge faster
+     - 1.579 V, and 1.596 V to 1.95 V (cl_peak, which the design review extended to 1.95 V)
 
 Capless variant: slew boost onto the OTA output
 -----------------------------------------------
@@ -481,11 +496,52 @@ the floor and the load drain it, so it lifts the output and holds its own compar
 latch above). A sink onto the OTA output, limited to 24 uA, took the undershoot of the 9 uA to
 1 mA step at tt in eco from 216 to 193 mV, but its comparator released 0.15 us late, and the
 output then rose to 1.623 V, 119 mV above its light-load level, during the load's rise (a scratch
-load step at tt). A sink of 48 uA gave 178 mV. The comparator needs about 0.1 us, while the output
-falls 190 mV within the first 0.25 us through Cc alone, because the pass device must move its
-VSG by n Ut ln(1 mA / 9 uA). The boost keeps only a pull-up of about 7 uA onto the pass gate,
-which takes the overshoot of the load's return at tt from 166 to 64 mV in eco and from 120 to
-67 mV in fast. A 14 uA pull-up gave 68 and 81 mV.
+load step at tt). The design review found the same sink ringing in a light-load line step and in
+RANGE switched at 9 uA. The boost keeps only its pull-up onto the pass gate.
+
+Capless variant: undershoot of a light-load step
+------------------------------------------------
+
+At 9 uA the pass device must move its VSG by n Ut ln(1 mA / 9 uA), about 190 mV, to carry 1 mA.
+Through Cc the gate follows the output one to one, so the output falls that far within the first
+0.25 us of the 1 us edge unless the OTA moves its output against Cc, and at light load the OTA's
+adaptive tail is still near its 0.1 uA. Attempts, each at tt (eco and fast):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Undershoot, eco and fast
+   * - no boost (Cc 20 pF)
+     - 216 and 139 mV
+   * - a 24 uA sink onto the OTA output, comparator at 0.4 uA
+     - 200 and 128 mV
+   * - the same with the comparator at 0.8 uA
+     - 175 and 123 mV, with a rebound to 119 mV above the light-load level
+   * - a 48 uA sink
+     - 178 and 126 mV
+
+The rows stand in signoff/pending (148 and 218 mV at ff_hot in the design as it stands), against
+75 and 150 mV.
+
+Capless variant: overshoot of the load's release
+------------------------------------------------
+
+The gate rises only at its pull-ups, the follower's fixed current, the gate replica and the
+boost. Attempts at ff_hot in fast, where the figure is worst: no boost 144 mV, a 7 uA pull-up
+75.1 mV, 14 uA 76.0 mV, 4 uA 78.6 mV, 7 uA with 40 % more fast follower current 79.2 mV. The
+larger boost pair that the dead band's mismatch needs, and the gate replica that the Miller loop
+needs, then raised it to 81.9 mV at worst (fs_85c_1v95), which stands in signoff/pending against
+75 mV. In eco the worst is 103.3 mV against 150 mV.
+
+Capless variant: the boost's dead band under mismatch
+-----------------------------------------------------
+
+With an input pair of w = 2 um, l = 1 um, the band's centre spread 8.3 mV (sigma, 30 samples),
+one sample's band was 1.8 mV wide, and one closed-loop sample regulated with the pull-up on and
+drew 9.78 uA. A band moved 22 mV by a fixed offset made the regulator limit-cycle at no load. The
+pair is w = 4 um, l = 2 um, the loads w = 2 um, l = 4 um, and the band reaches 1 uA at 16.3 mV at
+worst over 20 samples (cl_boost_band).
 
 Capless variant: RANGE switched at light load
 ---------------------------------------------
@@ -495,5 +551,4 @@ moved the output by 146 mV at tt and 296 mV at ff_hot (``signoff run signoff/tor
 because the floor's 14 uA and the follower's VSG step reached the output faster than the
 light-load loop follows. A weak inverter of l = 20 um into 2 pF still switched within 2 us. RANGE
 now passes through a current-starved inverter (torva_cl_range), whose 50 nA move 1 pF over some
-10 us, and the output moves at most 21 mV (``signoff sim signoff/torva_cl.toml cl_range`` at
-every corner).
+10 us, and the output moves at most 36.5 mV, at tt and no load (cl_range_switch).
