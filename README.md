@@ -164,6 +164,7 @@ its spec/values.csv show it.
 | signoff/torva.toml, signoff/torva_skew.toml | every leaf from its own extracted layout, the top level of torva_core from cells/torva.spice | configured |
 | signoff/torva_CELL.toml for the six leaves | the block under test from its extracted layout, with the other blocks that its testbench loads it with from theirs | layout |
 | signoff/torva_core.toml | torva_core extracted flat by Magic, straps and every leaf included | layout |
+| signoff/torva_cl.toml | the capless variant: torva_ota and torva_trim from their extracted layouts, the new cells from their schematics with wiring estimates, the top level from cells/torva_cl.spice | schematic |
 
 Four faults are planted as patches in tests/faults/, each applied by signoff to a copy of the
 project. Swapping the OTA inputs at the top level fails function_typical, and leaving out the diode
@@ -285,6 +286,107 @@ The model still leaves out:
   conductances, because each parameter set belongs to one corner;
 - mismatch, which the trim yield adds to vos and ratio_error itself.
 
+## Capless variant
+
+torva_cl is a second macro for a load on the same die, with no capacitor on the board and no pad
+for one. It has torva_core's pins in the same order, the same divider, trim tree and SENSE
+resistor, and torva_core's drawn OTA, and it regulates against its own decoupling C_D (100 pF of
+nfet_01v8 gate on VOUT) and up to 100 pF of the load's own capacitance. The loop is compensated
+inside by pole splitting, with an 11 pF MIM capacitor Cc from VOUT onto the OTA output, which
+also carries a falling output onto the pass gate at once. Without the microfarad the output pole
+moves with the load, from below 100 kHz at no load to some 10 MHz at 1.1 mA, so the OTA's tail
+and the gate's pull-up follow the pass current. Two replica fingers beside the 72 fingers of the
+pass array do this. One feeds the OTA's IOTA diode, which the OTA multiplies by four into its
+tail, and one is a diode on the pass gate, whose share of the pass current the follower sinks.
+The fixed tail is 0.1 uA in eco and 0.4 uA in fast, and a fixed floor of 3 or 17 uA on VOUT holds
+the output pole at no load. A 1 pF MIM capacitor from SENSE to FB carries the output past the
+divider's own pole near 2.6 MHz.
+
+The capped macro's output sink stays out, because its slow drive node would sit inside the Cc
+loop. A leakage replica finger (gate, source and bulk on VIN) is mirrored 100 times onto VOUT
+beside the floor, so that the bleed exceeds the pass device's leakage at fs, 85 C, 1.95 V. A slew
+boost pulls the pass gate up with about 7 uA while FB is more than about 25 mV above VREF, which
+ends the overshoot of a load's release and of a power-up sooner. RANGE passes through a
+current-starved inverter into 1 pF, so the bias and the floor change over some 10 us and the loop
+follows them.
+
+```
+ VIN ──┬───────────────┬────────────────┬──────────────────┬──────────────────────┐
+       │               │                │                  │                      │
+ ┌─────┴───────┐ ┌─────┴──────┐ ┌───────┴───────┐ ┌────────┴─────────┐            │
+ │torva_cl_    │ │ torva_ota  │ │torva_cl_buffer│ │  torva_cl_pass   │            │
+ │range, _bias │ │ INN ◄ VREF │OUT IN       OUT │GATE 72 fingers   ├──┬── VOUT ── load on the die
+ │ IBIAS RANGE ├─► IOTA   INP ├─┬─►             ├─┬►  gate replica   │  │          (0 to 100 pF)
+ └─────────────┘ └──▲───▲─────┘ │ └─────────────┘ │   tail replica ──┼──┼──► IOTA
+                    │   │       │ Cc 11 pF        │   leak replica ──┼─┐│
+                    │   │       └────────||───────┼──────────────────┼─┼┤ C_D 100 pF
+                    │   │                         │                  │ ││ (torva_cl_decap)
+                    │   │ ┌──────────────────┐    │ pull-up          │ ││
+                    │   ├─┤ torva_cl_boost   ├────┘                    ││
+                    │   │ └──────────────────┘   ┌───────────────────┐ ││
+                    │   │                        │ torva_cl_bleed    ◄─┘│
+                    │   │                        │ floor, 100 x leak ├──┤
+                    │   │ FB                     └───────────────────┘  │
+                    │   │  ┌─────────────────────────────┐    SENSE     │
+                    └───┴──┤ torva_trim  divider, 16 taps├──────────────┘
+                       FB  └─────────────────────────────┘ 1 pF SENSE to FB
+```
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VIN | supply | 1.7 to 1.95 V | battery rail, source of the pass device |
+| GND | ground | 0 V | |
+| VOUT | output | 1.5 V | regulated output, 0 to 1.1 mA, 0 to 100 pF of the load's own capacitance, no capacitor off chip |
+| SENSE | input | 1.5 V | top of the divider, joined to VOUT at the load |
+| VREF | input | 1.2 V | platform reference, gate load only |
+| IBIAS | input | 500 nA | bias current sunk into the macro, present before VIN rises |
+| RANGE | input | 0 or 1.5 V | static, high selects fast bias, taking effect over some 10 us |
+| TRIM[3:0] | input | 0 or 1.5 V | static, code 8 is nominal, one code is about 0.5 % of VOUT |
+
+cells/torva_cl.spice holds torva_cl_core and torva_cl, which joins SENSE to VOUT for the
+testbenches. torva_cl_core instantiates torva_cl_open, whose OTA output and follower input are two
+pins, so that the loop testbench can open the Miller capacitor's own loop there. The new blocks
+are torva_cl_range, torva_cl_bias, torva_cl_buffer, torva_cl_pass, torva_cl_bleed, torva_cl_decap
+and torva_cl_boost, one file each in cells/. None of the variant is drawn yet.
+
+signoff/torva_cl.toml (kind models, the project's own rows, none of them locked) runs the
+variant's testbenches, benches/cl_*.sp with benches/fixture_cl.spice, at tt, ss_cold, ff_hot and
+fs, 85 C, 1.95 V with high resistors and capacitors. torva_ota and torva_trim are simulated from
+their extracted layouts and the new cells from their schematics with wiring estimates. The
+figures below come from `signoff run signoff/torva_cl.toml`, which took 5 min 58 s on 8 cores,
+and are schematic figures. 14 of its 18 rows are met, and the 4 missed rows stand in
+signoff/pending with their figures, so the configuration ends SIGNOFF OPEN.
+
+| Row | Condition | Limit | Worst | Where | Status |
+|---|---|---|---|---|---|
+| cl_function | power-up (VIN from 0 in 50 us) into no load, 9 uA and 1.1 mA, 0 and 100 pF, both speeds; output at 0.9 and 1.9 ms | at most 22.5 mV | 16.57 mV (6.93 mV at tt) | ss_cold, fast | met |
+| cl_peak | the same starts, to 1.7 and to 1.95 V | at most 1.6 V | 1.596 V | tt, eco, 1.95 V, no load | met |
+| cl_noload | settled, no load | at most 22.5 mV | 14.33 mV | ff_hot, eco | met |
+| cl_iq_eco | no load, tt, from a transient | at most 10 uA | 9.25 uA | tt | met |
+| cl_iq_fast | no load, tt, from a transient | at most 40 uA | 31.31 uA | tt | met |
+| cl_dropout | 1.7 V, 1.1 mA | at least 1.47 V | 1.4834 V | ss_cold, fast | met |
+| cl_phase_margin | broken at SENSE; 0, 9 uA, 100 uA, 1.1 mA; 0 and 100 pF; the worst crossing | at least 45 deg | 46.2 deg | ff_hot, eco, no load, 100 pF | met |
+| cl_phase_margin_inner | broken at the follower's input, which opens the Miller loop too | at least 45 deg | 46.5 deg | ff_hot, eco, no load, 100 pF | met |
+| cl_undershoot_fast | 9 uA to 1 mA, 1 us edges, no load capacitance | at most 75 mV | 148.3 mV | ff_hot | missed, pending |
+| cl_undershoot_eco | the same | at most 150 mV | 218.4 mV | ff_hot | missed, pending |
+| cl_overshoot_fast | 1 mA to 9 uA, 1 us edges | at most 75 mV | 81.9 mV | fs, 85 C, 1.95 V | missed, pending |
+| cl_overshoot_eco | the same | at most 150 mV | 103.3 mV | fs, 85 C, 1.95 V | met |
+| cl_line_step | VIN 1.7 to 1.95 V and back in 1 us, 1.1 mA | at most 45 mV | 29.5 mV | ss_cold, fast | met |
+| cl_line_step_light | the same at no load, 9 uA and 100 uA | at most 45 mV | 206.0 mV | ss_cold, eco, 9 uA | missed, pending |
+| cl_range_switch | RANGE both ways, 1 us edge, at no load, 9 uA and 1.1 mA | at most 45 mV | 36.5 mV | tt, no load | met |
+| cl_boost_band | the boost's pull-up at 1 uA, 20 mismatch samples at tt | at least 15 mV | 16.3 mV | tt, sample 3 | met |
+| cl_accuracy_trimmed | the trim procedure, then held over line, 9 uA to 1.1 mA and 0 to 85 C, 20 mismatch samples | at most 1.5 % | 1.30 % | ss_cold, sample 18 | met |
+
+At 1.1 mA the ground current (supply current less the load) is 72.4 uA in eco and 93.5 uA in fast
+at tt, and up to 116.7 uA at fs, 85 C, 1.95 V in fast, because the OTA's tail, the gate replica
+and the follower follow the load. At no load the leakage bleed raises the quiescent current away
+from tt, to 14.8 uA in eco at ff_hot and 33.4 uA at fs, 85 C, 1.95 V (the cl_iq testbench of the
+same run, no row). The load steps at light load are limited by the pass device itself: at 9 uA it
+must move its VSG by about 190 mV to carry 1 mA, and through Cc the output falls that far within
+the first 0.25 us of the edge, faster than the OTA's light-load current or a comparator can act.
+The design failures give every attempt, and the design review of the variant names the runs
+behind each finding.
+
 ## Running
 
 The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, KLayout's Python module (in
@@ -324,8 +426,8 @@ testbenches, nor signoff/yield.toml, which only `make yield` runs.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, and torva.spice, the top level |
-| benches/ | ngspice testbenches, one a figure group, and one a block |
+| cells/ | one SPICE subcircuit a block, torva.spice, the top level, and torva_cl.spice, the capless variant's top level |
+| benches/ | ngspice testbenches, one a figure group, and one a block, those of the capless variant named cl_* |
 | layout/ | the klayout.db scripts, one a cell, that draw the six leaf cells, the macro and its LEF abstract, and their shared drawing primitives |
 | model/ | the Verilog-A model of the regulator and its typical card |
 | xschem/ | the macro's symbol, an example testbench and the library file that selects transistors or model |
