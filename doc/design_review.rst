@@ -515,8 +515,8 @@ Review of the model's supply path, a fresh machine and the macro's views
 
 The plan's sections on model fidelity and the capless variant were given, with the specification
 and the design as built, to a reviewer with no part in them, who worked by reading and hand
-calculation. Findings 30 to 33, 35 and 36 concern the capless variant, which is not built yet
-(the torva_cl row of signoff/pending). The landed sink, capacitor range and drawn macro were
+calculation. Findings 30 to 33, 35 and 36 concern the capless variant, and the review of its
+first cut below gives the run that covers each. The landed sink, capacitor range and drawn macro were
 read again with a fresh-clone ``.ci/run``. The figures in the last column come from the runs that
 each row names.
 
