@@ -353,9 +353,10 @@ signoff/torva_cl.toml (kind models, the project's own rows, none of them locked)
 variant's testbenches, benches/cl_*.sp with benches/fixture_cl.spice, at tt, ss_cold, ff_hot and
 fs, 85 C, 1.95 V with high resistors and capacitors. torva_ota and torva_trim are simulated from
 their extracted layouts and the new cells from their schematics with wiring estimates. The
-figures below come from `signoff run signoff/torva_cl.toml`, which took 5 min 58 s on 8 cores,
-and are schematic figures. 14 of its 18 rows are met, and the 4 missed rows stand in
-signoff/pending with their figures, so the configuration ends SIGNOFF OPEN.
+figures below come from `signoff run signoff/torva_cl.toml` and are schematic figures. Its rows
+took 340 s on 8 cores in the fresh-clone `.ci/run` of the Running section. 13 of its 17 rows are
+met, and the 4 missed rows stand in signoff/pending with their figures, so the configuration ends
+SIGNOFF OPEN.
 
 | Row | Condition | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -417,9 +418,10 @@ in a fault's copy of the project, which inherits that PATH. A testbench run by h
 | `make yield` | installs numpy and scipy, draws the layouts, builds the model, runs the mismatch spread and the model cards of signoff/yield.toml, then trims and holds 1000 model parts at each of tt, ss_cold and ff_hot and prints the trim yield, the worst part and the code histogram (15 min 24 s on two cores in the run of the trim yield document) |
 
 `make test` is what CI runs (`.ci/run`). On 8 cores a whole `.ci/run` in a fresh clone, with an
-empty HOME and Debian's python3 first on PATH, took 11 min 13 s. The rows of signoff/torva.toml took
-431 s and its faults 46 s, signoff/torva_skew.toml 94 s, and each leaf's configuration and
-signoff/torva_core.toml, whose row simulates the flat macro, under 35 s each. signoff/crossings.toml
+empty HOME and Debian's python3 first on PATH, took 16 min 10 s. The rows of signoff/torva.toml took
+412 s and its faults 43 s, signoff/torva_skew.toml 79 s, each leaf's configuration and
+signoff/torva_core.toml, whose row simulates the flat macro, under 30 s each in their checks, and
+signoff/torva_cl.toml, the capless variant, 340 s. signoff/crossings.toml
 is not in CONFIGS, because the crossings are run outside CI, by `signoff run
 signoff/crossings.toml`, and neither is signoff/datasheet.toml, which holds only the datasheet's
 testbenches, nor signoff/yield.toml, which only `make yield` runs.
