@@ -16,6 +16,8 @@ xdecap11 GND VOUT GND GND sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29 as=29 pd=200.
 xdecap12 GND VOUT GND GND sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
 
 * miller capacitor cc, 11 pf of mim over c_d, top plate on the ota output
+* on the ota output a falling VOUT carries the pass gate down at once. the ota's mirror nodes are
+* no low impedance at its 0.1 ua light-load tail, so a current-buffer node would add a pole there
 * mim because both plates sit near 1.5 v, where a mos capacitor is depleted
 * the bottom plate's capacitance to the substrate lands on VOUT, beside c_d
 xcc1 OTA VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
