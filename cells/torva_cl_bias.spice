@@ -19,7 +19,7 @@ xdiode10 IBIAS IBIAS GND torva_cl_bias_unit
 
 * reference leg, 1 unit eco plus 3 fast
 * without the microfarad the output pole at no load sits near 50 khz, and the crossing must stay
-* below half of it, so the fixed tail is an eighth of torva_core's
+* below half of it, so the fixed tail is far below torva_core's
 xref1 pref IBIAS GND torva_cl_bias_unit
 xref2 ref_fast IBIAS GND torva_cl_bias_unit
 xref3 ref_fast IBIAS GND torva_cl_bias_unit
