@@ -12,6 +12,7 @@ xota VIN GND fb VREF ota_out iota torva_ota
 xbuffer VIN GND ota_out gate ibuf torva_buffer
 xpass VIN gate VOUT torva_pass
 xsink VIN GND VOUT ota_out ibuf torva_sink
+xclamp VIN GND IBIAS ota_out gate torva_clamp
 xtrim SENSE GND fb TRIM0 TRIM1 TRIM2 TRIM3 torva_trim
 
 * five divider units from VOUT to SENSE hold the loop if SENSE is left open. 30 kohm on the
