@@ -17,7 +17,4 @@ xcopy unbiased IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.
 xleak unbiased VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcouple VIN unbiased VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wiring estimates
-cw_release release GND 2f
-cw_unbiased unbiased GND 2f
 .ends torva_clamp

@@ -9,7 +9,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-LEAVES = ["torva_buffer", "torva_bias", "torva_ota", "torva_pass", "torva_sink", "torva_trim"]
+LEAVES = ["torva_buffer", "torva_bias", "torva_ota", "torva_pass", "torva_sink", "torva_trim", "torva_clamp"]
 
 
 def build(name):
