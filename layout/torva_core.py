@@ -203,8 +203,8 @@ def draw(layout, leaves):
     # middle row: the OTA upside down (IOTA up) with the buffer and the sink abutting, so their
     # substrate rings merge and the OTA output reaches the buffer's input on one straight strap
     floor = pass_leaf.box.top + 1.5
-    buffer_in = label_y(buffer_cell, "IN") - buffer_cell.dbbox().bottom
-    ota_out = ota_cell.dbbox().top - label_y(ota_cell, "OUT")
+    buffer_in = label(buffer_cell, "IN").y - buffer_cell.dbbox().bottom
+    ota_out = ota_cell.dbbox().top - label(ota_cell, "OUT").y
     ota_leaf = Leaf(macro, ota_cell, ota_left, floor + buffer_in - ota_out, flip=True)
     buffer_leaf = Leaf(macro, buffer_cell, ota_leaf.box.right - ABUT, floor)
     sink_leaf = Leaf(macro, leaves["torva_sink"], buffer_leaf.box.right - ABUT, floor, mirror=True)
@@ -233,9 +233,23 @@ def draw(layout, leaves):
               macro.rise("ota_out", sink_leaf, "IN", (sink_leaf.box.left, spine))]
     macro.join("ota_out", points, ("h", spine), 0.3)
 
+    # the clamp abuts the sink's top with its OTA bus right over the sink's input. Every fF on
+    # ota_out costs about 0.4 deg of phase margin, so the VIN spine runs above the clamp's OTA and
+    # GATE pads and this strap crosses no other net
+    clamp_cell = leaves["torva_clamp"]
+    clamp_box = clamp_cell.dbbox()
+    clamp_left = points[2][0] - (label(clamp_cell, "OTA").x - clamp_box.left)
+    clamp_leaf = Leaf(macro, clamp_cell, clamp_left, sink_leaf.box.top - ABUT)
+    gate_pad = clamp_leaf.box.bottom + label(clamp_cell, "GATE").y - clamp_box.bottom
+    rail = gate_pad + STRAP / 2 + 0.4 + SUPPLY_STRAP / 2
+    hold = macro.rise("ota_out", clamp_leaf, "OTA", points[2])
+    macro.join("ota_out", [points[2], hold], ("v", points[2][0]))
+
     # pass gate
     point = macro.rise("gate", buffer_leaf, "OUT", (buffer_leaf.box.right, floor))
-    macro.join("gate", [point, macro.rise("gate", pass_leaf, "GATE", point)], ("v", point[0]))
+    points = [point, macro.rise("gate", pass_leaf, "GATE", point),
+              macro.rise("gate", clamp_leaf, "GATE", (hold[0] - 2 * STRAP, hold[1]))]
+    macro.join("gate", points, ("v", point[0]))
 
     # VOUT: the resistor and the sink to the pass device's strap
     macro.join("VOUT", [taps["VOUT"], supply["VOUT"]], ("h", taps["VOUT"][1]))
@@ -255,17 +269,18 @@ def draw(layout, leaves):
     macro.join("ibuf", points, ("h", points[0][1]))
 
     # VIN to every block above the pass device
-    level = sink_leaf.box.top + 3
-    points = [macro.rise("VIN", ota_leaf, "VIN", (ota_leaf.box.right - 10, level)),
-              macro.rise("VIN", buffer_leaf, "VIN", (buffer_leaf.box.left + 3, level)),
-              macro.rise("VIN", sink_leaf, "VIN", (sink_leaf.box.left + 25, level)),
-              macro.rise("VIN", bias_leaf, "VIN", (supply["VIN"][0] - 2, level)), supply["VIN"]]
-    macro.join("VIN", points, ("h", level), SUPPLY_STRAP)
+    points = [macro.rise("VIN", ota_leaf, "VIN", (ota_leaf.box.right - 10, rail)),
+              macro.rise("VIN", buffer_leaf, "VIN", (buffer_leaf.box.left + 3, rail)),
+              macro.rise("VIN", clamp_leaf, "VIN", (hold[0] - 4, rail)),
+              macro.rise("VIN", sink_leaf, "VIN", (sink_leaf.box.left + 25, rail)),
+              macro.rise("VIN", bias_leaf, "VIN", (supply["VIN"][0] - 2, rail)), supply["VIN"]]
+    macro.join("VIN", points, ("h", rail), SUPPLY_STRAP)
 
     # GND down the OTA's right side to the resistor's ring and the pin
     line = resistor_ground[0]
     points = [resistor_ground, macro.rise("GND", ota_leaf, "GND", (line, 0)), macro.rise("GND", bias_leaf, "GND", (line, 0)),
-              macro.rise("GND", trim_leaf, "GND", (line, floor))]
+              macro.rise("GND", trim_leaf, "GND", (line, floor)),
+              macro.rise("GND", clamp_leaf, "GND", (line, clamp_leaf.box.center().y))]
     macro.join("GND", points, ("v", line), SUPPLY_STRAP)
     macro.pin("GND", "met3", line - 1, 0, line + 1, 2)
     macro.box("GND", "met3", line - 1, 0, line + 1, resistor_ground[1])
@@ -307,6 +322,11 @@ def draw(layout, leaves):
         macro.sheet.cut("via3", x, y)
         macro.pin(net, "met4", x - STRAP / 2, height - 2, x + STRAP / 2, height)
 
+    # the clamp's bias unit straight up to the lowest IBIAS bus of the mirror
+    point = macro.rise("IBIAS", clamp_leaf, "IBIAS", (hold[0], clamp_leaf.box.top))
+    macro.join("IBIAS", [point, macro.rise("IBIAS", bias_leaf, "IBIAS", (point[0], bias_leaf.box.bottom))],
+               ("v", point[0]))
+
     # pins reach the left, bottom and top edges, and the outline ends at the rightmost leaf
     macro.check()
     macro.outline = db.DBox(0, 0, snap(right), snap(height))
@@ -328,12 +348,12 @@ def net_span(leaf, net):
     return box.bottom, box.top
 
 
-def label_y(cell, net):
+def label(cell, net):
     layout = cell.layout()
     for name in ("met1", "met2"):
         for shape in cell.shapes(layout.layer(*LAYERS[name + "_label"])).each():
             if shape.is_text() and shape.text_string == net:
-                return shape.dtext.position().y
+                return shape.dtext.position()
 
 
 def write_lef(macro, path):

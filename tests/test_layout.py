@@ -18,7 +18,8 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "layout"
-CELLS = ["torva_buffer", "torva_bias", "torva_ota", "torva_pass", "torva_sink", "torva_trim", "torva_core"]
+CELLS = ["torva_buffer", "torva_bias", "torva_ota", "torva_pass", "torva_sink", "torva_trim", "torva_clamp",
+         "torva_core"]
 
 
 def klayout_python():
