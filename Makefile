@@ -7,7 +7,7 @@ export PATH := $(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(SYSTEM_PYTHON))
 INSTALL := $(PYTHON) -m pip install --quiet --disable-pip-version-check
-CONFIGS := signoff/torva.toml signoff/torva_skew.toml signoff/torva_ota.toml signoff/torva_buffer.toml signoff/torva_bias.toml signoff/torva_pass.toml signoff/torva_sink.toml signoff/torva_trim.toml signoff/torva_core.toml signoff/torva_cl.toml
+CONFIGS := signoff/torva.toml signoff/torva_skew.toml signoff/torva_ota.toml signoff/torva_buffer.toml signoff/torva_bias.toml signoff/torva_pass.toml signoff/torva_sink.toml signoff/torva_trim.toml signoff/torva_clamp.toml signoff/torva_core.toml signoff/torva_cl.toml
 BENCHES := powerup iq noload dropout loop loadstep linestep sense_open codes trim model
 
 .PHONY: sim test unit signoff layout model card figures datasheet yield venv sim-packages test-packages datasheet-packages

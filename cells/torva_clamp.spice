@@ -10,11 +10,22 @@ xhold_gate GATE release VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 a
 xinvert_p release unbiased VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinvert_n release unbiased GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* bias detect
-* one bias unit takes 50 na with the bias on and some femtoamperes with it off, against the leakage
-* of a pmos with its gate on VIN. the mos capacitor to VIN carries the node up with a ramping rail
-xcopy unbiased IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xleak unbiased VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bias copy, two fingers as wide as the bias input diode's ten units, so one to one
+xcopy1 unbiased IBIAS GND GND sky130_fd_pr__nfet_01v8 w=2.1 l=16 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xcopy2 unbiased IBIAS GND GND sky130_fd_pr__nfet_01v8 w=2.1 l=16 ad=0.609 as=0.609 pd=4.78 ps=4.78
+
+* pull-up that needs no bias
+* six l=16 pmos in series with their gates on release give 80 to 180 na, so the copy takes over
+* between 80 and 180 na of IBIAS at every corner, far above what an idle bias block leaks. the
+* pull-up turns itself off once released and costs nothing in regulation
+xpull1 unbiased release pull1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull2 pull1 release pull2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull3 pull2 release pull3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull4 pull3 release pull4 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull5 pull4 release pull5 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull6 pull5 release VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* the mos capacitor to VIN carries the node up while VIN is still below the inverter's threshold
 xcouple VIN unbiased VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends torva_clamp
