@@ -25,7 +25,11 @@ xpull4 pull3 release pull4 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=
 xpull5 pull4 release pull5 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpull6 pull5 release VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* the mos capacitor to VIN carries the node up while VIN is still below the inverter's threshold
-xcouple VIN unbiased VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* power-on state
+* the pull-up is off while release follows a slow rail, so an lvt pmos with its gate on VIN leaks
+* the node up ahead of the bias copy's own leakage, some picoamperes at tt and 2 na at ff_hot. the
+* mos capacitor carries the node with a fast rail
+xleak unbiased VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcouple VIN unbiased VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends torva_clamp
