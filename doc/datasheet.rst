@@ -590,6 +590,94 @@ transient. They include 3.8 to 5.5 uV rms from the 10 kOhm source resistance of 
 VREF, and the reference's own noise is not included. The rest is almost all flicker noise of the
 OTA below 1 kHz.
 
+Power-up and bias sequencing
+----------------------------
+
+The macro may see VIN before its bias. A clamp (torva_clamp) holds the pass gate and the OTA
+output at VIN while no bias current flows, so the pass device stays off and the output carries
+only its leakage. The clamp lets go once IBIAS exceeds a threshold of 80 to 181 nA (clamp_release,
+tt, ss_cold and ff_hot, on the extracted clamp), and the biased OTA then pulls its output down from
+VIN at its own slew, which is a soft start. An idle bias block that leaks well below 80 nA keeps
+the macro off. Once released, the clamp stays open until the bias falls to some picoamperes, and
+its switches carry only leakage in regulation. The run column reads as in the electrical
+characteristics, with typical values from the same runs at tt, and "clamp, ROW" is the row of
+``signoff run signoff/torva_clamp.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 8 8 8 6 16
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run
+   * - Clamp release, IBIAS
+     - IBIAS rising at 0.5 nA/us
+     - 80.2
+     - 119.5
+     - 180.5
+     - nA
+     - clamp, clamp_release
+   * - Output before the bias arrives
+     - VIN from 0 in 50 us, IBIAS and VREF 250 us later over 10 us, 0.47 and 1 uF, no load and
+       9 uA, both speeds
+     -
+     -
+     - 2.6
+     - mV
+     - sign-off, bias_late_off
+   * - Highest output
+     - as above
+     -
+     - 1.511
+     - 1.547
+     - V
+     - sign-off, bias_late_peak
+   * - Output error from 1 ms after the bias
+     - as above
+     -
+     - 6.5
+     - 14.7
+     - mV
+     - sign-off, bias_late
+   * - Highest output
+     - as above, fs, 85 C, 1.95 V
+     -
+     -
+     - 1.545
+     - V
+     - skew, bias_late_peak_skew
+   * - Output error from 1 ms after the bias
+     - as above, fs, 85 C, 1.95 V
+     -
+     -
+     - 19.0
+     - mV
+     - skew, bias_late_skew
+   * - Highest output
+     - VIN from 0 in 2 us and in 5 ms, the bias with the rail or 6 ms after it, 0.47 uF, no load,
+       eco, fs, 85 C, 1.95 V included
+     -
+     - 1.512
+     - 1.555
+     - V
+     - sign-off and skew, bias_late_rails_peak
+   * - Output error from 1 ms after rail and bias
+     - as above
+     -
+     - 6.6
+     - 19.7
+     - mV
+     - sign-off and skew, bias_late_rails
+
+With the rail up for 6 ms before the bias, the pass device's leakage lifts the output against the
+divider to 55 mV at ff_hot and 173 mV at fs, 85 C, 1.95 V, with no load and 0.47 uF (the
+unbiased_v figure of the bias_late_rails runs, no row), and the output then starts from there. VREF
+may arrive with the bias or before it.
+
 Trim
 ----
 

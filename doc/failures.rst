@@ -552,3 +552,39 @@ because the floor's 14 uA and the follower's VSG step reached the output faster 
 light-load loop follows. A weak inverter of l = 20 um into 2 pF still switched within 2 us. RANGE
 now passes through a current-starved inverter (torva_cl_range), whose 50 nA move 1 pF over some
 10 us, and the output moves at most 36.5 mV, at tt and no load (cl_range_switch).
+
+Bias clamp: detect node lifted by a copy of the buffer's bias
+-------------------------------------------------------------
+
+The first clamp lifted its detect node with a pfet_01v8_lvt copy (w = 0.42 um, l = 1 um) of the
+follower's current source, against a pull-down of nfet_01v8 (w = 0.42 um, l = 1 um) with its gate
+on GND and a MOS capacitor. Without the bias at ff_hot the source's gate line IBUF sits only 2 mV
+below VIN, and the lvt copy's leakage beat the pull-down, so the clamp let go and the output rose to
+1.95 V (VIN from 0 in 50 us, the bias 250 us later, 0.47 uF, eco, on the schematics). The node is
+now pulled down by a copy of the bias input diode itself, whose current falls by some six decades
+without the bias.
+
+Bias clamp: release set by leakage
+----------------------------------
+
+The second clamp pulled its detect node down with one l = 16 um bias unit (50 nA with the bias
+on) against the leakage of an lvt PMOS with its gate on VIN. It passed every bias_late row on the
+schematics, but the clamp testbench found that it let go at 45 pA of IBIAS at tt and 18 nA at
+ff_hot, and at ss_cold it was already open with no bias at all, so an idle bias block's leakage
+would have released it. The pull-up is now six l = 16 um PMOS in series, about 100 nA, switched
+on by the clamp's own release node, so that it acts only while the clamp holds, against a copy as
+wide as the bias input diode. The clamp lets go between 80 and 181 nA of IBIAS (clamp_release on
+the extracted clamp), and in regulation the pull-up is off and costs nothing.
+
+Bias clamp: latch powered up open with a slow rail
+--------------------------------------------------
+
+Without the lvt leak beside it, the latched pull-up lost the race at power-up when VIN rose
+slowly. With VIN from 0 in 5 ms and the bias 6 ms after the start, at ff_hot and at fs, 85 C,
+1.95 V, the inverter's output followed VIN from the first millivolts while the detect node lagged,
+which switched the pull-up off for good, and the output rose to 1.95 V and was still 0.38 V
+above 1.5 V 1 to 2 ms after the bias came (scratch runs of the bias_late testbench on the extracted layout). A
+50 us rail did not show it, because the MOS capacitor to VIN carried the node. An lvt PMOS with its
+gate on VIN (w = 2 um, l = 5 um) now leaks the node up ahead of the bias copy's own leakage, and
+the rows bias_late_rails and bias_late_rails_peak hold rails of 2 us and 5 ms with the bias with
+the rail or 6 ms after it.

@@ -17,6 +17,14 @@ drives eight NMOS sinks on VOUT, which take 23.1 to 93.2 uA when fully on (sink_
 regulation the sink is off, and its detector draws 0.06 uA in eco and 0.13 uA in fast at tt (the
 datasheet's quiescent current table). It also drains the overshoot of a power-up into no load.
 
+Without the bias current the follower has no pull-up and the OTA no tail, so the pass device
+would turn fully on and the output would follow VIN. The bias clamp (torva_clamp) holds the OTA
+output and the pass gate at VIN through two small PMOS switches until IBIAS flows. Its detect node
+is pulled up by six l = 16 um PMOS in series, switched on by the clamp's own release node, and
+pulled down by a copy as wide as the bias input diode, so the clamp lets go between 80 and 181 nA
+of IBIAS and then turns its pull-up off. The biased OTA pulls its output down from VIN at its own
+slew, which is a soft start. In regulation the switches carry only leakage.
+
 ```
  VIN ──┬──────────────┬──────────────────┬───────────────────┐
        │              │                  │                   │
@@ -27,8 +35,11 @@ datasheet's quiescent current table). It also drains the overshoot of a power-up
   │          ├─────────────────► │              │   └───────────────┘  │
   └──────────┘  └─────▲──────┘   └──────┬───────┘                      │
                       │                 │ IN, IBUF    ┌────────────┐   │
-                      │                 └────────────►│ torva_sink ├───┤
-                      │                               └────────────┘   │
+                      │                 ├────────────►│ torva_sink ├───┤
+                      │                 │ OTA, GATE   └────────────┘   │
+                      │                 │ IBIAS ┌─────────────┐        │
+                      │                 └──────►│ torva_clamp │        │
+                      │                         └─────────────┘        │
                       │ FB     ┌─────────────────────────────┐         │
                       └────────┤ torva_trim  divider, 16 taps├─────────┘
                                │ 4-level TG tree  TRIM[3:0]  │
@@ -44,7 +55,7 @@ datasheet's quiescent current table). It also drains the overshoot of a power-up
 | VOUT | output | 1.5 V | regulated output, 0 to 1.1 mA, 0.47 to 2.2 uF effective to GND off chip (1 uF nominal) |
 | SENSE | input | 1.5 V | top of the divider, joined to VOUT at the load |
 | VREF | input | 1.2 V | platform reference, gate load only |
-| IBIAS | input | 500 nA | bias current sunk into the macro |
+| IBIAS | input | 500 nA | bias current sunk into the macro. The macro stays off until it exceeds 80 to 181 nA |
 | RANGE | input | 0 or 1.5 V | static, high selects fast bias |
 | TRIM[3:0] | input | 0 or 1.5 V | static, code 8 is nominal, one code is about 0.5 % of VOUT |
 
@@ -117,11 +128,16 @@ of every corner and condition is given, from `signoff run signoff/torva.toml` in
 | model_line_agreement | at most 20 % | 9.51 % | ff_hot, eco | met |
 | model_noload_agreement | at most 3 mV | 0.37 mV | ff_hot, fast | met |
 | model_start_agreement | at most 1 | 1.10 | tt, eco | missed, pending |
+| bias_late | at most 22.5 mV | 14.65 mV | ff_hot, eco, no load, 0.47 uF | met |
+| bias_late_peak | at most 1.6 V | 1.547 V | ff_hot, eco, no load, 0.47 uF | met |
+| bias_late_off | at most 0.1 V | 2.6 mV | ff_hot, eco, no load, 0.47 uF | met |
+| bias_late_rails | at most 22.5 mV | 14.63 mV | ff_hot, VIN in 5 ms, the bias 6 ms after | met |
+| bias_late_rails_peak | at most 1.6 V | 1.545 V | ff_hot, VIN in 5 ms, the bias 6 ms after | met |
 
 The power-up testbench starts four times, three times at 1.1 mA and once into 9 uA from the first
 instant, and function_corners is worst on the start into 9 uA.
 
-The last eleven rows are the project's own. trim_step_max, trim_step_min and trim_ratio step all
+The last sixteen rows are the project's own. trim_step_max, trim_step_min and trim_ratio step all
 16 trim codes on the whole regulator and hold each code's output to the divider's nominal ratio,
 which is the ratio that the trim procedure uses. noload_settled holds the settled output at no
 load at every corner, and noload_start the output 0.9 and 1.9 ms after a power-up into no load
@@ -130,7 +146,12 @@ load at every corner, and noload_start the output 0.9 and 1.9 ms after a power-u
 both speeds, 9 uA and 1.1 mA. sense_open holds the output with SENSE left open at 9 uA and
 1.1 mA. The three model rows compare the model with the transistors on the line step, at no load
 and at a power-up into no load (the model section below). model_start_agreement is missed on the
-power-up's peak and stands in signoff/pending with its attempts in the design failures. Everything
+power-up's peak and stands in signoff/pending with its attempts in the design failures. The
+bias_late rows power up with IBIAS and VREF arriving 250 us after VIN (VIN from 0 in 50 us, the
+bias over 10 us), with 0.47 and 1 uF, no load and 9 uA, both speeds: bias_late_off holds the output
+before the bias, bias_late_peak the whole start, and bias_late the output from 1 ms after the bias.
+bias_late_rails and its peak row run VIN from 0 in 2 us and in 5 ms, with the bias arriving with
+the rail or 6 ms after it, in eco with 0.47 uF. Everything
 not built yet or not met is listed in signoff/pending, which CI prints.
 
 The drawn blocks each have a configuration of kind analog with rows on the block alone from its
@@ -148,13 +169,16 @@ straps and every leaf included, and it also checks the LEF abstract.
 | torva_pass | pass_on | at least 1.43 mA | 1.48 mA (ss_cold) | 886 um2 |
 | torva_sink | sink_on | at least 9 uA | 23.1 uA (ss_cold, eco) | 2488 um2 |
 | torva_trim | divider_ratio | at most 0.05 % | 0.0021 % (ff_hot) | 6890 um2 |
-| torva_core | phase_margin_macro | at least 45 deg | 46.7 deg (tt, eco, 1.1 mA, 10 mOhm, 0.47 uF) | 33506 um2 |
+| torva_clamp | clamp_release | 50 to 250 nA | 80.2 to 180.5 nA (ss_cold to ff_hot) | 2412 um2 |
+| torva_core | phase_margin_macro | at least 45 deg | 45.9 deg (tt, eco, 1.1 mA, 10 mOhm, 0.47 uF) | 33506 um2 |
 
 divider_ratio is the worst distance of the feedback ratio at any code from (208 - code) / 250, on
-the divider alone from an ideal 1.5 V source. phase_margin_macro is the loop testbench on the
+the divider alone from an ideal 1.5 V source. clamp_release is the bias current at which the clamp
+lets go of the OTA output and the pass gate, with IBIAS rising at 0.5 nA/us after the rail. phase_margin_macro is the loop testbench on the
 extracted macro at 0.47 and 1 uF, ESR 10 and 300 mOhm, both speeds, 9 uA and 1.1 mA. Its margin is
-2.8 deg below that of phase_margin_capacitor at the same point, whose netlist leaves out the
-top-level wiring (5.4 fF on the OTA output and 8.5 fF on FB) and the couplings between leaves.
+3.6 deg below that of phase_margin_capacitor at the same point, whose netlist leaves out the
+top-level wiring and the couplings between leaves. The clamp abuts the sink, with its OTA switch
+over the sink's input, so its strap to the OTA output is 6 um of met4, and it cost 0.8 deg.
 
 Each configuration simulates the netlist below, as the run's cells.spice and the netlist column of
 its spec/values.csv show it.
@@ -162,11 +186,11 @@ its spec/values.csv show it.
 | Configuration | Netlist simulated | signoff's label |
 |---|---|---|
 | signoff/torva.toml, signoff/torva_skew.toml | every leaf from its own extracted layout, the top level of torva_core from cells/torva.spice | configured |
-| signoff/torva_CELL.toml for the six leaves | the block under test from its extracted layout, with the other blocks that its testbench loads it with from theirs | layout |
+| signoff/torva_CELL.toml for the seven leaves | the block under test from its extracted layout, with the other blocks that its testbench loads it with from theirs | layout |
 | signoff/torva_core.toml | torva_core extracted flat by Magic, straps and every leaf included | layout |
 | signoff/torva_cl.toml | the capless variant: torva_ota and torva_trim from their extracted layouts, the new cells from their schematics with wiring estimates, the top level from cells/torva_cl.spice | schematic |
 
-Four faults are planted as patches in tests/faults/, each applied by signoff to a copy of the
+Five faults are planted as patches in tests/faults/, each applied by signoff to a copy of the
 project. Swapping the OTA inputs at the top level fails function_typical, and leaving out the diode
 strap of one OTA load in the layout script fails LVS of torva_ota. Holding the bias mirror's
 reference-leg range switch on, in the schematic and the layout script, runs the OTA at its fast
@@ -175,7 +199,10 @@ signoff/torva.toml`). Doubling the fast leg of the bias mirror's reference moves
 quiescent current and OTA parameters as well, and raises iq_fast from 23.2 to 37.48 uA (`signoff
 sim` of the iq testbench at tt on a patched copy), which the specification's 40 uA does not catch.
 That miss is listed in signoff/pending, and the bias mirror's own row bias_iota_fast catches the
-same slip. Each patch gives the run behind its figures.
+same slip. Holding the clamp's OTA-output switch off, in the schematic and the layout script,
+leaves the pass-gate switch alone against the follower, and the output reaches 435 mV before the
+bias arrives at ff_hot in eco with 0.47 uF, against 0.1 V of bias_late_off, while bias_late and
+bias_late_peak still pass. Each patch gives the run behind its figures.
 
 The ranges were also crossed outside CI (slow and cold at both supplies, fast and hot at 1.7 V,
 passives against transistors, and the skewed corners), as the crossings document records. At fs,
@@ -184,7 +211,9 @@ current, and at sf and 0 C with low resistors it carries least. Both cases are r
 signoff/torva_skew.toml, which CI runs. In `signoff run signoff/torva_skew.toml` the settled
 output at 9 uA and 1.1 mA is at worst 16.0 mV from 1.5 V (sf, 0 C, 1.7 V, fast), the dropout
 output 1.4840 V, the settled output at no load 18.6 mV and the output after a power-up into no
-load 20.3 mV (both fs, 85 C, 1.95 V, eco, the latter with 0.47 uF).
+load 20.3 mV (both fs, 85 C, 1.95 V, eco, the latter with 0.47 uF). With the bias late the
+output there is at most 1.555 V, and within 19.7 mV of 1.5 V from 1 ms after the bias (VIN from 0
+in 2 us, the bias 6 ms after it, eco, 0.47 uF).
 
 The product datasheet in doc/ gives the electrical characteristics at every corner, with the run
 that made each figure, and the typical curves, which `make datasheet` draws.
@@ -410,7 +439,7 @@ in a fault's copy of the project, which inherits that PATH. A testbench run by h
 |---|---|
 | `make sim` | installs numpy and scipy, draws the layouts, compiles the model, then runs the regulator's testbenches at tt, printing every figure |
 | `make test` | installs numpy, scipy, pytest and matplotlib, runs the unit tests, draws the layouts, compiles the model and runs `signoff run` on every configuration in CONFIGS |
-| `make layout` | writes build/gds/CELL.gds for the OTA, buffer, bias mirror, pass device, output sink, divider and the macro torva_core, and build/gds/torva_core.lef |
+| `make layout` | writes build/gds/CELL.gds for the OTA, buffer, bias mirror, pass device, output sink, divider, bias clamp and the macro torva_core, and build/gds/torva_core.lef |
 | `make model` | compiles model/torva.va into build/model/torva.osdi with OpenVAF |
 | `make card` | characterises the blocks at tt, 27 C, 1.8 V with the card testbench of signoff/yield.toml and writes the typical model card, model/torva_tt.card |
 | `make figures` | redraws the layout pictures of every leaf and of the macro in doc/ |
@@ -430,7 +459,7 @@ testbenches, nor signoff/yield.toml, which only `make yield` runs.
 |---|---|
 | cells/ | one SPICE subcircuit a block, torva.spice, the top level, and torva_cl.spice, the capless variant's top level |
 | benches/ | ngspice testbenches, one a figure group, and one a block, those of the capless variant named cl_* |
-| layout/ | the klayout.db scripts, one a cell, that draw the six leaf cells, the macro and its LEF abstract, and their shared drawing primitives |
+| layout/ | the klayout.db scripts, one a cell, that draw the seven leaf cells, the macro and its LEF abstract, and their shared drawing primitives |
 | model/ | the Verilog-A model of the regulator and its typical card |
 | xschem/ | the macro's symbol, an example testbench and the library file that selects transistors or model |
 | torva/ | the trim procedure, the trim testbench, the loop-gain reader, the model testbench and its parameter extraction, the trim yield sweep and the datasheet script |
