@@ -15,9 +15,9 @@ xcopy1 unbiased IBIAS GND GND sky130_fd_pr__nfet_01v8 w=2.1 l=16 ad=0.609 as=0.6
 xcopy2 unbiased IBIAS GND GND sky130_fd_pr__nfet_01v8 w=2.1 l=16 ad=0.609 as=0.609 pd=4.78 ps=4.78
 
 * pull-up that needs no bias
-* six l=16 pmos in series with their gates on release give 80 to 180 na, so the copy takes over
-* between 80 and 180 na of IBIAS at every corner, far above what an idle bias block leaks. the
-* pull-up turns itself off once released and costs nothing in regulation
+* six l=16 pmos in series with their gates on release give some 100 na, so the copy takes over
+* between 79 and 186 na of IBIAS at tt, ss_cold and ff_hot. the pull-up turns itself off once
+* released and costs nothing in regulation
 xpull1 unbiased release pull1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpull2 pull1 release pull2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpull3 pull2 release pull3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -25,11 +25,16 @@ xpull4 pull3 release pull4 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=
 xpull5 pull4 release pull5 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpull6 pull5 release VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* power-on state
-* the pull-up is off while release follows a slow rail, so an lvt pmos with its gate on VIN leaks
-* the node up ahead of the bias copy's own leakage, some picoamperes at tt and 2 na at ff_hot. the
-* mos capacitor carries the node with a fast rail
-xleak unbiased VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcouple VIN unbiased VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* power-on state and bias loss
+* the pull-up is off while release follows a slow rail and once released, so five lvt pmos with
+* their gates on VIN leak the node up ahead of the bias copy's own leakage. they also bring the
+* clamp back within some 100 us when the bias drops out at ff_hot, at the cost of their leakage in
+* regulation. the mos capacitor carries the node with a fast rail
+xleak1 unbiased VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xleak2 unbiased VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xleak3 unbiased VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xleak4 unbiased VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xleak5 unbiased VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcouple VIN unbiased VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends torva_clamp

@@ -10,13 +10,13 @@ def draw(layout):
     # GATE two tracks above it, so that the macro's met3 pads on the two keep their spacing. The
     # switch row sits 1 um in from the others to keep the long rows inside the macro's right edge
     switches = [("VIN", "release", "GATE", None), ("VIN", "unbiased", "release", None), ("VIN", "release", "OTA", None)]
-    couple = [("VIN", "unbiased", "VIN", None), ("VIN", "VIN", "unbiased", "s")]
+    couple = [("VIN", "unbiased", "VIN", None)] + [("VIN", "VIN", "unbiased", "s")] * 5
 
     # pull-up chain, three l=16 units a row
     pull = [("VIN", "release", "pull5", None), ("pull5", "release", "pull4", None),
             ("pull4", "release", "pull3", None), ("pull3", "release", "pull2", None),
             ("pull2", "release", "pull1", None), ("pull1", "release", "unbiased", None)]
-    rows = [(switches, 0.42, 0.5, False), (couple, 2, 5, True), (pull[:3], 0.42, 16, False), (pull[3:], 0.42, 16, False)]
+    rows = [(switches, 0.42, 0.5, False), (couple, 2, 2, True), (pull[:3], 0.42, 16, False), (pull[3:], 0.42, 16, False)]
     top = stack(sheet, 0, 0, rows, "p", "VIN", shifts=[-1, 0, 0, 0])
 
     # inverter pull-down and the bias copy
