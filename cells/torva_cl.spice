@@ -19,8 +19,9 @@ xbias VIN GND IBIAS range_slow iota ibuf torva_cl_bias
 xota VIN GND fb VREF OTA iota torva_ota
 xbuffer VIN GND FOLLOW gate ibuf torva_cl_buffer
 xpass VIN gate VOUT iota leak torva_cl_pass
-xbleed GND VOUT IBIAS range_slow leak torva_cl_bleed
+xbleed VIN GND VOUT IBIAS range_slow leak torva_cl_bleed
 xdecap GND VOUT OTA torva_cl_decap
+xclamp VIN GND IBIAS OTA gate torva_clamp
 
 * slew boost onto the pass gate, idle below some 25 mv above VREF
 xboost VIN GND fb VREF gate IBIAS torva_cl_boost

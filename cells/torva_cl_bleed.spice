@@ -1,4 +1,13 @@
-.subckt torva_cl_bleed GND VOUT IBIAS RANGE LEAK
+.subckt torva_cl_bleed VIN GND VOUT IBIAS RANGE LEAK
+
+* output held at gnd until the bias arrives
+* the bias clamp lifts the ota output with VIN, and cc carries that charge onto the output, some
+* 0.5 v into c_d that the divider drains only over a few hundred microseconds. the detect is the
+* clamp's own, a bias unit against the leakage of an lvt pmos
+xdischarge VOUT unbiased GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcopy unbiased IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xleak unbiased VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcouple VIN unbiased VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * leakage mirror, one diode to 100 outputs
 * the replica finger leaks more than a pass finger at vsg 0, because its drain sees nearly all of
