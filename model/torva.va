@@ -83,9 +83,14 @@ parameter real iq_eco = 4u from [0:inf);
 parameter real iq_fast = 20u from [0:inf);
 parameter real rbias = 1M from (0:inf);
 
+// bias clamp
+parameter real ibias_nominal = 0.5u from (0:inf);
+parameter real hold_width = 0.05 from (0:inf);
+parameter real rhold = 10k from (0:inf);
+
 real fast, code, ratio, vd, u, drive, target, vsg, vsd, forward, reverse, ut;
 real gm, imax, gout_vin, gout_gnd, cout, tmirror, vos, ubal, vtop, swing_top, swing_bottom;
-real shift, follow, uref, gf, ipull, vdrop, isink, utrip, wtrip, iq;
+real shift, follow, uref, gf, ipull, vdrop, isink, utrip, wtrip, iq, biased;
 
 analog function real level;
   input v, threshold, sharp;
@@ -140,6 +145,9 @@ analog begin
   utrip = blend(utrip_eco, utrip_fast, fast);
   wtrip = blend(wtrip_eco, wtrip_fast, fast);
   iq = blend(iq_eco, iq_fast, fast);
+
+  // 1 once the current into IBIAS passes half its nominal, 0 without it
+  biased = level(V(IBIAS, GND) / (rbias * ibias_nominal), 0.5, hold_width);
 
   // divider on sense, and the resistor that joins sense to vout inside the macro
   I(SENSE, GND) <+ V(SENSE, GND) / rdivider;
@@ -196,6 +204,11 @@ analog begin
 
   // output sink: on once the ota output rises within utrip of vin, off with the output at gnd
   I(VOUT, GND) <+ isink / (1 + limexp((u - utrip) / wtrip)) * tanh(V(VOUT, GND) / vsink);
+
+  // bias clamp: the ota output and the gate held at vin until the bias arrives, as the
+  // transistors' switches do, so the biased ota then pulls its output down from vin
+  I(VIN, ota) <+ (1 - biased) * V(VIN, ota) / rhold;
+  I(VIN, gate) <+ (1 - biased) * V(VIN, gate) / rhold;
 
   // quiescent current of bias, ota and follower, and the bias pin
   I(VIN, GND) <+ iq;
