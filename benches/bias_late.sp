@@ -1,14 +1,15 @@
 torva power-up with the bias late: IBIAS and VREF arrive 250 us after VIN, no load or 9 uA
 
-.param fast=0 code=8 esr=0.1 iload=0 rail=50u bias_start=300u
+.param fast=0 code=8 esr=0.1 iload=0 rail=50u bias_start=300u bias_ramp=10u
 .include cells/torva.spice
 .include benches/fixture_board.spice
 
 vsupply supply 0 pwl(0 0 {rail} {vdd})
 xdut vin 0 vout vref ibias range trim0 trim1 trim2 trim3 torva
 
-* the platform's bias block settles after the rail, and its current and reference rise over 10 us
-ibias supply ibias pwl(0 0 {bias_start} 0 {bias_start + 10u} {ibias})
+* the platform's bias block settles after the rail. its reference rises over 10 us and its current
+* over bias_ramp
+ibias supply ibias pwl(0 0 {bias_start} 0 {bias_start + bias_ramp} {ibias})
 vreference reference 0 pwl(0 0 {bias_start} 0 {bias_start + 10u} {vref})
 rreference reference vref 10k
 
@@ -17,14 +18,15 @@ bload vout 0 i = {iload} * tanh(max(v(vout), 0) / 0.05)
 
 * the bias start and the rail's ramp as nodes, for the windows below
 vmark mark 0 {bias_start}
+vramp ramp_mark 0 {bias_ramp}
 vrail rail_mark 0 {rail}
 
 .control
 set num_threads=1
-save v(vout) v(mark) v(rail_mark)
+save v(vout) v(mark) v(rail_mark) v(ramp_mark)
 op
 let bias_at = v(mark)
-let ready = max(bias_at + 10u, v(rail_mark))
+let ready = max(bias_at + max(v(ramp_mark), 10u), v(rail_mark))
 let stop = ready + 1.2m
 let from = ready + 1m
 set bias_time = $&bias_at

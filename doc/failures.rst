@@ -588,3 +588,26 @@ above 1.5 V 1 to 2 ms after the bias came (scratch runs of the bias_late testben
 gate on VIN (w = 2 um, l = 5 um) now leaks the node up ahead of the bias copy's own leakage, and
 the rows bias_late_rails and bias_late_rails_peak hold rails of 2 us and 5 ms with the bias with
 the rail or 6 ms after it.
+
+Bias clamp: hard start with a slowly rising bias
+------------------------------------------------
+
+With IBIAS rising over 1 ms (VREF over 10 us), the clamp lets go at 36 % of the nominal bias at
+ff_hot. The OTA output then falls within some 0.35 us, the pass device turns fully on and draws
+60 to 100 mA into the capacitor, and the follower's pull-up, still at a third of its current, lifts
+the gate back too slowly. The output peaked at 1.608 V at ff_hot and 1.654 V at fs, 85 C, 1.95 V
+against 1.6 V (bias_late_slow_peak and its skew row). A pull-up chain of half the length released
+later and gave 1.561 and 1.597 V (scratch runs with the clamp's schematic), but it let go only at
+some 70 % of the nominal bias at ff_hot, so a bias near the low end of its tolerance would have been
+held off, and it was not kept. Both rows stand in signoff/pending. A soft start of the reference
+inside the macro would bound the output's slope instead.
+
+Bias clamp: no return after the bias dropped out
+------------------------------------------------
+
+Once released, the latched pull-up is off, and only one lvt PMOS (w = 2 um, l = 5 um) lifted the
+detect node. With the bias dropping out for 3 ms while VIN stayed up, the clamp held again only
+after some 0.55 ms at ff_hot, when the output had already reached 1.95 V, and a brown-out to 1.0 V
+that reset the bias left the output at 1.886 V (scratch runs of the design review). Five lvt PMOS of
+w = 2 um, l = 2 um now leak the node up, with a smaller MOS capacitor, and bias_drop_peak reads
+1.534 V at ff_hot and 1.551 V at fs, 85 C, 1.95 V.
