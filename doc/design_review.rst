@@ -743,3 +743,99 @@ schematics of the new cells and the extracted layouts of torva_ota and torva_tri
 The reviewer found no problem with the static pins driven from VOUT at power-up (1.591 V in eco
 and 1.536 V in fast at tt). A stimulus that forced FB high charged VOUT through the divider and
 was not taken as a finding.
+
+The bias clamp
+--------------
+
+The plan's section on holding both macros off until their bias arrives was reviewed with the
+specification before design work (findings 59 to 69 of that review, of which the rows below are
+those on the bias). The clamp as built was then given to a reviewer with no part in it, with the
+specification, that section and those findings. The reviewer ran the bias_late, iq and clamp
+testbenches and some forty scratch decks of its own on the extracted leaves (bias drop-outs and
+brown-outs, slow bias ramps, an idle bias block's leakage, VREF before and after IBIAS, the clamp
+testbench at the crossings and 12 mismatch seeds), and did not run noise, the load and line steps
+with the clamp, fast mode or 1 uF in the drop-out cases, or mismatch on the whole macro. Its
+findings are R1 to R5. The last column gives ``signoff sim`` of the bias_late and bias_drop
+testbenches of signoff/torva.toml and signoff/torva_skew.toml and ``signoff run
+signoff/torva_clamp.toml`` and ``signoff/torva_core.toml`` on the design as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, with today's figure
+   * - (59) With IBIAS arriving 250 us after VIN (VIN from 0 in 50 us, 9 uA, 1 uF) the follower
+       has no pull-up and the OTA no tail, the pass device is fully on and VOUT follows VIN, to
+       1.800 V at tt and 1.950 V at ff_hot, still 1.768 and 1.913 V 850 us after the bias came.
+     - serious
+     - torva_clamp holds the OTA output and the pass gate at VIN through two PMOS switches until
+       IBIAS flows, and the biased OTA then pulls its output down.
+     - bias_late_off: 2.6 mV before the bias, bias_late_peak: 1.543 V, bias_late: 14.6 mV from
+       1 ms after the bias (ff_hot, eco, 0.47 uF). At fs, 85 C, 1.95 V: 8.5 mV, 1.550 V and
+       19.3 mV.
+   * - (63) A clamp on the pass gate alone fights the follower, whose input sits low without
+       the bias, and at release the follower drops the gate in nanoseconds.
+     - serious
+     - One detect node drives both switches. The planted fault
+       tests/faults/clamp_ota_switch_off.patch holds the OTA-output switch off.
+     - bias_late_off: with the fault the output reaches 435 mV before the bias at ff_hot (eco,
+       0.47 uF) against 0.1 V, and the faults check of signoff/torva.toml passes.
+   * - (67) The clamp changes a drawn cell, so LVS fails and the extracted macro has no clamp
+       unless the changed cell and torva_core are drawn again.
+     - serious
+     - The clamp is a new drawn leaf, torva_clamp, placed in torva_core on top of the sink with
+       its OTA switch over the sink's input. The macro keeps its outline.
+     - signoff/torva_clamp.toml and signoff/torva_core.toml: DRC and LVS clean, SIGNOFF PASS.
+       phase_margin_macro 45.9 deg (was 46.7 deg).
+   * - (69) A pull-down with its gate on VIN carries microamperes and would never release.
+     - minor
+     - The detect node is pulled up by six l = 16 um PMOS in series, on only while the clamp
+       holds (some 100 nA), and pulled down by a copy as wide as the bias input diode, so the
+       release follows a ratio of strong-inversion currents.
+     - clamp_release: 79.0 to 186.0 nA at ss_cold, tt and ff_hot (limits 50 and 250 nA).
+       iq_eco_stretch 5.98 uA at tt.
+   * - (own) With VIN from 0 in 5 ms and the bias 6 ms after the start, the latch powered up
+       open at ff_hot and fs, 85 C, 1.95 V, and the output went to VIN.
+     - serious
+     - lvt PMOS with their gates on VIN leak the node up while the latch is off. The design
+       failures give the case.
+     - bias_late_rails_peak: 1.546 V at ff_hot and 1.555 V at fs, 85 C, 1.95 V. bias_late_rails:
+       14.6 and 19.7 mV.
+   * - (R1) Once released, the clamp did not hold again when the bias dropped out with VIN up:
+       1.950 V at ff_hot, and 1.886 V after a brown-out to 1.0 V that reset the bias.
+     - serious
+     - Five lvt PMOS (w = 2 um, l = 2 um) leak the detect node up, which returns the clamp
+       within some 100 us at ff_hot. The reviewer's always-on pull-up of 5 to 10 nA would need
+       some 100 l = 16 um units and was not built.
+     - bias_drop_peak: 1.534 V at ff_hot and 1.551 V at fs, 85 C, 1.95 V. bias_drop: 14.6 mV
+       from 1 ms after the bias returns.
+   * - (R2) The release is a hard start. With IBIAS rising over 1 ms the clamp lets go at a
+       third of the bias, the pass device draws 60 to 100 mA, and the output peaked at 1.611 V
+       at ff_hot and 1.669 V at fs, 85 C, 1.95 V.
+     - serious
+     - Not fixed. A later release was tried and rejected (design failures). A soft start of the
+       reference inside the macro is the fix that remains.
+     - bias_late_slow_peak: 1.608 V at ff_hot, 1.654 V at fs, 85 C, 1.95 V, against 1.6 V, both
+       in signoff/pending.
+   * - (R3) An idle bias block's leakage of some nanoamperes decides the state at power-up with a
+       slow rail: 1.4 nA at tt left the clamp open, and the output reached 107 mV before the
+       bias.
+     - minor
+     - Not fixed. With a slow rail the threshold at power-up is the leakage of the five lvt
+       PMOS, not the release current. With the clamp open and VREF early the weakly biased loop
+       still regulates (1.539 V at tt, 1.560 V at ff_hot in the reviewer's runs).
+     - The reviewer's scratch runs only.
+   * - (R4) With the rail up for 6 ms before the bias, the output reaches 173 mV at fs, 85 C,
+       1.95 V and 55 mV at ff_hot, from the pass device's own leakage, and no row judges it.
+     - minor
+     - None in the design. The datasheet gives the figures.
+     - The unbiased_v figure of the bias_late_rails runs, no row.
+   * - (R5) The netlist's release range of 80 to 180 nA did not hold at the crossings: 68.0 nA
+       at ss, 85 C, 1.7 V and 212.0 nA at ff, 0 C, 1.95 V.
+     - minor
+     - The comment now gives the figures of the three corners only. Both are inside the row's
+       50 to 250 nA.
+     - clamp_release at tt, ss_cold and ff_hot.
