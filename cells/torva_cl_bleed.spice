@@ -2,8 +2,8 @@
 
 * output held at gnd until the bias arrives
 * the bias clamp lifts the ota output with VIN, and cc carries that charge onto the output, some
-* 0.5 v into c_d that the divider drains only over a few hundred microseconds. the detect is the
-* clamp's own, a bias unit against the leakage of an lvt pmos
+* 0.5 v into c_d that the divider drains only over a few hundred microseconds. a bias unit against
+* the leakage of an lvt pmos lets the output go ahead of the clamp's release
 xdischarge VOUT unbiased GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcopy unbiased IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xleak unbiased VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
