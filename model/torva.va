@@ -83,8 +83,9 @@ parameter real iq_eco = 4u from [0:inf);
 parameter real iq_fast = 20u from [0:inf);
 parameter real rbias = 1M from (0:inf);
 
-// bias clamp
+// bias clamp, its release and width as shares of the nominal bias current
 parameter real ibias_nominal = 0.5u from (0:inf);
+parameter real release_share = 0.5 from (0:1);
 parameter real hold_width = 0.05 from (0:inf);
 parameter real rhold = 10k from (0:inf);
 
@@ -146,8 +147,8 @@ analog begin
   wtrip = blend(wtrip_eco, wtrip_fast, fast);
   iq = blend(iq_eco, iq_fast, fast);
 
-  // 1 once the current into IBIAS passes half its nominal, 0 without it
-  biased = level(V(IBIAS, GND) / (rbias * ibias_nominal), 0.5, hold_width);
+  // 1 once the current into IBIAS passes its release share, 0 without it
+  biased = level(V(IBIAS, GND) / (rbias * ibias_nominal), release_share, hold_width);
 
   // divider on sense, and the resistor that joins sense to vout inside the macro
   I(SENSE, GND) <+ V(SENSE, GND) / rdivider;
