@@ -25,7 +25,7 @@ PARTS_PER_CORNER = 1000
 SEED = 20171
 CHUNK = 50
 
-DRAWN = ("torva_ota", "torva_buffer", "torva_bias", "torva_pass", "torva_sink", "torva_trim")
+DRAWN = ("torva_ota", "torva_buffer", "torva_bias", "torva_pass", "torva_sink", "torva_clamp", "torva_trim")
 
 # signoff's netlist of a run holds only the cells that its bench instantiates
 SPREAD_CELLS = {"ota": ("torva_ota", "torva_buffer", "torva_bias", "torva_pass"), "divider": ("torva_trim",)}

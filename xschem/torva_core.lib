@@ -6,6 +6,7 @@
 .include ../cells/torva_buffer.spice
 .include ../cells/torva_pass.spice
 .include ../cells/torva_sink.spice
+.include ../cells/torva_clamp.spice
 .include ../cells/torva_trim.spice
 .include ../cells/torva.spice
 .endl transistors
