@@ -188,7 +188,7 @@ its spec/values.csv show it.
 | signoff/torva.toml, signoff/torva_skew.toml | every leaf from its own extracted layout, the top level of torva_core from cells/torva.spice | configured |
 | signoff/torva_CELL.toml for the seven leaves | the block under test from its extracted layout, with the other blocks that its testbench loads it with from theirs | layout |
 | signoff/torva_core.toml | torva_core extracted flat by Magic, straps and every leaf included | layout |
-| signoff/torva_cl.toml | the capless variant: torva_ota and torva_trim from their extracted layouts, the new cells from their schematics with wiring estimates, the top level from cells/torva_cl.spice | schematic |
+| signoff/torva_cl.toml | the capless variant: torva_ota, torva_clamp and torva_trim from their extracted layouts, the new cells from their schematics with wiring estimates, the top level from cells/torva_cl.spice | schematic |
 
 Five faults are planted as patches in tests/faults/, each applied by signoff to a copy of the
 project. Swapping the OTA inputs at the top level fails function_typical, and leaving out the diode
@@ -256,6 +256,7 @@ nmodel VIN GND VOUT SENSE VREF IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3 torva_model
 | pass device | EKV drain current with source and bulk on VIN (subthreshold, saturation and triode), times 1 + lambda abs(vsd) | ispec, vth, slope, lambda |
 | sink | isink / (1 + exp((u - utrip) / wtrip)) from VOUT to GND, in the OTA output's distance u below VIN, times tanh(VOUT / vsink) | isink, utrip, wtrip, vsink |
 | divider | FB = SENSE (208 - code) / 250 (1 + ratio_error), SENSE / rdivider of load, and rsense from VOUT to SENSE | rdivider, rsense, ratio_error |
+| bias clamp | the OTA output and the gate pulled to VIN through rhold while the current into IBIAS is below release_share of ibias_nominal, blended over hold_width by a logistic function | ibias_nominal, release_share, hold_width, rhold |
 | supply | a constant VIN current a speed, which with the OTA's output branch (0.5 imax at balance) and the follower's pull-up (ipull), both drawn from VIN above, gives the blocks' own supply current, and the IBIAS pin as a resistor | iq, rbias |
 
 Every parameter comes from block simulations that the model testbench (torva/modelbench.py, the
@@ -290,6 +291,14 @@ tt, ss_cold and ff_hot, both speeds, and of the model_noload bench of signoff/to
 85 C, 1.95 V with high resistors (1.70 mV and 1.20 there, both in eco), each on the model and on the
 extracted blocks. On the line step the transistors' output follows VIN only through the OTA's output
 conductance to GND, which the model now has, and the move is the static line regulation.
+
+With the bias late, the model holds its pass device off as the transistors' clamp does, and
+releases at half the nominal bias, where the transistors release at 79 to 186 nA. In the start of
+bias_late at tt with 1 uF, no load and eco, the model peaks at 1.5051 V, sits at 8.2 uV before the
+bias and ends 5.08 mV from 1.5 V, against 1.5051 V, 6.8 uV and 5.14 mV on the transistors
+(`signoff sim` of the model_bias_late bench of signoff/torva.toml, on the typical card, and of the
+bias_late bench on the extracted blocks). The model draws its quiescent current with the bias
+absent too, and its OTA and sink are not scaled by the bias current.
 
 At no load the model's gate settles below VIN by the pull-up's drop, as the transistors' does: at
 ff_hot in eco 22.6 mV, with the OTA output 219 mV below VIN, against 17 and 224 mV on the
@@ -339,6 +348,14 @@ ends the overshoot of a load's release and of a power-up sooner. RANGE passes th
 current-starved inverter into 1 pF, so the bias and the floor change over some 10 us and the loop
 follows them.
 
+torva_cl reuses torva_core's bias clamp (torva_clamp), which holds the OTA output and the pass
+gate at VIN until IBIAS flows. As the clamp lifts the OTA output with VIN, Cc would carry some
+0.2 to 0.5 V onto the output, so the leakage bleed also holds VOUT at GND while the bias is absent,
+through an NMOS whose detect (one bias unit against the leakage of an lvt PMOS) lets go at a few
+nanoamperes of IBIAS, ahead of the clamp. While VIN is still below some 0.4 V no device can
+switch, and at 85 C the pass array's leakage carries the output up with VIN, so cl_bias_late_off
+is judged from the end of the rail's ramp.
+
 ```
  VIN ──┬───────────────┬────────────────┬──────────────────┬──────────────────────┐
        │               │                │                  │                      │
@@ -368,7 +385,7 @@ follows them.
 | VOUT | output | 1.5 V | regulated output, 0 to 1.1 mA, 0 to 100 pF of the load's own capacitance, no capacitor off chip |
 | SENSE | input | 1.5 V | top of the divider, joined to VOUT at the load |
 | VREF | input | 1.2 V | platform reference, gate load only |
-| IBIAS | input | 500 nA | bias current sunk into the macro, present before VIN rises |
+| IBIAS | input | 500 nA | bias current sunk into the macro. The macro stays off until it exceeds 79 to 186 nA |
 | RANGE | input | 0 or 1.5 V | static, high selects fast bias, taking effect over some 10 us |
 | TRIM[3:0] | input | 0 or 1.5 V | static, code 8 is nominal, one code is about 0.5 % of VOUT |
 
@@ -376,14 +393,14 @@ cells/torva_cl.spice holds torva_cl_core and torva_cl, which joins SENSE to VOUT
 testbenches. torva_cl_core instantiates torva_cl_open, whose OTA output and follower input are two
 pins, so that the loop testbench can open the Miller capacitor's own loop there. The new blocks
 are torva_cl_range, torva_cl_bias, torva_cl_buffer, torva_cl_pass, torva_cl_bleed, torva_cl_decap
-and torva_cl_boost, one file each in cells/. None of the variant is drawn yet.
+and torva_cl_boost, one file each in cells/. None of the new cells is drawn yet.
 
 signoff/torva_cl.toml (kind models, the project's own rows, none of them locked) runs the
 variant's testbenches, benches/cl_*.sp with benches/fixture_cl.spice, at tt, ss_cold, ff_hot and
-fs, 85 C, 1.95 V with high resistors and capacitors. torva_ota and torva_trim are simulated from
-their extracted layouts and the new cells from their schematics with wiring estimates. The
+fs, 85 C, 1.95 V with high resistors and capacitors. torva_ota, torva_clamp and torva_trim are
+simulated from their extracted layouts and the new cells from their schematics with wiring estimates. The
 figures below come from `signoff run signoff/torva_cl.toml` and are schematic figures. Its rows
-took 340 s on 8 cores in the fresh-clone `.ci/run` of the Running section. 13 of its 17 rows are
+took 340 s on 8 cores in the fresh-clone `.ci/run` of the Running section. 16 of its 20 rows are
 met, and the 4 missed rows stand in signoff/pending with their figures, so the configuration ends
 SIGNOFF OPEN.
 
@@ -391,6 +408,9 @@ SIGNOFF OPEN.
 |---|---|---|---|---|---|
 | cl_function | power-up (VIN from 0 in 50 us) into no load, 9 uA and 1.1 mA, 0 and 100 pF, both speeds; output at 0.9 and 1.9 ms | at most 22.5 mV | 16.57 mV (6.93 mV at tt) | ss_cold, fast | met |
 | cl_peak | the same starts, to 1.7 and to 1.95 V | at most 1.6 V | 1.596 V | tt, eco, 1.95 V, no load | met |
+| cl_bias_late | IBIAS and VREF 250 us after VIN (VIN from 0 in 50 us, the bias over 10 us), no load and 9 uA, 0 and 100 pF, both speeds; output from 1 ms after the bias | at most 22.5 mV | 14.33 mV | ff_hot, eco | met |
+| cl_bias_late_peak | the same starts | at most 1.6 V | 1.5525 V | ff_hot | met |
+| cl_bias_late_off | the same starts, from the end of the rail's ramp to the bias | at most 0.1 V | 7.9 mV | fs, 85 C, 1.95 V | met |
 | cl_noload | settled, no load | at most 22.5 mV | 14.33 mV | ff_hot, eco | met |
 | cl_iq_eco | no load, tt, from a transient | at most 10 uA | 9.25 uA | tt | met |
 | cl_iq_fast | no load, tt, from a transient | at most 40 uA | 31.31 uA | tt | met |
