@@ -733,8 +733,8 @@ schematics of the new cells and the extracted layouts of torva_ota and torva_tri
      - cl_boost: runs at every corner.
    * - (55) With IBIAS arriving 200 us after the rail, VOUT sat near 1.72 V until the bias came.
      - minor
-     - None in the design: the bias current must be present when VIN rises, as for torva_core.
-     - The reviewer's scratch power-up only.
+     - Answered later by the bias clamp (finding 61 in the section on the bias clamp below).
+     - cl_bias_late_off: 7.9 mV before the bias at worst (fs_85c_1v95).
    * - (56) cl_function at ss_cold in fast was 22.38 mV against 22.5 mV, mostly load regulation.
      - minor
      - None needed beyond the wider follower and the 72 fingers.
@@ -776,6 +776,14 @@ signoff/torva_clamp.toml`` and ``signoff/torva_core.toml`` on the design as it s
      - bias_late_off: 2.6 mV before the bias, bias_late_peak: 1.543 V, bias_late: 14.6 mV from
        1 ms after the bias (ff_hot, eco, 0.47 uF). At fs, 85 C, 1.95 V: 8.5 mV, 1.550 V and
        19.3 mV.
+   * - (61) torva_cl regulates without the bias from its tail replica, but with VREF present and
+       the bias late its power-up into no load peaked at 1.725 V at tt.
+     - serious
+     - torva_cl reuses torva_clamp on its OTA output and pass gate. The clamp alone left 0.51 V
+       on the output at tt, because Cc carries the OTA output's rise onto C_D, so torva_cl_bleed
+       also holds VOUT at GND until the bias flows (design failures).
+     - cl_bias_late_off: 7.9 mV at fs_85c_1v95, cl_bias_late_peak: 1.5525 V at ff_hot,
+       cl_bias_late: 14.3 mV at ff_hot, on the schematics of the new cells.
    * - (63) A clamp on the pass gate alone fights the follower, whose input sits low without
        the bias, and at release the follower drops the gate in nanoseconds.
      - serious

@@ -611,3 +611,17 @@ after some 0.55 ms at ff_hot, when the output had already reached 1.95 V, and a 
 that reset the bias left the output at 1.886 V (scratch runs of the design review). Five lvt PMOS of
 w = 2 um, l = 2 um now leak the node up, with a smaller MOS capacitor, and bias_drop_peak reads
 1.534 V at ff_hot and 1.551 V at fs, 85 C, 1.95 V.
+
+Capless variant: output lifted through Cc while the bias is absent
+------------------------------------------------------------------
+
+With torva_clamp alone in torva_cl, the output sat at 0.506 V before the bias at tt and 0.542 V
+at ff_hot (eco, no load, no load capacitance). As the clamp lifts the OTA output with VIN, Cc
+carries some 0.2 V onto C_D, and below 0.7 V of VIN the clamp cannot switch, so the follower keeps
+the gate some 0.2 V below VIN and the pass device conducts. A discharge NMOS of lvt, w = 10 um,
+on the clamp's detect left 0.198 V at tt, because the node lagged VIN and the device was weak at
+low VIN. One of w = 20 um with a MIM coupling capacitor gave 58 mV at tt but 0.315 V at ff_hot and
+0.415 V at fs, 85 C, 1.95 V, from the pass array's leakage while VIN is below some 0.4 V, which no
+device can hold. torva_cl_bleed now holds VOUT at GND through an nfet_01v8 of w = 4 um with its own
+detect, and cl_bias_late_off is judged from the end of the rail's ramp (scratch runs of the
+cl_bias_late testbench on the schematics).
