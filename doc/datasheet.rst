@@ -595,13 +595,15 @@ Power-up and bias sequencing
 
 The macro may see VIN before its bias. A clamp (torva_clamp) holds the pass gate and the OTA
 output at VIN while no bias current flows, so the pass device stays off and the output carries
-only its leakage. The clamp lets go once IBIAS exceeds a threshold of 80 to 181 nA (clamp_release,
+only its leakage. The clamp lets go once IBIAS exceeds a threshold of 79 to 186 nA (clamp_release,
 tt, ss_cold and ff_hot, on the extracted clamp), and the biased OTA then pulls its output down from
-VIN at its own slew, which is a soft start. An idle bias block that leaks well below 80 nA keeps
-the macro off. Once released, the clamp stays open until the bias falls to some picoamperes, and
-its switches carry only leakage in regulation. The run column reads as in the electrical
-characteristics, with typical values from the same runs at tt, and "clamp, ROW" is the row of
-``signoff run signoff/torva_clamp.toml``.
+VIN at its own slew. If the bias drops out while VIN stays up, the clamp holds again within some
+100 us at ff_hot, and its switches carry only leakage in regulation. The bias must reach its
+nominal current within some 10 us of its start: with IBIAS rising over 1 ms the clamp lets go at a
+third of the bias, the pass device turns fully on, and the output overshoots beyond 1.6 V at ff_hot
+and at fs, 85 C, 1.95 V (bias_late_slow_peak below, pending). The run column reads as in the
+electrical characteristics, with typical values from the same runs at tt, and "clamp, ROW" is the
+row of ``signoff run signoff/torva_clamp.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -616,9 +618,9 @@ characteristics, with typical values from the same runs at tt, and "clamp, ROW" 
      - Run
    * - Clamp release, IBIAS
      - IBIAS rising at 0.5 nA/us
-     - 80.2
-     - 119.5
-     - 180.5
+     - 79.0
+     - 118.5
+     - 186.0
      - nA
      - clamp, clamp_release
    * - Output before the bias arrives
@@ -632,29 +634,29 @@ characteristics, with typical values from the same runs at tt, and "clamp, ROW" 
    * - Highest output
      - as above
      -
-     - 1.511
-     - 1.547
+     - 1.512
+     - 1.543
      - V
      - sign-off, bias_late_peak
    * - Output error from 1 ms after the bias
      - as above
      -
-     - 6.5
-     - 14.7
+     - 6.6
+     - 14.6
      - mV
      - sign-off, bias_late
    * - Highest output
      - as above, fs, 85 C, 1.95 V
      -
      -
-     - 1.545
+     - 1.550
      - V
      - skew, bias_late_peak_skew
    * - Output error from 1 ms after the bias
      - as above, fs, 85 C, 1.95 V
      -
      -
-     - 19.0
+     - 19.3
      - mV
      - skew, bias_late_skew
    * - Highest output
@@ -672,6 +674,28 @@ characteristics, with typical values from the same runs at tt, and "clamp, ROW" 
      - 19.7
      - mV
      - sign-off and skew, bias_late_rails
+   * - Highest output
+     - IBIAS rising over 1 ms, VREF over 10 us, 0.47 uF, no load, eco, fs, 85 C, 1.95 V included
+     -
+     - 1.554
+     - 1.654
+     - V
+     - sign-off and skew, bias_late_slow_peak (pending)
+   * - Highest output
+     - IBIAS and VREF out for 3 ms with VIN up, and with VIN sagging 0.95 V for 100 us as they
+       leave, 0.47 uF, no load, both speeds, fs, 85 C, 1.95 V included
+     -
+     - 1.513
+     - 1.551
+     - V
+     - sign-off and skew, bias_drop_peak
+   * - Output error from 1 ms after the bias returns
+     - as above, fs excluded
+     -
+     - 6.5
+     - 14.6
+     - mV
+     - sign-off, bias_drop
 
 With the rail up for 6 ms before the bias, the pass device's leakage lifts the output against the
 divider to 55 mV at ff_hot and 173 mV at fs, 85 C, 1.95 V, with no load and 0.47 uF (the

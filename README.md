@@ -21,8 +21,9 @@ Without the bias current the follower has no pull-up and the OTA no tail, so the
 would turn fully on and the output would follow VIN. The bias clamp (torva_clamp) holds the OTA
 output and the pass gate at VIN through two small PMOS switches until IBIAS flows. Its detect node
 is pulled up by six l = 16 um PMOS in series, switched on by the clamp's own release node, and
-pulled down by a copy as wide as the bias input diode, so the clamp lets go between 80 and 181 nA
-of IBIAS and then turns its pull-up off. The biased OTA pulls its output down from VIN at its own
+pulled down by a copy as wide as the bias input diode, so the clamp lets go between 79 and 186 nA
+of IBIAS and then turns its pull-up off. Five lvt PMOS with their gates on VIN leak the node up,
+so that the clamp powers up holding with a slow rail and holds again when the bias drops out. The biased OTA pulls its output down from VIN at its own
 slew, which is a soft start. In regulation the switches carry only leakage.
 
 ```
@@ -55,7 +56,7 @@ slew, which is a soft start. In regulation the switches carry only leakage.
 | VOUT | output | 1.5 V | regulated output, 0 to 1.1 mA, 0.47 to 2.2 uF effective to GND off chip (1 uF nominal) |
 | SENSE | input | 1.5 V | top of the divider, joined to VOUT at the load |
 | VREF | input | 1.2 V | platform reference, gate load only |
-| IBIAS | input | 500 nA | bias current sunk into the macro. The macro stays off until it exceeds 80 to 181 nA |
+| IBIAS | input | 500 nA | bias current sunk into the macro. The macro stays off until it exceeds 79 to 186 nA, and it must reach its nominal current within some 10 us |
 | RANGE | input | 0 or 1.5 V | static, high selects fast bias |
 | TRIM[3:0] | input | 0 or 1.5 V | static, code 8 is nominal, one code is about 0.5 % of VOUT |
 
@@ -128,16 +129,19 @@ of every corner and condition is given, from `signoff run signoff/torva.toml` in
 | model_line_agreement | at most 20 % | 9.51 % | ff_hot, eco | met |
 | model_noload_agreement | at most 3 mV | 0.37 mV | ff_hot, fast | met |
 | model_start_agreement | at most 1 | 1.10 | tt, eco | missed, pending |
-| bias_late | at most 22.5 mV | 14.65 mV | ff_hot, eco, no load, 0.47 uF | met |
-| bias_late_peak | at most 1.6 V | 1.547 V | ff_hot, eco, no load, 0.47 uF | met |
+| bias_late | at most 22.5 mV | 14.62 mV | ff_hot, eco, no load, 1 uF | met |
+| bias_late_peak | at most 1.6 V | 1.543 V | ff_hot, eco, 9 uA, 0.47 uF | met |
 | bias_late_off | at most 0.1 V | 2.6 mV | ff_hot, eco, no load, 0.47 uF | met |
 | bias_late_rails | at most 22.5 mV | 14.63 mV | ff_hot, VIN in 5 ms, the bias 6 ms after | met |
-| bias_late_rails_peak | at most 1.6 V | 1.545 V | ff_hot, VIN in 5 ms, the bias 6 ms after | met |
+| bias_late_rails_peak | at most 1.6 V | 1.546 V | ff_hot, VIN in 5 ms, the bias 6 ms after | met |
+| bias_late_slow_peak | at most 1.6 V | 1.608 V | ff_hot, IBIAS over 1 ms | missed, pending |
+| bias_drop_peak | at most 1.6 V | 1.534 V | ff_hot, eco, VIN sagging 0.95 V | met |
+| bias_drop | at most 22.5 mV | 14.56 mV | ff_hot, eco, VIN sagging 0.95 V | met |
 
 The power-up testbench starts four times, three times at 1.1 mA and once into 9 uA from the first
 instant, and function_corners is worst on the start into 9 uA.
 
-The last sixteen rows are the project's own. trim_step_max, trim_step_min and trim_ratio step all
+The last nineteen rows are the project's own. trim_step_max, trim_step_min and trim_ratio step all
 16 trim codes on the whole regulator and hold each code's output to the divider's nominal ratio,
 which is the ratio that the trim procedure uses. noload_settled holds the settled output at no
 load at every corner, and noload_start the output 0.9 and 1.9 ms after a power-up into no load
@@ -151,7 +155,12 @@ bias_late rows power up with IBIAS and VREF arriving 250 us after VIN (VIN from 
 bias over 10 us), with 0.47 and 1 uF, no load and 9 uA, both speeds: bias_late_off holds the output
 before the bias, bias_late_peak the whole start, and bias_late the output from 1 ms after the bias.
 bias_late_rails and its peak row run VIN from 0 in 2 us and in 5 ms, with the bias arriving with
-the rail or 6 ms after it, in eco with 0.47 uF. Everything
+the rail or 6 ms after it, in eco with 0.47 uF. bias_late_slow_peak lets IBIAS rise over 1 ms:
+the clamp then lets go at a third of the bias, the pass device turns fully on, and the weakly
+biased follower lifts the gate back too slowly, so the output overshoots (signoff/pending, with
+the attempts in the design failures). bias_drop_peak and bias_drop take IBIAS and VREF away for
+3 ms with VIN up, once alone and once with VIN sagging 0.95 V for 100 us, with 0.47 uF and no
+load, both speeds. Everything
 not built yet or not met is listed in signoff/pending, which CI prints.
 
 The drawn blocks each have a configuration of kind analog with rows on the block alone from its
@@ -169,7 +178,7 @@ straps and every leaf included, and it also checks the LEF abstract.
 | torva_pass | pass_on | at least 1.43 mA | 1.48 mA (ss_cold) | 886 um2 |
 | torva_sink | sink_on | at least 9 uA | 23.1 uA (ss_cold, eco) | 2488 um2 |
 | torva_trim | divider_ratio | at most 0.05 % | 0.0021 % (ff_hot) | 6890 um2 |
-| torva_clamp | clamp_release | 50 to 250 nA | 80.2 to 180.5 nA (ss_cold to ff_hot) | 2412 um2 |
+| torva_clamp | clamp_release | 50 to 250 nA | 79.0 to 186.0 nA (ss_cold to ff_hot) | 2447 um2 |
 | torva_core | phase_margin_macro | at least 45 deg | 45.9 deg (tt, eco, 1.1 mA, 10 mOhm, 0.47 uF) | 33506 um2 |
 
 divider_ratio is the worst distance of the feedback ratio at any code from (208 - code) / 250, on
@@ -213,7 +222,8 @@ output at 9 uA and 1.1 mA is at worst 16.0 mV from 1.5 V (sf, 0 C, 1.7 V, fast),
 output 1.4840 V, the settled output at no load 18.6 mV and the output after a power-up into no
 load 20.3 mV (both fs, 85 C, 1.95 V, eco, the latter with 0.47 uF). With the bias late the
 output there is at most 1.555 V, and within 19.7 mV of 1.5 V from 1 ms after the bias (VIN from 0
-in 2 us, the bias 6 ms after it, eco, 0.47 uF).
+in 2 us, the bias 6 ms after it, eco, 0.47 uF), and with IBIAS rising over 1 ms it peaks at
+1.654 V (pending).
 
 The product datasheet in doc/ gives the electrical characteristics at every corner, with the run
 that made each figure, and the typical curves, which `make datasheet` draws.
