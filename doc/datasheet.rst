@@ -741,7 +741,7 @@ their allowance (20 % of the transistors' distance from 1.5 V, or 1 mV).
      - 0.72
      - 8.66
      - 0.05
-     - 1.10
+     - 1.12
    * - tt
      - fast
      - 0.72
@@ -788,7 +788,7 @@ their allowance (20 % of the transistors' distance from 1.5 V, or 1 mV).
 The limits are 20 % on the load step (model_agreement, the specification's) and, as rows of the
 project's own, 20 % on the line step, 3 mV at no load and 1 allowance at start-up. The start-up
 row is missed at tt in eco and at fs, 85 C, 1.95 V in eco, where the model's peak is 8.46 mV above
-1.5 V against 10.85 mV on the transistors and 38.6 against 50.7 mV, because the model lacks the
+1.5 V against 10.89 mV on the transistors and 38.6 against 50.7 mV, because the model lacks the
 large-signal recovery of the OTA's mirrors from the rail. The output at 0.9 ms agrees within
 0.7 mV. The fs rows come from signoff/torva_skew.toml, which does not run the load and line steps.
 The trim yield document records ``make yield``, which runs the production trim procedure on 1000

@@ -540,7 +540,7 @@ each row names.
        transistors) and 13.9 mV below at fs, 85 C, 1.95 V (14 mV).
      - model_noload, model_noload_agreement: 0.37 mV at ff_hot in fast, and
        model_noload_agreement_skew 1.70 mV at fs_85c_1v95 in eco, against 3 mV.
-       model_start_agreement misses on the power-up's peak (1.10 at tt in eco and 1.20 at
+       model_start_agreement misses on the power-up's peak (1.12 at tt in eco and 1.20 at
        fs_85c_1v95 in eco, against 1) and is listed in signoff/pending.
    * - (37) The model comparisons named no tolerance, so they could not fail.
      - minor

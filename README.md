@@ -128,7 +128,7 @@ of every corner and condition is given, from `signoff run signoff/torva.toml` in
 | sense_open | at most 1.6 V | 1.541 V | ff_hot, eco, 9 uA | met |
 | model_line_agreement | at most 20 % | 9.51 % | ff_hot, eco | met |
 | model_noload_agreement | at most 3 mV | 0.37 mV | ff_hot, fast | met |
-| model_start_agreement | at most 1 | 1.10 | tt, eco | missed, pending |
+| model_start_agreement | at most 1 | 1.12 | tt, eco | missed, pending |
 | bias_late | at most 22.5 mV | 14.62 mV | ff_hot, eco, no load, 1 uF | met |
 | bias_late_peak | at most 1.6 V | 1.543 V | ff_hot, eco, 9 uA, 0.47 uF | met |
 | bias_late_off | at most 0.1 V | 2.6 mV | ff_hot, eco, no load, 0.47 uF | met |
@@ -294,7 +294,7 @@ every extracted parameter.
 | model_agreement | load step 9 uA to 1 mA, 1 us edges, 10 and 300 mOhm: undershoot | at most 20 % | 0.72 % (tt, eco) |
 | model_line_agreement | VIN up 0.25 V and back, 1 us edges, 1.1 mA: the larger output move | at most 20 % | 9.51 % (ff_hot, eco) |
 | model_noload_agreement | settled output at no load, code 8 | at most 3 mV | 0.37 mV (ff_hot, fast) |
-| model_start_agreement | power-up into no load, VIN from 0 in 50 us, 0.47 uF: the peak and the output at 0.9 ms, each as a distance from 1.5 V, against 20 % of the transistors' or 1 mV, whichever is larger (1 is the limit) | at most 1 | 1.10 (tt, eco), and 1.20 at fs, 85 C, 1.95 V (eco): pending |
+| model_start_agreement | power-up into no load, VIN from 0 in 50 us, 0.47 uF: the peak and the output at 0.9 ms, each as a distance from 1.5 V, against 20 % of the transistors' or 1 mV, whichever is larger (1 is the limit) | at most 1 | 1.12 (tt, eco), and 1.20 at fs, 85 C, 1.95 V (eco): pending |
 
 The figures come from `signoff sim` of the model and model_noload benches of signoff/torva.toml at
 tt, ss_cold and ff_hot, both speeds, and of the model_noload bench of signoff/torva_skew.toml at fs,
@@ -325,7 +325,7 @@ its .spiceinit and instantiates the line above simulates the typical part.
 The model still leaves out:
 
 - part of the power-up overshoot's peak, which the model shows up to 23 % lower than the
-  transistors in eco (8.46 against 10.85 mV at tt), because it lacks the large-signal recovery of
+  transistors in eco (8.46 against 10.89 mV at tt), because it lacks the large-signal recovery of
   the OTA's mirrors from the rail (model_start_agreement is pending). The output 0.9 ms after the
   power-up agrees within 0.7 mV;
 - the sink's slow drive node, so the model's sink follows the OTA output at once;
