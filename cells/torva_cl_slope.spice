@@ -16,23 +16,24 @@ xreplica_level middle middle GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12
 xreplica_p gate_p gate_p middle VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xreplica_sink gate_p IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output slope input, 0.65 pf of mim from VOUT
+* output slope input, 0.88 pf of mim from VOUT
 * three times the replica's stack, so some 0.22 ua idles through both directions and the input pole
-* sits near 2.4 mhz at tt (2.1 mhz at ss_cold). 2.45 pf with the same gain broke the load step into a
-* relaxation cycle of some 0.4 v
+* sits near 1.8 mhz at tt (1.6 mhz at ss_cold). 0.65 pf met that pole with room but left the eco
+* undershoot at 156 mv, and 2.45 pf broke the load step into a relaxation cycle of some 0.4 v
 xout_cg_n1 out_top gate_n out_input GND sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xout_cg_n2 out_top gate_n out_input GND sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xout_cg_n3 out_top gate_n out_input GND sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xout_cg_p1 out_bottom gate_p out_input VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xout_cg_p2 out_bottom gate_p out_input VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xout_cg_p3 out_bottom gate_p out_input VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout_cap out_input VOUT sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xout_cap out_input VOUT sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * diodes, copies and thresholds
-* each copy competes with twice the opposite diode, so an output conducts only once the slope has
-* pulled the two diodes apart by that ratio. mismatch then moves the slope at which it starts rather
-* than adding an idle current into the ota output, and the loop rows see the path idle. with 1.5
-* times, one mismatch sample in 20 held its sink at 0.47 ua in regulation
+* each copy competes with a multiple of the opposite diode, so an output conducts only once the slope
+* has pulled the two diodes apart by that ratio. mismatch then moves the slope at which it starts
+* rather than adding an idle current into the ota output, and the loop rows see the path idle. the
+* sink's copy needs twice, because at 1.5 times one mismatch sample in 20 held the sink at 0.47 ua
+* in regulation. the source keeps 1.5 times, which the load's release needs
 xout_top1 out_top out_top VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xout_top2 out_top out_top VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xout_bottom1 out_bottom out_bottom GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -48,7 +49,6 @@ xout_source_copy2 out_source out_bottom GND GND sky130_fd_pr__nfet_01v8_lvt w=0.
 xout_source_threshold1 out_source out_top VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xout_source_threshold2 out_source out_top VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xout_source_threshold3 out_source out_top VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xout_source_threshold4 out_source out_top VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * outputs, 38 times the diode
 * the sink is lvt for a short turn-on. the source is pfet_01v8, because an lvt source leaked 0.1 to
