@@ -6,8 +6,8 @@ xbias_diode bias_p bias_p VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as
 
 * replica of the common-gate inputs
 * its two gate-source drops stand on a level referred to GND, so the inputs sit where VIN does not
-* move them and the VIN capacitor sees the whole input step. a pfet_01v8 level left gate_p at 0.05 v
-* at ss_cold, an nfet_01v8 unit of the bias size keeps it between 0.19 and 0.56 v
+* move them and the VIN capacitor sees the whole input step. a level of nfet_01v8 at w=1 l=2 left
+* gate_p at 0.05 v at ss_cold, and the bias-size unit keeps it between 0.19 and 0.56 v
 xreplica_source1 gate_n bias_p VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xreplica_source2 gate_n bias_p VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xreplica_source3 gate_n bias_p VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -65,8 +65,8 @@ xout_gate_source GATE out_source VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.
 * input slope input, 2 pf of mim from VIN, with its own thresholds and outputs
 * a rising or falling VIN must carry the ota output and the gate with it before VOUT moves, which at
 * light load it does only at the drain rate. the threshold must lie below the 0.04 v/us of a 50 us
-* power-up, so this node runs at 0.16 ua and its pole sits near 0.6 mhz. with 1 pf and 0.26 ua the
-* power-up peaked at 1.604 v at tt
+* power-up, so this node runs at 0.16 ua and its pole sits near 0.6 mhz. with 1 pf at 0.17 ua the
+* power-up to 1.95 v peaked at 1.611 v at tt
 xin_cg_n1 in_top gate_n in_input GND sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin_cg_n2 in_top gate_n in_input GND sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin_cg_p1 in_bottom gate_p in_input VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -90,7 +90,8 @@ xin_source_threshold2 in_source in_top VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.6
 xin_source_threshold3 in_source in_top VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.68 l=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * outputs, 8 times the diode, and the same share into the pass gate
-* 18 times carried the ota output past VIN, and the output fell 96 mv after a rising line step
+* 19 times on 1 pf carried the ota output past VIN, and the output fell 96 mv after a rising
+* line step at ff_hot
 xin_sink_diode in_sink in_sink GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xin_sink OTA in_sink GND GND sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xin_source_diode in_source in_source VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

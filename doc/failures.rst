@@ -486,62 +486,179 @@ to 1.8 V, with no load and no load capacitance.
      - 1.591 V, and 1.611 V once Cc was raised to 13 pF for the no-load margin
    * - Cc back to 11 pF and an eco floor of 3 uA, which drains the charge faster
      - 1.579 V, and 1.596 V to 1.95 V (cl_peak, which the design review extended to 1.95 V)
+   * - the comparator boost replaced by the slope path, with its VIN capacitor on the VOUT input's
+       node, to 1.95 V
+     - 1.610 V (cl_peak, signoff run). A 50 us rail rises at 0.04 V/us, below the node's threshold
+   * - a separate VIN input of 2 pF whose threshold lies below 0.04 V/us, with a share into the
+       pass gate, to 1.95 V
+     - 1.586 V (cl_peak, signoff run)
 
-Capless variant: slew boost onto the OTA output
+Faster rails were run with a copy of the power-up testbench outside the repository (VIN from 0 in
+2, 20 and 200 us, no load and 9 uA, both speeds, every corner, plain ngspice on the schematics).
+With the comparator boost the output peaked at 1.787 V at ff_hot for 2 us and 1.687 V for 20 us
+(eco, no load). With the slope path every case stays at or below 1.598 V except 20 us at ff_hot in
+eco with no load, 1.612 V, where the rail's 0.1 V/us still carries the output past regulation
+before the OTA output has climbed. 2 us peaks at 1.527 V there and 200 us at 1.532 V.
+
+Capless variant: the level comparator boost
+-------------------------------------------
+
+The first transient aid compared FB with VREF. Its source onto the OTA output lifted the output
+through Cc, which at light load only the floor and the load drain, so the comparator held itself
+on (the latch above). A 24 uA sink onto the OTA output released 0.15 us late, and the output then
+rose 119 mV above its light-load level during the load's rise (a scratch load step at tt). What
+remained, a 7 uA pull-up onto the pass gate outside a dead band of some 16 mV, drew 1.1 uA in eco,
+chattered for some 6 us after a rising line step and left every light-load edge missed. The
+slope-driven path of torva_cl_slope replaced it, and its dead-band row went with it.
+
+Capless variant: the slope path's bias and idle
 -----------------------------------------------
 
-The boost was planned as at least 20 uA into the OTA output in either direction outside a dead
-band of about 30 mV. A source onto the OTA output lands on VOUT through Cc, and at light load only
-the floor and the load drain it, so it lifts the output and holds its own comparator on (the
-latch above). A sink onto the OTA output, limited to 24 uA, took the undershoot of the 9 uA to
-1 mA step at tt in eco from 216 to 193 mV, but its comparator released 0.15 us late, and the
-output then rose to 1.623 V, 119 mV above its light-load level, during the load's rise (a scratch
-load step at tt). The design review found the same sink ringing in a light-load line step and in
-RANGE switched at 9 uA. The boost keeps only its pull-up onto the pass gate.
+Each input of torva_cl_slope is a complementary common-gate pair whose gates come from a replica
+stack standing on a level referred to GND. Each output conducts only once its copy beats a
+multiple of the opposite diode of the same stack, so the outputs idle off and the loop rows see
+the path idle. The figures below come from the schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Figure (run)
+     - Cause and fix
+   * - thresholds copied from bias units, 1.25 times the nominal stack current
+     - at ff_hot, fast and 9 uA the source output idled at 1.39 uA into the OTA output and the
+       output sat at 1.437 V (scratch operating point)
+     - the copies' drain-induced current (24 % at lvt, l = 2 um) and the replica's spread passed
+       the threshold. Each threshold now copies the opposite diode of the same stack
+   * - replica level of nfet_01v8, w = 1 um, l = 2 um
+     - gate_p at 0.05 V at ss_cold, the replica's sink out of saturation (scratch operating point)
+     - a level of the bias unit's size, 0.19 to 0.56 V over the corners
+   * - lvt source outputs on a gate 0.1 V below VIN
+     - 0.05 to 0.47 uA into the OTA output at ff_hot and fs, 85 C, 1.95 V, by size, and with
+       0.22 uA the output sat 8.5 mV lower at fs, 85 C, 1.95 V and no load than with the path
+       removed (scratch operating points)
+     - pfet_01v8 source outputs, which leak a few femtoamperes there
+   * - mirror units at l = 1 um
+     - the copies carried 26 to 32 % more than their diodes, and the sink idled at the edge of
+       conduction at ff_hot (scratch operating points)
+     - units at l = 2 um, whose copies carry 12 to 20 % more (l = 4 um delayed the copies, below)
+   * - the sink's copy against 1.5 times the opposite diode
+     - cl_accuracy_trimmed 2.288 % at ff_hot, sample 4, where the sink held 0.47 uA in regulation at
+       0 C, 1.95 V, 9 uA in eco (signoff run, then the sample's operating point)
+     - twice the opposite diode. Over 20 samples at that point the output then lies within 3 mV of
+       the output with the path removed
+
+The path as built idles at 1.49 uA in both speeds at tt (operating points with and without the
+cell), and cl_iq_eco reads 9.64 uA (signoff run).
 
 Capless variant: undershoot of a light-load step
 ------------------------------------------------
 
 At 9 uA the pass device must move its VSG by n Ut ln(1 mA / 9 uA), about 190 mV, to carry 1 mA.
 Through Cc the gate follows the output one to one, so the output falls that far within the first
-0.25 us of the 1 us edge unless the OTA moves its output against Cc, and at light load the OTA's
-adaptive tail is still near its 0.1 uA. Attempts, each at tt (eco and fast):
+0.25 us of the 1 us edge unless the OTA output moves against Cc. The comparator boost's sink took
+the undershoot at tt from 216 to 175 mV in eco and from 139 to 123 mV in fast, late and with a
+rebound (above). Attempts with the slope path, each a scratch run of the load-step testbench at
+ff_hot in fast, where the figure is worst:
 
 .. list-table::
    :header-rows: 1
 
    * - Attempt
-     - Undershoot, eco and fast
-   * - no boost (Cc 20 pF)
-     - 216 and 139 mV
-   * - a 24 uA sink onto the OTA output, comparator at 0.4 uA
-     - 200 and 128 mV
-   * - the same with the comparator at 0.8 uA
-     - 175 and 123 mV, with a rebound to 119 mV above the light-load level
-   * - a 48 uA sink
-     - 178 and 126 mV
+     - Undershoot
+     - Cause and fix
+   * - one input fed from VOUT (0.63 pF) and VIN, outputs of w = 40 um, l = 1 um
+     - 148.4 mV
+     - the outputs' gate area took 0.3 us to reach threshold. Outputs of W/L 4 on a diode of
+       w = 0.42 um, l = 4 um (gain 38) gave 134.7 mV
+   * - mirror units at l = 4 um, then at l = 1 um
+     - 140.7 and 80.6 mV
+     - the long units' gate area delays the copies, the short units idle at the edge of conduction
+       (previous section). Units at l = 2 um gave 97.9 mV
+   * - 1.25 pF and 2.45 pF from VOUT at the same gain
+     - 104.4 mV, and a relaxation cycle of 238 mV under and 427 mV over the light-load level
+     - a larger charge with a delayed, thresholded path overshoots and retriggers
+   * - a behavioural path of 25 pF of K Cf above 0.1 V/us, with a first-order lag of 0, 50 and
+       100 ns in place of the cell
+     - 58, 78 and 94 mV
+     - the transistor path reaches its full current some 0.1 to 0.15 us into the edge, behind the
+       input pole (near 1.8 MHz), the mirror nodes and the threshold, and that delay alone costs
+       the 75 mV
+   * - the sink's threshold raised to twice the opposite diode for mismatch
+     - 98 to 120 mV in fast and 156 mV in eco, at worst at ff_hot (signoff run)
+     - 0.88 pF from VOUT in place of 0.65 pF: 111.9 mV in fast and 143.9 mV in eco at worst, both
+       at ff_hot (signoff run), which meets cl_undershoot_eco
 
-The rows stand in signoff/pending (148 and 218 mV at ff_hot in the design as it stands), against
-75 and 150 mV.
+cl_undershoot_fast stays in signoff/pending with the last figure.
 
 Capless variant: overshoot of the load's release
 ------------------------------------------------
 
-The gate rises only at its pull-ups, the follower's fixed current, the gate replica and the
-boost. Attempts at ff_hot in fast, where the figure is worst: no boost 144 mV, a 7 uA pull-up
-75.1 mV, 14 uA 76.0 mV, 4 uA 78.6 mV, 7 uA with 40 % more fast follower current 79.2 mV. The
-larger boost pair that the dead band's mismatch needs, and the gate replica that the Miller loop
-needs, then raised it to 81.9 mV at worst (fs_85c_1v95), which stands in signoff/pending against
-75 mV. In eco the worst is 103.3 mV against 150 mV.
+The gate rises only at its pull-ups, the follower's fixed current, the gate replica and whatever
+lifts the OTA output. With the comparator boost, attempts at ff_hot in fast gave 144 mV without
+it, 75.1 mV with a 7 uA pull-up onto the gate, 76.0 mV with 14 uA, 78.6 mV with 4 uA and 79.2 mV
+with 7 uA and 40 % more fast follower current, and its larger pair and the gate replica raised the
+worst to 81.9 mV at fs, 85 C, 1.95 V. The release is slow in its first half (VOUT rises at 0.05
+to 0.3 V/us), so a slope path acts late. Attempts, scratch runs of the load-step testbench in
+fast:
 
-Capless variant: the boost's dead band under mismatch
------------------------------------------------------
+.. list-table::
+   :header-rows: 1
 
-With an input pair of w = 2 um, l = 1 um, the band's centre spread 8.3 mV (sigma, 30 samples),
-one sample's band was 1.8 mV wide, and one closed-loop sample regulated with the pull-up on and
-drew 9.78 uA. A band moved 22 mV by a fixed offset made the regulator limit-cycle at no load. The
-pair is w = 4 um, l = 2 um, the loads w = 2 um, l = 4 um, and the band reaches 1 uA at 16.3 mV at
-worst over 20 samples (cl_boost_band).
+   * - Attempt
+     - Overshoot
+     - Cause and fix
+   * - the slope path onto the OTA output alone
+     - 117 mV at ff_hot
+     - the follower is cut off while the OTA output rises, and the gate follows at its pull-ups. A
+       share of the source output into the gate gave 95 mV at ff_hot and 91.6 mV at fs, 85 C,
+       1.95 V, at 0.5, 1 and 2 times the OTA output's share alike
+   * - lvt source outputs
+     - 88.7 mV at ff_hot
+     - they leaked into the OTA output (bias and idle, above)
+   * - a behavioural path of 25 pF above 0.1 V/us with no lag, with 0 and 10 pF into the gate
+     - 92.4 and 90.5 mV at fs, 85 C, 1.95 V
+     - even an ideal slope path misses this row. A pull-up that acts on level, or a faster
+       follower pull-up in fast, is still needed
+   * - the source's threshold at twice the opposite diode, as the sink's
+     - 117 mV at ff_hot (signoff run)
+     - 1.5 times on the source side and 0.88 pF from VOUT: 91.6 mV at worst, at ff_hot (signoff
+       run), above the comparator boost's 81.9 mV
+
+cl_overshoot_fast stays in signoff/pending with the last figure. In eco the worst is 119.1 mV
+against 150 mV.
+
+Capless variant: line step at light load
+----------------------------------------
+
+A falling input lands on the pass device's VSG while Cc holds the gate to VOUT, and VOUT then
+falls only at the drain rate, too slowly for the VOUT input. The VIN input must carry the OTA
+output, and through the follower the gate, with the input. Attempts, scratch runs of the
+line-step testbench unless noted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Deviation
+     - Cause and fix
+   * - 0.24 pF from VIN on the VOUT input's node
+     - 81 mV at ss_cold, eco, 9 uA, and 111 mV at no load
+     - 0.06 uA at 0.25 V/us lies below the node's threshold. A separate VIN input with its own
+       thresholds and outputs
+   * - a separate input of 1 pF at 0.09 uA, gain 19
+     - 98 mV at ff_hot, fast, 9 uA
+     - the input's pole near 0.7 MHz lagged the edge, so the OTA output fell behind during the
+       edge and, with that gain, ran past VIN after it. 0.5 pF at 0.17 uA with gain 38 gave 86 mV
+       at ss_cold, where the pfet_01v8 source needs some 0.9 V of gate swing
+   * - 1 pF at 0.17 uA with gain 19 and a share into the gate
+     - 47 mV at ss_cold, eco, 9 uA
+     - its threshold of some 0.1 V/us lies above a 50 us power-up's slope, and the power-up peak
+       read 1.611 V at tt to 1.95 V (scratch run, power-up peak above). 2 pF with gain 8 and a
+       threshold of 1.5 times on units of twice the width: 70.1 mV at ff_hot, fast, 9 uA, and
+       52.5 mV at ss_cold at worst (signoff run)
+
+cl_line_step_light stays in signoff/pending with the last figure.
 
 Capless variant: RANGE switched at light load
 ---------------------------------------------
