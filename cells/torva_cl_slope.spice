@@ -51,8 +51,8 @@ xout_source_threshold2 out_source out_top VIN VIN sky130_fd_pr__pfet_01v8_lvt w=
 xout_source_threshold3 out_source out_top VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * outputs, 38 times the diode
-* the sink is lvt for a short turn-on. the source is pfet_01v8, because an lvt source leaked 0.1 to
-* 0.3 ua into the ota output at ff_hot and fs, 85 c with its gate 0.1 v below VIN
+* the sink is lvt for a short turn-on. the source is pfet_01v8, because lvt sources leaked 0.05 to
+* 0.47 ua into the ota output at ff_hot and fs, 85 c with their gates 0.1 v below VIN
 xout_sink_diode out_sink out_sink GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xout_sink OTA out_sink GND GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xout_source_diode out_source out_source VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
