@@ -18,16 +18,17 @@ set num_threads=1
 save v(vout) v(ramp_mark)
 op
 
-* the ceiling scales with the ramp, 10 ns at 2 us. the peak comes within 1 us after the end of a
-* fast ramp and the output is back near 1.5 V some 15 us later, so the run stops 50 us after the
-* ramp. at ff_hot in eco into no load, half the ceiling moves the peak by less than 0.1 mV
+* the ceiling scales with the ramp, 10 ns at 2 us, and half of it moves the peak by less than
+* 0.1 mV at ff_hot in eco into no load. the peak comes at most 16 us after the end of the ramp (at
+* ss_cold), and within 1 us where it is high, so the run stops 50 us after the ramp
 let ceiling = v(ramp_mark) / 200
 let stop = v(ramp_mark) + 50u
 set ceiling_time = $&ceiling
 set stop_time = $&stop
 
 tran $ceiling_time $stop_time 0 $ceiling_time
-meas tran peak_v max v(vout)
+meas tran peak max v(vout)
+let peak_v = peak
 echo "peak_v = $&peak_v"
 .endc
 .end
