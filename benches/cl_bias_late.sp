@@ -35,13 +35,17 @@ set rail_time = $&rail_at
 set stop_time = $&stop
 set from_time = $&from
 
+* with the bias ahead of the rail's end, the unbiased window is the microsecond after the ramp
+let unbiased_to = max(bias_at, rail_at + 1u)
+set unbiased_time = $&unbiased_to
+
 * the soft start's edge comes within some microseconds of the bias, hence the 0.5 us ceiling
 tran 1u $stop_time 0 0.5u
 meas tran peak_v max v(vout)
 
 * below about 0.4 V of VIN the pass array's leakage at 85 C carries the output up with VIN, and no
 * device can hold it at that supply, so the unbiased output is taken once VIN is up
-meas tran unbiased_v max v(vout) from=$rail_time to=$bias_time
+meas tran unbiased_v max v(vout) from=$rail_time to=$unbiased_time
 meas tran settled_high max v(vout) from=$from_time to=$stop_time
 meas tran settled_low min v(vout) from=$from_time to=$stop_time
 

@@ -1,12 +1,12 @@
-torva_cl load step: 9 uA to 1 mA and back, 1 us edges
+torva_cl load step: 9 uA (or no load) to 1 mA and back, 1 us edges
 
-.param fast=1 code=8 cload=0
+.param fast=1 code=8 cload=0 light=9u
 .include cells/torva_cl.spice
 .include benches/fixture_cl.spice
 
 vsupply supply 0 {vdd}
 xdut vin 0 vout vref ibias range trim0 trim1 trim2 trim3 torva_cl
-iload vout 0 pwl(0 9u 10u 9u 11u 1m 40u 1m 41u 9u)
+iload vout 0 pwl(0 {light} 10u {light} 11u 1m 40u 1m 41u {light})
 
 .control
 set num_threads=1
