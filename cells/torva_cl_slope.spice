@@ -1,4 +1,4 @@
-.subckt torva_cl_slope VIN GND VOUT OTA GATE IBIAS
+.subckt torva_cl_slope VIN GND VOUT OTA GATE IBIAS RANGE
 
 * bias line, one bias unit
 xbias_unit bias_p IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -72,6 +72,16 @@ xin_cg_n2 in_top gate_n in_input GND sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.
 xin_cg_p1 in_bottom gate_p in_input VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xin_cg_p2 in_bottom gate_p in_input VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xin_cap in_input VIN sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* fast input units, switched in by RANGE
+* a p side 2.5 times as wide raises the node's current in fast, which speeds its pole and raises its
+* threshold in proportion. in fast cl_peak has room for the higher threshold, and eco keeps its idle
+* budget. 8 units put the threshold so near the line step's slope that the falling step read 81 mv
+* at ff_hot
+xin_cg_fast1 in_bottom_fast gate_p in_input VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin_cg_fast2 in_bottom_fast gate_p in_input VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin_cg_fast3 in_bottom_fast gate_p in_input VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin_fast_switch in_bottom RANGE in_bottom_fast GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * units twice the output side's width, so that 1.5 times the opposite diode holds under mismatch
 xin_top1 in_top in_top VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.68 l=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
