@@ -76,8 +76,8 @@ xin_cap in_input VIN sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * fast input units, switched in by RANGE
 * a p side 2.5 times as wide raises the node's current in fast, which speeds its pole and raises its
 * threshold in proportion. in fast cl_peak has room for the higher threshold, and eco keeps its idle
-* budget. 8 units put the threshold so near the line step's slope that the falling step read 81 mv
-* at ff_hot
+* budget. 16 units left the sink so little of the falling step's current that the output fell 81 mv
+* at ff_hot, and 6 units read 54 mv
 xin_cg_fast1 in_bottom_fast gate_p in_input VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xin_cg_fast2 in_bottom_fast gate_p in_input VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xin_cg_fast3 in_bottom_fast gate_p in_input VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -589,6 +589,29 @@ ff_hot in fast, where the figure is worst:
      - 0.88 pF from VOUT in place of 0.65 pF: 111.9 mV in fast and 143.9 mV in eco at worst, both
        at ff_hot (signoff run), which meets cl_undershoot_eco
 
+Fast has some 8 uA of cl_iq_fast left, so the second round spent current in fast only. Each
+attempt below is a scratch run of the load-step deck that signoff generates, at ff_hot in fast,
+with the one change made to the schematics (the design as it stood read 111.8 mV under and
+91.8 mV over in the same deck):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Undershoot, overshoot
+     - Cause
+   * - the slope path's bias line and replica sink at three units in fast, switched by RANGE
+     - 131.1 and 116.9 mV
+     - each threshold is a ratio of the stack's idle current, so the slope at which an output
+       comes on rises with the bias as fast as the input pole does. Not kept
+   * - 12 and 24 more fast units in the follower's bias, some 3 and 6 uA
+     - 107.8 and 91.4 mV, 106.0 and 91.3 mV
+     - a faster follower moves neither edge by more than 6 mV. Not kept
+   * - 14 more fast floor devices, some 7 uA
+     - 104.8 and 89.5 mV
+     - the gate swing to 1 mA shrinks only with the logarithm of the light-load pass current.
+       Not kept, because it spends most of cl_iq_fast's room
+
 cl_undershoot_fast stays in signoff/pending with the last figure.
 
 Capless variant: overshoot of the load's release
@@ -625,6 +648,15 @@ fast:
      - 1.5 times on the source side and 0.88 pF from VOUT: 91.6 mV at worst, at ff_hot (signoff
        run), above the comparator boost's 81.9 mV
 
+In the same deck at ff_hot in fast the overshoot forms at the end of the release. Over the first
+0.8 us the gate climbs at some 0.17 V/us and the output stays within 38 mV of its loaded level,
+but the pass current follows the gate exponentially, and with 0.2 us of the edge left the pass
+device's VSG still stands 0.136 V above its light-load value. The output peaks 91.8 mV high at
+41.04 us, 0.04 us after the edge, where the gate reaches its light-load level. Doubling the VOUT source's share into
+the gate (w = 4 um) read 90.9 mV there, and the larger follower bias and fast floor of the
+undershoot's table 91.3 and 89.5 mV, so neither a larger share nor a faster follower pull-up
+answers this row.
+
 cl_overshoot_fast stays in signoff/pending with the last figure. In eco the worst is 119.1 mV
 against 150 mV.
 
@@ -657,6 +689,42 @@ line-step testbench unless noted:
        read 1.611 V at tt to 1.95 V (scratch run, power-up peak above). 2 pF with gain 8 and a
        threshold of 1.5 times on units of twice the width: 70.1 mV at ff_hot, fast, 9 uA, and
        52.5 mV at ss_cold at worst (signoff run)
+
+At ff_hot in fast and 9 uA the 70.1 mV came after the rising edge. The VIN input lagged during
+the edge, so the output rose 31 mV and the loop lifted the OTA output as well, and once VIN had
+stopped the path went on lifting the gate (VSG 0.110 V at 11.2 us against 0.153 V settled), and
+the output fell 70 mV below its level at 11.5 us. The falling edge read 46 mV low within the edge
+and 40 mV high after it. In eco at ff_hot and 9 uA the rising edge was the worst as well, 55.3 mV
+low after it. The second round's attempts, scratch runs of the signoff line-step deck with the
+cell changed, on the schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Deviation
+     - Cause and fix
+   * - 1, 2, 3, 4, 5, 6, 10 and 16 more p-side common-gate units of the VIN input, switched in by
+       RANGE, fast, ff_hot, 9 uA
+     - 60.8, 54.1, 48.6, 49.2, 51.4, 53.6, 63.8 and 81.1 mV
+     - the wider p side raises the node's current, and with it its pole and its threshold. Beyond
+       four units the higher threshold leaves the sink less of the falling edge's current (81.1 mV
+       low within that edge at 16 units). Three units are kept, in fast only
+   * - the VIN input's gate share halved (w = 0.42 um, l = 1 um), eco, ff_hot, 9 uA
+     - 65.3 mV
+     - the rising edge's early lag grew, and the drop after the edge grew with it. The drop is
+       the loop's recovery from the early rise, not an excess of the share
+   * - the VIN sink 1.5 times as wide, eco, ff_hot, 9 uA
+     - 89.0 mV
+     - the sink over-corrects the falling edge, and the output rose 89 mV after it
+   * - three units always on, eco
+     - 52.4 mV at ff_hot and 48.6 mV at fs, 85 C, 1.95 V, both at 9 uA
+     - the falling edge's lag within the edge is left, and the eco quiescent current rose from
+       9.64 to 9.94 uA at tt (scratch run of the cl_iq deck), too near cl_iq_eco's 10 uA for its
+       mismatch row, so the units stay fast only
+
+With three fast units the fast line step at 9 uA and no load reads 47.5 to 50.2 mV over the four
+corners (scratch runs), from 51.6 to 70.1 mV.
 
 cl_line_step_light stays in signoff/pending with the last figure.
 
