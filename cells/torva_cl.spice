@@ -24,7 +24,7 @@ xdecap GND VOUT OTA torva_cl_decap
 xclamp VIN GND IBIAS OTA gate torva_clamp
 
 * slope-driven path onto the ota output and the pass gate, idle while VOUT and VIN are still
-xslope VIN GND VOUT OTA gate IBIAS range_slow torva_cl_slope
+xslope VIN GND VOUT OTA gate IBIAS torva_cl_slope
 xtrim SENSE GND fb TRIM0 TRIM1 TRIM2 TRIM3 torva_trim
 
 * feedforward across the divider and tree, mim as both plates sit above 1.2 v

@@ -1,4 +1,4 @@
-.subckt torva_cl_slope VIN GND VOUT OTA GATE IBIAS RANGE
+.subckt torva_cl_slope VIN GND VOUT OTA GATE IBIAS
 
 * bias line, one bias unit
 xbias_unit bias_p IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -73,21 +73,6 @@ xin_cg_p1 in_bottom gate_p in_input VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad
 xin_cg_p2 in_bottom gate_p in_input VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xin_cap in_input VIN sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* fast input units, switched in by RANGE
-* a p side 2.5 times as wide raises the node's current in fast, which speeds its pole and raises its
-* threshold in proportion. in fast cl_peak has room for the higher threshold, and eco keeps its idle
-* budget. 16 units left the sink so little of the falling step's current that the output fell 81 mv
-* at ff_hot, and 6 units read 54 mv
-* the units are switched at their gates, which sit at VIN in eco, and at their drains. switched at
-* the drain alone they kept their channels on the node, and the eco line step at ff_hot and 9 ua
-* read 61.0 mv against 55.3 mv without them. switched at both it reads 56.3 mv
-xin_cg_fast1 in_bottom_fast gate_fast in_input VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin_cg_fast2 in_bottom_fast gate_fast in_input VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin_cg_fast3 in_bottom_fast gate_fast in_input VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin_fast_switch gate_p RANGE gate_fast GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin_fast_off gate_fast RANGE VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xin_fast_drain in_bottom RANGE in_bottom_fast GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * units twice the output side's width, so that 1.5 times the opposite diode holds under mismatch
 xin_top1 in_top in_top VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.68 l=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xin_top2 in_top in_top VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.68 l=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -120,6 +105,4 @@ cw_out_sink out_sink GND 3f
 cw_out_source out_source GND 3f
 cw_in_sink in_sink GND 3f
 cw_in_source in_source GND 3f
-cw_gate_fast gate_fast GND 3f
-cw_bottom_fast in_bottom_fast GND 2f
 .ends torva_cl_slope

@@ -710,6 +710,10 @@ cell changed, on the schematics:
      - the wider p side raises the node's current, and with it its pole and its threshold. Beyond
        four units the higher threshold leaves the sink less of the falling edge's current (81.1 mV
        low within that edge at 16 units). Three units are kept, in fast only
+   * - the three fast units switched at the drain alone
+     - 61.1 mV in eco at ff_hot and 9 uA (signoff run), 55.3 mV without the units (scratch run)
+     - in eco the units' channels stayed on the VIN input's node. Their gates are now switched
+       as well and pulled to VIN in eco, which reads 56.3 mV there (scratch run)
    * - the VIN input's gate share halved (w = 0.42 um, l = 1 um), eco, ff_hot, 9 uA
      - 65.3 mV
      - the rising edge's early lag grew, and the drop after the edge grew with it. The drop is
