@@ -709,10 +709,10 @@ cell changed, on the schematics:
      - 60.8, 54.1, 48.6, 49.2, 51.4, 53.6, 63.8 and 81.1 mV
      - the wider p side raises the node's current, and with it its pole and its threshold. Beyond
        four units the higher threshold leaves the sink less of the falling edge's current (81.1 mV
-       low within that edge at 16 units). Three units are kept, in fast only
+       low within that edge at 16 units). Three units were chosen, in fast only
    * - the three fast units switched at the drain alone
      - 61.1 mV in eco at ff_hot and 9 uA (signoff run), 55.3 mV without the units (scratch run)
-     - in eco the units' channels stayed on the VIN input's node. Their gates are now switched
+     - in eco the units' channels stayed on the VIN input's node. Their gates were then switched
        as well and pulled to VIN in eco, which reads 56.3 mV there (scratch run)
    * - the VIN input's gate share halved (w = 0.42 um, l = 1 um), eco, ff_hot, 9 uA
      - 65.3 mV
@@ -725,10 +725,27 @@ cell changed, on the schematics:
      - 52.4 mV at ff_hot and 48.6 mV at fs, 85 C, 1.95 V, both at 9 uA
      - the falling edge's lag within the edge is left, and the eco quiescent current rose from
        9.64 to 9.94 uA at tt (scratch run of the cl_iq deck), too near cl_iq_eco's 10 uA for its
-       mismatch row, so the units stay fast only
+       mismatch row, so the units were left to fast only
 
-With three fast units the fast line step at 9 uA and no load reads 47.5 to 50.2 mV over the four
-corners (scratch runs), from 51.6 to 70.1 mV.
+With three fast units the fast line step at 9 uA and no load read 47.5 to 50.2 mV over the four
+corners (scratch runs), from 51.6 to 70.1 mV, and the signoff run with the units switched at gate
+and drain gave 56.4 mV at worst for cl_line_step_light, in eco at ff_hot and 9 uA. The same run
+failed two rows that the design had met, so the units were taken out again:
+
+- cl_range_switch read 171.5 mV at ff_hot at no load. While range_slow passes through the middle
+  of its swing, the gate switch and the pull-up onto VIN conduct together and pull the replica's
+  gate_p line, which moves both inputs' nodes. A pull-up of l = 20 um in place of l = 0.5 um read
+  34.9 mV there and 28.6 to 35.9 mV at ff_hot, fs, 85 C, 1.95 V and tt at no load and 9 uA
+  (scratch runs of the cl_range deck), but at ss_cold its model rejects the size (a negative
+  pclm), and one of l = 4 um read 59.2 mV at ff_hot, so a stack of short pull-ups is still to be
+  tried.
+- cl_iq_eco_mismatch read 10.052 uA in sample 10 (9.306 uA at best), while the eco quiescent
+  current at tt stayed at 9.636 uA. The eco circuit is unchanged, but the five added devices move
+  the seeded mismatch draws of every device after them, and with the new draws one sample of 20
+  lies above 10 uA, so the eco idle has little margin under mismatch.
+
+The fast units with a weak pull-up are the candidate for the next attempt, once the eco idle has
+room under mismatch.
 
 cl_line_step_light stays in signoff/pending with the last figure.
 
