@@ -740,9 +740,10 @@ failed two rows that the design had met, so the units were taken out again:
   pclm), and one of l = 4 um read 59.2 mV at ff_hot, so a stack of short pull-ups is still to be
   tried.
 - cl_iq_eco_mismatch read 10.052 uA in sample 10 (9.306 uA at best), while the eco quiescent
-  current at tt stayed at 9.636 uA. The eco circuit is unchanged, but the five added devices move
-  the seeded mismatch draws of every device after them, and with the new draws one sample of 20
-  lies above 10 uA, so the eco idle has little margin under mismatch.
+  current at tt stayed at 9.636 uA. The units are off in eco, but the five added devices move the
+  seeded mismatch draws of every device after them, and with the new draws one sample of 20 lies
+  above 10 uA (10.111 uA in the run with the drain switch alone), so the eco idle has little
+  margin under mismatch.
 
 The fast units with a weak pull-up are the candidate for the next attempt, once the eco idle has
 room under mismatch.
