@@ -730,7 +730,7 @@ cell changed, on the schematics:
 With three fast units the fast line step at 9 uA and no load read 47.5 to 50.2 mV over the four
 corners (scratch runs), from 51.6 to 70.1 mV, and the signoff run with the units switched at gate
 and drain gave 56.4 mV at worst for cl_line_step_light, in eco at ff_hot and 9 uA. The same run
-failed two rows that the design had met, so the units were taken out again:
+failed cl_range_switch, which the design meets, so the units were taken out again:
 
 - cl_range_switch read 171.5 mV at ff_hot at no load. While range_slow passes through the middle
   of its swing, the gate switch and the pull-up onto VIN conduct together and pull the replica's
@@ -740,10 +740,9 @@ failed two rows that the design had met, so the units were taken out again:
   pclm), and one of l = 4 um read 59.2 mV at ff_hot, so a stack of short pull-ups is still to be
   tried.
 - cl_iq_eco_mismatch read 10.052 uA in sample 10 (9.306 uA at best), while the eco quiescent
-  current at tt stayed at 9.636 uA. The units are off in eco, but the five added devices move the
-  seeded mismatch draws of every device after them, and with the new draws one sample of 20 lies
-  above 10 uA (10.111 uA in the run with the drain switch alone), so the eco idle has little
-  margin under mismatch.
+  current at tt stayed at 9.636 uA (10.111 uA in the run with the drain switch alone). The design
+  without the units misses it too, with 10.070 uA in sample 10 (signoff run after the units were
+  taken out), so the eco idle has no margin under mismatch with or without them.
 
 The fast units with a weak pull-up are the candidate for the next attempt, once the eco idle has
 room under mismatch.
