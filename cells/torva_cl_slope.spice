@@ -17,9 +17,10 @@ xreplica_p gate_p gate_p middle VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.3
 xreplica_sink gate_p IBIAS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output slope input, 0.88 pf of mim from VOUT
-* three times the replica's stack, so some 0.22 ua idles through both directions and the input pole
-* sits near 1.8 mhz at tt (1.6 mhz at ss_cold). 0.65 pf met that pole with room but left the eco
-* undershoot at 156 mv, and 2.45 pf broke the load step into a relaxation cycle of some 0.4 v
+* three times the replica's stack, so some 0.22 ua idles through both directions and the input
+* pole sits near 1.7 mhz at tt (1.4 mhz at ss_cold, 2.1 mhz at ff_hot). 0.65 pf met 2 mhz with room
+* but left the eco undershoot at 156 mv, and 2.45 pf broke the load step into a relaxation cycle of
+* some 0.4 v
 xout_cg_n1 out_top gate_n out_input GND sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xout_cg_n2 out_top gate_n out_input GND sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xout_cg_n3 out_top gate_n out_input GND sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -65,7 +66,7 @@ xout_gate_source GATE out_source VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.
 * input slope input, 2 pf of mim from VIN, with its own thresholds and outputs
 * a rising or falling VIN must carry the ota output and the gate with it before VOUT moves, which at
 * light load it does only at the drain rate. the threshold must lie below the 0.04 v/us of a 50 us
-* power-up, so this node runs at 0.16 ua and its pole sits near 0.6 mhz. with 1 pf at 0.17 ua the
+* power-up, so this node runs at 0.16 ua and its pole sits near 0.45 mhz at tt. with 1 pf at 0.17 ua the
 * power-up to 1.95 v peaked at 1.611 v at tt
 xin_cg_n1 in_top gate_n in_input GND sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin_cg_n2 in_top gate_n in_input GND sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
