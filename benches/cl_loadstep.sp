@@ -14,11 +14,13 @@ save v(vout)
 
 * without the microfarad the output falls within the 1 us edge, so the step has a 10 ns ceiling.
 * 50 ns read the undershoot in eco 13 mV low at ff_hot
-tran 10n 80u 0 10n
+* the overshoot peaks within 2 us of the release in every run of the configuration, so the run ends
+* 20 us after it
+tran 10n 60u 0 10n
 meas tran before find v(vout) at=10u
 meas tran lowest min v(vout) from=10u to=40u
 meas tran loaded find v(vout) at=40u
-meas tran highest max v(vout) from=40u to=80u
+meas tran highest max v(vout) from=40u to=60u
 
 * the light-load level is the output at 10 us, which the transient holds from its operating point
 * until the step

@@ -847,3 +847,134 @@ signoff/torva_clamp.toml`` and ``signoff/torva_core.toml`` on the design as it s
      - The comment now gives the figures of the three corners only. Both are inside the row's
        50 to 250 nA.
      - clamp_release at tt, ss_cold and ff_hot.
+
+The capless variant's transient path
+------------------------------------
+
+The plan's transient path and fast rails were reviewed with the specification before design work
+(findings 57 to 70 of that review; those on the bias clamp are in the section above). The path
+as built (torva_cl_slope in place of the level comparator torva_cl_boost) was then given to a
+reviewer with no part in it, with the specification, the plan and those findings. The reviewer
+ran eight ``signoff sim`` commands of signoff/torva_cl.toml and some 150 scratch decks of its own
+on the schematics (idle points at the four corners, load steps of other sizes and edges, a 1 MHz
+load pulse train, line steps with 100 ns to 20 us edges, supply ripple, brown-outs, RANGE inside
+an edge, the late bias with a 2 us rail, AC runs of the path's input nodes), and did not run
+mismatch beyond the rows, the loop gain while the path conducts, or the ripple at fs, 85 C,
+1.95 V. Its findings are R1 to R9. The last column gives ``signoff run signoff/torva_cl.toml`` on
+the design as it stands, on the schematics of the variant's new cells and the extracted layouts
+of torva_ota, torva_clamp and torva_trim, unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, with today's figure
+   * - (57) Light-load edges: 148 and 218 mV undershoot (fast, eco, ff_hot), 82 mV overshoot
+       (fast), 206 mV line step at 9 uA (ss_cold, eco), against 75, 150, 75 and 45 mV.
+     - serious
+     - torva_cl_slope: 0.88 pF of MIM from VOUT and 2 pF from VIN into complementary
+       common-gate inputs, mirrored onto the OTA output both ways behind current thresholds,
+       with a share of the source into the pass gate. Fourteen attempts of two rounds are in
+       the design failures.
+     - U_FAST
+   * - (58) The comparator's pull-up chattered for some 6 us after a rising line step at 9 uA.
+     - minor
+     - The comparator is removed. Its dead-band row cl_boost_band went with it.
+     - cl_line_step_light and cl_line_step_slow run the line step at 9 uA. Their waveforms were
+       not read for chatter.
+   * - (60) Power-up peak with fast rails: 1.787 V at ff_hot for a 2 us ramp, 1.687 V for 20 us.
+     - serious
+     - The VIN input sources into the OTA output and the gate while VIN rises. The path had no
+       attempt of its own on this row.
+     - PEAK_RAMP
+   * - (62) Supply rejection near the crossing.
+     - minor
+     - No row. The cl_supply testbench prints the curve's figures for the variant's datasheet.
+     - ``signoff sim signoff/torva_cl.toml cl_supply`` at the four corners: 12.3 dB at 1 kHz at
+       ss_cold in fast at 1.1 mA (13.7 dB in eco), 34.7 to 44.6 dB elsewhere, and a largest
+       supply gain of +2.85 dB at 5.5 MHz (ff_hot, eco, 1.1 mA) and +1.03 dB at light load.
+   * - (64) A pull-up into the gate alone only adds to the follower's current.
+     - serious
+     - The path drives the OTA output both ways. Only the source has a share into the gate,
+       which acts while the follower is cut off on a load's release.
+     - O_FAST
+   * - (65) After a falling VIN at light load VOUT falls only at the drain rate.
+     - serious
+     - The VIN input carries the OTA output and the gate with VIN. Its threshold lies below the
+       0.04 V/us of a 50 us power-up, which keeps its pole near 0.45 MHz at tt.
+     - LINE_LIGHT
+   * - (66) Eco budget: the path's idle and the comparator's 1.1 uA pass the 0.75 uA left.
+     - serious
+     - The comparator is gone, and the path idles at 1.49 uA at tt (operating points with and
+       without the cell). Its outputs idle off, so mismatch moves the slope at which an output
+       starts rather than adding a current into the OTA output.
+     - IQ_ECO
+   * - (68) The sink half seen from VOUT is a negative capacitance of about K Cf.
+     - minor
+     - The outputs idle off behind their thresholds, so the loop rows see the path idle, and
+       2.45 pF from VOUT broke the load step into a relaxation cycle (design failures).
+     - PM
+   * - (70) Twenty mismatch samples on every transient row at every corner would add about an
+       hour of CI.
+     - minor
+     - Each transient row has one sibling with 20 samples at the corner and condition where the
+       row is worst on the schematics.
+     - MISMATCH
+   * - (R1) 50 mV of sine ripple on VIN at 1 MHz, 9 uA, moved the mean output by -23.3 mV at tt in
+       eco and -26.6 mV at ff_hot in fast, against -1.3 mV with the path removed. The path
+       rectifies the ripple, because its sink and source halves differ in threshold and size.
+     - serious
+     - None yet. A row holds it.
+     - RIPPLE
+   * - (R2) A step from no load to 1 mA: 160.9 mV undershoot in eco at tt and 166.4 mV at
+       ff_hot, against 150 mV. The rows began at 9 uA, where the variant's load range begins
+       at 0.
+     - serious
+     - None yet. The load-step testbench takes the light load as a parameter, and four rows
+       hold the steps from and back to no load.
+     - NOLOAD
+   * - (R3) signoff/pending gave the first cut's figures for the mismatch rows, and
+       cl_undershoot_eco_mismatch, missed in 4 of 20 samples (155.4 mV), was not listed.
+     - minor
+     - signoff/pending is written from the run in the last column.
+     - signoff/pending
+   * - (R4) A line step with 10 us edges at no load in eco moved 52.4 mV at tt, where the row's
+       1 us edge read 44.2 mV: a slope of 0.025 V/us lies inside the VIN input's dead band.
+     - serious
+     - None yet. The line-step testbench takes the edge time as a parameter, and a row holds 3
+       and 10 us edges.
+     - LINE_SLOW
+   * - (R5) 100 ns line edges at 9 uA moved 95 to 126 mV (ss_cold and ff_hot, eco).
+     - minor
+     - No row. The variant's datasheet will give the line step against edge time.
+     - The reviewer's scratch runs only.
+   * - (R6) A 1 MHz train of 9 uA to 1 mA load pulses lifted the mean output 71 mV at tt in eco
+       (105 mV with the path removed), and single 10 ns and 100 ns load edges undershot 277 to
+       349 mV. The path is not the cause, and the output returned after the train.
+     - serious
+     - No row. The variant's datasheet will state a shortest load edge and a pulse train limit.
+     - The reviewer's scratch runs only.
+   * - (R7) VIN from 1.95 to 1.3 V and back in 1 us at 9 uA (ff_hot, eco) peaked at 1.601 V on the
+       return, 1.893 V with the path removed.
+     - minor
+     - None yet. The variant has no brown-out row, as the capped macro's bias_drop testbench is
+       not run on it.
+     - The reviewer's scratch runs only.
+   * - (R8) With a 2 us rail and the bias late, the output reached 0.255 V before the bias at
+       ff_hot with 100 pF (0.344 V with the path removed). During the ramp the clamp's weak switch
+       cannot lift the OTA output against Cc, so the follower pulls the gate some 0.2 V below VIN
+       and the pass array conducts (0.456 V on VOUT when VIN is at 0.975 V, a scratch run of the
+       cl_bias_late deck). The output hold brings it back within about 1 us of the ramp's end.
+     - serious
+     - None yet. Three rows run the late bias with 2 us and 5 ms rails, as bias_late_rails does
+       for the capped macro.
+     - RAILS
+   * - (R9) The cell's comments gave the VOUT input's pole as 1.8 MHz at tt and the VIN input's as
+       0.6 MHz, where AC runs of the input nodes read 1.69 and 0.45 MHz.
+     - minor
+     - The comments give the AC runs' figures (1.7, 1.4 and 2.1 MHz at tt, ss_cold and ff_hot,
+       and 0.45 MHz).
+     - cells/torva_cl_slope.spice

@@ -352,11 +352,22 @@ divider's own pole near 2.6 MHz.
 
 The capped macro's output sink stays out, because its slow drive node would sit inside the Cc
 loop. A leakage replica finger (gate, source and bulk on VIN) is mirrored 100 times onto VOUT
-beside the floor, so that the bleed exceeds the pass device's leakage at fs, 85 C, 1.95 V. A slew
-boost pulls the pass gate up with about 7 uA while FB is more than about 25 mV above VREF, which
-ends the overshoot of a load's release and of a power-up sooner. RANGE passes through a
-current-starved inverter into 1 pF, so the bias and the floor change over some 10 us and the loop
-follows them.
+beside the floor, so that the bleed exceeds the pass device's leakage at fs, 85 C, 1.95 V. RANGE
+passes through a current-starved inverter into 1 pF, so the bias and the floor change over some
+10 us and the loop follows them.
+
+At light load the pass device must move its VSG by n Ut ln(1 mA / 9 uA), 0.19 to 0.28 V, to carry
+a load step, and through Cc the output falls by that swing unless the OTA output moves against
+Cc faster than the OTA's light-load current can move it. A path proportional to slope
+(torva_cl_slope) does this. A 0.88 pF MIM capacitor from VOUT and a 2 pF one from VIN each feed a
+complementary common-gate input (an NMOS and a PMOS sharing one idle current), whose diodes are
+copied onto the OTA output, some 38 times for the VOUT input and 8 times for the VIN input: a sink
+while the slope falls and a source while it rises, with a share of the source into the pass gate
+for the load's release, where the follower is cut off. Each output copy must beat a multiple of
+the opposite diode before it conducts, so the outputs idle off in regulation, the loop rows see
+the path idle, and mismatch moves the slope at which an output starts rather than adding a
+current into the OTA output. The path idles at 1.49 uA at tt. The VIN input's threshold lies below
+the 0.04 V/us of a 50 us power-up, so it also lifts the gate while the rail rises.
 
 torva_cl reuses torva_core's bias clamp (torva_clamp), which holds the OTA output and the pass
 gate at VIN until IBIAS flows. As the clamp lifts the OTA output with VIN, Cc would carry some
@@ -377,8 +388,8 @@ is judged from the end of the rail's ramp.
                     │   │       │ Cc 11 pF        │   leak replica ──┼─┐│
                     │   │       └────────||───────┼──────────────────┼─┼┤ C_D 100 pF
                     │   │                         │                  │ ││ (torva_cl_decap)
-                    │   │ ┌──────────────────┐    │ pull-up          │ ││
-                    │   ├─┤ torva_cl_boost   ├────┘                    ││
+                    │   │ ┌──────────────────┐    │ share            │ ││
+                    │   │ │ torva_cl_slope   ├────┘ onto the OTA too   ││
                     │   │ └──────────────────┘   ┌───────────────────┐ ││
                     │   │                        │ torva_cl_bleed    ◄─┘│
                     │   │                        │ floor, 100 x leak ├──┤
@@ -403,7 +414,7 @@ cells/torva_cl.spice holds torva_cl_core and torva_cl, which joins SENSE to VOUT
 testbenches. torva_cl_core instantiates torva_cl_open, whose OTA output and follower input are two
 pins, so that the loop testbench can open the Miller capacitor's own loop there. The new blocks
 are torva_cl_range, torva_cl_bias, torva_cl_buffer, torva_cl_pass, torva_cl_bleed, torva_cl_decap
-and torva_cl_boost, one file each in cells/. None of the new cells is drawn yet.
+and torva_cl_slope, one file each in cells/. None of the new cells is drawn yet.
 
 signoff/torva_cl.toml (kind models, the project's own rows, none of them locked) runs the
 variant's testbenches, benches/cl_*.sp with benches/fixture_cl.spice, at tt, ss_cold, ff_hot and
