@@ -684,32 +684,33 @@ schematics of the new cells and the extracted layouts of torva_ota and torva_tri
      - The testbench steps at 10 ns. Four attempts on the undershoot and six on the overshoot
        are in the design failures. The undershoot is set by the pass device's VSG swing through
        Cc within the first 0.25 us, before a comparator can act.
-     - cl_undershoot_fast 148.3 mV, cl_undershoot_eco 218.4 mV (both ff_hot), cl_overshoot_fast
-       81.9 mV (fs_85c_1v95): pending. cl_overshoot_eco 103.3 mV: met.
+     - With the comparator (the run of that time): cl_undershoot_fast 148.3 mV, cl_undershoot_eco
+       218.4 mV, cl_overshoot_fast 81.9 mV. Today, with the slope path, finding 57 below.
    * - (47) The line step at no load and 9 uA moved 164 to 204 mV, at 100 uA 57 to 128 mV, with the
        boost's sink overshooting on the falling edge.
      - serious
      - The boost's sink is removed, and a row holds the light loads. The falling edge still lands
        on the pass device's VSG, which the OTA's light-load current cannot move in time.
-     - cl_line_step_light: 206.0 mV at ss_cold, eco, 9 uA, against 45 mV: pending, with no
-       design attempt yet.
+     - cl_line_step_light: 206.0 mV at ss_cold, eco, 9 uA with the comparator, 70.1 mV today
+       (finding 65 below).
    * - (48) The boost's dead band under mismatch: its centre spread 8.3 mV (sigma), one sample's
        band was 1.8 mV wide, one closed-loop sample drew 9.78 uA with the pull-up on, and a
        band moved 22 to 25 mV limit-cycled at no load.
      - serious
      - An input pair of w = 4 um, l = 2 um and loads of w = 2 um, l = 4 um. A row holds the
        band with mismatch.
-     - cl_boost_band: 16.3 mV at worst over 20 samples at tt, against 15 mV.
+     - cl_boost_band read 16.3 mV at worst over 20 samples at tt. The comparator and its row
+       are gone (finding 58 below).
    * - (49) The power-up peak was 1.6077 V at tt to 1.95 V, a supply that no corner ran, and it
        rises with faster rail ramps (1.73 V at 20 us, 1.79 V at 10 us, tt, 1.95 V).
      - serious at 1.95 V, minor for the ramp
      - cl_peak runs to 1.7 and 1.95 V at every corner. The 50 us ramp is the condition of the
        rows, and faster ramps were not run again.
-     - cl_peak: 1.596 V.
+     - cl_peak: 1.586 V today, and cl_peak_ramp holds the faster ramps (finding 60 below).
    * - (50) Trimmed accuracy at ss_cold 1.80 %, at the edge of dropout (0 C, 1.7 V, 1.1 mA).
      - serious
      - 72 pass fingers and the wider follower.
-     - cl_accuracy_trimmed: 1.30 % at ss_cold.
+     - cl_accuracy_trimmed: 1.256 % at ss_cold today.
    * - (51) No-load margin in eco with 100 pF 43.6 deg at tt and ff_hot, and the design failures
        still gave 49.7 deg.
      - serious
@@ -879,7 +880,8 @@ of torva_ota, torva_clamp and torva_trim, unless it names another run.
        common-gate inputs, mirrored onto the OTA output both ways behind current thresholds,
        with a share of the source into the pass gate. Fourteen attempts of two rounds are in
        the design failures.
-     - U_FAST
+     - cl_undershoot_eco 143.9 mV and cl_overshoot_eco 119.1 mV (ff_hot): met.
+       cl_undershoot_fast 111.9 mV, cl_overshoot_fast 91.6 mV (ff_hot): pending.
    * - (58) The comparator's pull-up chattered for some 6 us after a rising line step at 9 uA.
      - minor
      - The comparator is removed. Its dead-band row cl_boost_band went with it.
@@ -889,7 +891,8 @@ of torva_ota, torva_clamp and torva_trim, unless it names another run.
      - serious
      - The VIN input sources into the OTA output and the gate while VIN rises. The path had no
        attempt of its own on this row.
-     - PEAK_RAMP
+     - cl_peak_ramp: 1.612 V at ff_hot in eco for a 20 us ramp into no load, 1.598 V at fs,
+       85 C, 1.95 V, and 1.527 V at ff_hot for 2 us: pending.
    * - (62) Supply rejection near the crossing.
      - minor
      - No row. The cl_supply testbench prints the curve's figures for the variant's datasheet.
@@ -900,42 +903,50 @@ of torva_ota, torva_clamp and torva_trim, unless it names another run.
      - serious
      - The path drives the OTA output both ways. Only the source has a share into the gate,
        which acts while the follower is cut off on a load's release.
-     - O_FAST
+     - cl_overshoot_fast 91.6 mV at ff_hot, pending (a doubled share read 90.9 mV, design
+       failures).
    * - (65) After a falling VIN at light load VOUT falls only at the drain rate.
      - serious
      - The VIN input carries the OTA output and the gate with VIN. Its threshold lies below the
        0.04 V/us of a 50 us power-up, which keeps its pole near 0.45 MHz at tt.
-     - LINE_LIGHT
+     - cl_line_step_light 70.1 mV at ff_hot in fast at 9 uA (55.4 mV at worst in eco): pending.
    * - (66) Eco budget: the path's idle and the comparator's 1.1 uA pass the 0.75 uA left.
      - serious
      - The comparator is gone, and the path idles at 1.49 uA at tt (operating points with and
        without the cell). Its outputs idle off, so mismatch moves the slope at which an output
        starts rather than adding a current into the OTA output.
-     - IQ_ECO
+     - cl_iq_eco 9.636 uA at tt: met. cl_iq_eco_mismatch 10.070 uA in sample 10, 2 of 20
+       samples over 10 uA: pending.
    * - (68) The sink half seen from VOUT is a negative capacitance of about K Cf.
      - minor
      - The outputs idle off behind their thresholds, so the loop rows see the path idle, and
        2.45 pF from VOUT broke the load step into a relaxation cycle (design failures).
-     - PM
+     - cl_phase_margin 46.4 deg and cl_phase_margin_inner 46.7 deg (ff_hot, eco, no load,
+       100 pF): met.
    * - (70) Twenty mismatch samples on every transient row at every corner would add about an
        hour of CI.
      - minor
      - Each transient row has one sibling with 20 samples at the corner and condition where the
        row is worst on the schematics.
-     - MISMATCH
+     - The six _mismatch rows: undershoot 122.2 (fast) and 155.4 mV (eco), overshoot 112.6 (fast)
+       and 138.2 mV (eco), line step 113.6 mV, peak 1.631 V, each at ff_hot. Only the eco
+       overshoot is met. The configuration took 907 s on 8 cores (``signoff run``), before its
+       load-step and ripple testbenches were shortened.
    * - (R1) 50 mV of sine ripple on VIN at 1 MHz, 9 uA, moved the mean output by -23.3 mV at tt in
        eco and -26.6 mV at ff_hot in fast, against -1.3 mV with the path removed. The path
        rectifies the ripple, because its sink and source halves differ in threshold and size.
      - serious
      - None yet. A row holds it.
-     - RIPPLE
+     - cl_ripple: 89.8 mV from 1.5 V at fs, 85 C, 1.95 V in eco with 2 MHz ripple, 18.2 mV at
+       worst at 1 MHz: pending.
    * - (R2) A step from no load to 1 mA: 160.9 mV undershoot in eco at tt and 166.4 mV at
        ff_hot, against 150 mV. The rows began at 9 uA, where the variant's load range begins
        at 0.
      - serious
      - None yet. The load-step testbench takes the light load as a parameter, and four rows
        hold the steps from and back to no load.
-     - NOLOAD
+     - cl_undershoot_noload_fast 123.0 mV, _eco 166.5 mV, cl_overshoot_noload_fast 98.5 mV
+       (ff_hot): pending. cl_overshoot_noload_eco 136.7 mV: met.
    * - (R3) signoff/pending gave the first cut's figures for the mismatch rows, and
        cl_undershoot_eco_mismatch, missed in 4 of 20 samples (155.4 mV), was not listed.
      - minor
@@ -946,7 +957,7 @@ of torva_ota, torva_clamp and torva_trim, unless it names another run.
      - serious
      - None yet. The line-step testbench takes the edge time as a parameter, and a row holds 3
        and 10 us edges.
-     - LINE_SLOW
+     - cl_line_step_slow: 52.4 mV at tt in eco at no load with 10 us edges: pending.
    * - (R5) 100 ns line edges at 9 uA moved 95 to 126 mV (ss_cold and ff_hot, eco).
      - minor
      - No row. The variant's datasheet will give the line step against edge time.
@@ -971,7 +982,8 @@ of torva_ota, torva_clamp and torva_trim, unless it names another run.
      - serious
      - None yet. Three rows run the late bias with 2 us and 5 ms rails, as bias_late_rails does
        for the capped macro.
-     - RAILS
+     - cl_bias_late_rails_off: 0.339 V at tt, 0.310 V at fs, 85 C, 1.95 V with the 2 us rail,
+       7.6 mV at worst with 5 ms: pending. cl_bias_late_rails 14.4 mV and _peak 1.551 V: met.
    * - (R9) The cell's comments gave the VOUT input's pole as 1.8 MHz at tt and the VIN input's as
        0.6 MHz, where AC runs of the input nodes read 1.69 and 0.45 MHz.
      - minor

@@ -420,43 +420,67 @@ signoff/torva_cl.toml (kind models, the project's own rows, none of them locked)
 variant's testbenches, benches/cl_*.sp with benches/fixture_cl.spice, at tt, ss_cold, ff_hot and
 fs, 85 C, 1.95 V with high resistors and capacitors. torva_ota, torva_clamp and torva_trim are
 simulated from their extracted layouts and the new cells from their schematics with wiring estimates. The
-figures below come from `signoff run signoff/torva_cl.toml` and are schematic figures. Its rows
-took 340 s on 8 cores in the fresh-clone `.ci/run` of the Running section. 16 of its 20 rows are
-met, and the 4 missed rows stand in signoff/pending with their figures, so the configuration ends
-SIGNOFF OPEN.
+figures below come from `signoff run signoff/torva_cl.toml` and are schematic figures. 20 of its
+36 rows are met, and the 16 missed rows stand in signoff/pending with their figures, so the
+configuration ends SIGNOFF OPEN. A row named _mismatch runs 20 mismatch samples at the one corner
+and condition where its row is worst.
 
 | Row | Condition | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| cl_function | power-up (VIN from 0 in 50 us) into no load, 9 uA and 1.1 mA, 0 and 100 pF, both speeds; output at 0.9 and 1.9 ms | at most 22.5 mV | 16.57 mV (6.93 mV at tt) | ss_cold, fast | met |
-| cl_peak | the same starts, to 1.7 and to 1.95 V | at most 1.6 V | 1.596 V | tt, eco, 1.95 V, no load | met |
-| cl_bias_late | IBIAS and VREF 250 us after VIN (VIN from 0 in 50 us, the bias over 10 us), no load and 9 uA, 0 and 100 pF, both speeds; output from 1 ms after the bias | at most 22.5 mV | 14.33 mV | ff_hot, eco | met |
-| cl_bias_late_peak | the same starts | at most 1.6 V | 1.5525 V | ff_hot | met |
+| cl_function | power-up (VIN from 0 in 50 us) into no load, 9 uA and 1.1 mA, 0 and 100 pF, both speeds; output at 0.9 and 1.9 ms | at most 22.5 mV | 16.57 mV | ss_cold, fast | met |
+| cl_peak | the same starts, to 1.7 and to 1.95 V | at most 1.6 V | 1.586 V | tt, eco, 1.95 V, no load | met |
+| cl_peak_ramp | VIN from 0 in 2, 20 and 200 us, no load and 9 uA, both speeds | at most 1.6 V | 1.612 V | ff_hot, eco, 20 us, no load | missed, pending |
+| cl_peak_ramp_mismatch | the 20 us ramp, eco, no load | at most 1.6 V | 1.631 V | ff_hot, sample 7 | missed, pending |
+| cl_bias_late | IBIAS and VREF 250 us after VIN (VIN from 0 in 50 us, the bias over 10 us), no load and 9 uA, 0 and 100 pF, both speeds; output from 1 ms after the bias | at most 22.5 mV | 14.37 mV | ff_hot, eco | met |
+| cl_bias_late_peak | the same starts | at most 1.6 V | 1.550 V | ff_hot | met |
 | cl_bias_late_off | the same starts, from the end of the rail's ramp to the bias | at most 0.1 V | 7.9 mV | fs, 85 C, 1.95 V | met |
-| cl_noload | settled, no load | at most 22.5 mV | 14.33 mV | ff_hot, eco | met |
-| cl_iq_eco | no load, tt, from a transient | at most 10 uA | 9.25 uA | tt | met |
-| cl_iq_fast | no load, tt, from a transient | at most 40 uA | 31.31 uA | tt | met |
+| cl_bias_late_rails | VIN from 0 in 2 us and 5 ms, the bias with the rail or 6 ms after the start, no load, 100 pF, eco | at most 22.5 mV | 14.37 mV | ff_hot | met |
+| cl_bias_late_rails_peak | the same starts | at most 1.6 V | 1.551 V | ff_hot, 2 us | met |
+| cl_bias_late_rails_off | the same rails with the bias 6 ms after the start | at most 0.1 V | 0.339 V | tt, 2 us | missed, pending |
+| cl_noload | settled, no load | at most 22.5 mV | 14.37 mV | ff_hot, eco | met |
+| cl_iq_eco | no load, tt, from a transient | at most 10 uA | 9.636 uA | tt | met |
+| cl_iq_eco_mismatch | the same, 20 mismatch samples | at most 10 uA | 10.070 uA | tt, sample 10 | missed, pending |
+| cl_iq_fast | no load, tt, from a transient | at most 40 uA | 31.69 uA | tt | met |
 | cl_dropout | 1.7 V, 1.1 mA | at least 1.47 V | 1.4834 V | ss_cold, fast | met |
-| cl_phase_margin | broken at SENSE; 0, 9 uA, 100 uA, 1.1 mA; 0 and 100 pF; the worst crossing | at least 45 deg | 46.2 deg | ff_hot, eco, no load, 100 pF | met |
-| cl_phase_margin_inner | broken at the follower's input, which opens the Miller loop too | at least 45 deg | 46.5 deg | ff_hot, eco, no load, 100 pF | met |
-| cl_undershoot_fast | 9 uA to 1 mA, 1 us edges, no load capacitance | at most 75 mV | 148.3 mV | ff_hot | missed, pending |
-| cl_undershoot_eco | the same | at most 150 mV | 218.4 mV | ff_hot | missed, pending |
-| cl_overshoot_fast | 1 mA to 9 uA, 1 us edges | at most 75 mV | 81.9 mV | fs, 85 C, 1.95 V | missed, pending |
-| cl_overshoot_eco | the same | at most 150 mV | 103.3 mV | fs, 85 C, 1.95 V | met |
-| cl_line_step | VIN 1.7 to 1.95 V and back in 1 us, 1.1 mA | at most 45 mV | 29.5 mV | ss_cold, fast | met |
-| cl_line_step_light | the same at no load, 9 uA and 100 uA | at most 45 mV | 206.0 mV | ss_cold, eco, 9 uA | missed, pending |
+| cl_phase_margin | broken at SENSE; 0, 9 uA, 100 uA, 1.1 mA; 0 and 100 pF; the worst crossing | at least 45 deg | 46.4 deg | ff_hot, eco, no load, 100 pF | met |
+| cl_phase_margin_inner | broken at the follower's input, which opens the Miller loop too | at least 45 deg | 46.7 deg | ff_hot, eco, no load, 100 pF | met |
+| cl_undershoot_fast | 9 uA to 1 mA, 1 us edges, no load capacitance | at most 75 mV | 111.9 mV | ff_hot | missed, pending |
+| cl_undershoot_fast_mismatch | the same | at most 75 mV | 122.2 mV | ff_hot, sample 7 | missed, pending |
+| cl_undershoot_eco | the same | at most 150 mV | 143.9 mV | ff_hot | met |
+| cl_undershoot_eco_mismatch | the same | at most 150 mV | 155.4 mV | ff_hot, sample 20 | missed, pending |
+| cl_overshoot_fast | 1 mA to 9 uA, 1 us edges | at most 75 mV | 91.6 mV | ff_hot | missed, pending |
+| cl_overshoot_fast_mismatch | the same | at most 75 mV | 112.6 mV | ff_hot, sample 18 | missed, pending |
+| cl_overshoot_eco | the same | at most 150 mV | 119.1 mV | ff_hot | met |
+| cl_overshoot_eco_mismatch | the same | at most 150 mV | 138.2 mV | ff_hot, sample 18 | met |
+| cl_undershoot_noload_fast | no load to 1 mA, 1 us edges | at most 75 mV | 123.0 mV | ff_hot | missed, pending |
+| cl_undershoot_noload_eco | the same | at most 150 mV | 166.5 mV | ff_hot | missed, pending |
+| cl_overshoot_noload_fast | 1 mA to no load | at most 75 mV | 98.5 mV | ff_hot | missed, pending |
+| cl_overshoot_noload_eco | the same | at most 150 mV | 136.7 mV | tt | met |
+| cl_line_step | VIN 1.7 to 1.95 V and back in 1 us, 1.1 mA | at most 45 mV | 22.2 mV | fs, 85 C, 1.95 V, eco | met |
+| cl_line_step_light | the same at no load, 9 uA and 100 uA | at most 45 mV | 70.1 mV | ff_hot, fast, 9 uA | missed, pending |
+| cl_line_step_light_mismatch | the same at 9 uA in fast | at most 45 mV | 113.6 mV | ff_hot, sample 1 | missed, pending |
+| cl_line_step_slow | the same with 3 and 10 us edges, no load and 9 uA | at most 45 mV | 52.4 mV | tt, eco, no load, 10 us | missed, pending |
+| cl_ripple | 100 mV peak to peak of sine on VIN at 0.3, 1 and 2 MHz, 9 uA; the mean output against 1.5 V | at most 22.5 mV | 89.8 mV | fs, 85 C, 1.95 V, eco, 2 MHz | missed, pending |
 | cl_range_switch | RANGE both ways, 1 us edge, at no load, 9 uA and 1.1 mA | at most 45 mV | 36.5 mV | tt, no load | met |
-| cl_boost_band | the boost's pull-up at 1 uA, 20 mismatch samples at tt | at least 15 mV | 16.3 mV | tt, sample 3 | met |
-| cl_accuracy_trimmed | the trim procedure, then held over line, 9 uA to 1.1 mA and 0 to 85 C, 20 mismatch samples | at most 1.5 % | 1.30 % | ss_cold, sample 18 | met |
+| cl_accuracy_trimmed | the trim procedure, then held over line, 9 uA to 1.1 mA and 0 to 85 C, 20 mismatch samples | at most 1.5 % | 1.256 % | ss_cold, sample 5 | met |
 
 At 1.1 mA the ground current (supply current less the load) is 72.4 uA in eco and 93.5 uA in fast
 at tt, and up to 116.7 uA at fs, 85 C, 1.95 V in fast, because the OTA's tail, the gate replica
 and the follower follow the load. At no load the leakage bleed raises the quiescent current away
 from tt, to 14.8 uA in eco at ff_hot and 33.4 uA at fs, 85 C, 1.95 V (the cl_iq testbench of the
-same run, no row). The load steps at light load are limited by the pass device itself: at 9 uA it
-must move its VSG by about 190 mV to carry 1 mA, and through Cc the output falls that far within
-the first 0.25 us of the edge, faster than the OTA's light-load current or a comparator can act.
-The design failures give every attempt, and the design review of the variant names the runs
-behind each finding.
+run before the slope path, no row). The light-load edges are set by how soon the slope path
+reaches its full current: 0.1 to 0.15 us into a 1 us edge, where a behavioural path without lag
+gave 58 mV of fast undershoot and one with 50 ns of lag 78 mV. The fast overshoot forms in the
+last 0.2 us of the release, and even a lag-free slope path left it at 92 mV. The VIN input's
+threshold must lie below the slope of a 50 us power-up, which keeps its pole near 0.45 MHz and
+leaves the light-load line step at 50 to 70 mV, and slower line edges inside its dead band. Its
+sink and source halves differ, so a steep supply ripple moves the mean output. The design failures
+give every attempt, and the design review of the variant names the runs behind each finding.
+
+The supply rejection has no row. `signoff sim signoff/torva_cl.toml cl_supply` prints it at no
+load, 9 uA and 1.1 mA in both speeds: at the four corners 12.3 dB at 1 kHz at ss_cold in fast at
+1.1 mA (13.7 dB in eco) and 34.7 to 44.6 dB elsewhere, and a largest supply gain of +2.85 dB near
+5.5 MHz at ff_hot in eco at 1.1 mA, and +1.03 dB at light load.
 
 ## Running
 
