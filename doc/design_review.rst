@@ -930,8 +930,8 @@ of torva_ota, torva_clamp and torva_trim, unless it names another run.
        row is worst on the schematics.
      - The six _mismatch rows: undershoot 122.2 (fast) and 155.4 mV (eco), overshoot 112.6 (fast)
        and 138.2 mV (eco), line step 113.6 mV, peak 1.631 V, each at ff_hot. Only the eco
-       overshoot is met. The configuration took 907 s on 8 cores (``signoff run``), before its
-       load-step and ripple testbenches were shortened.
+       overshoot is met. The configuration took 808 s of a 28 min 5 s ``.ci/run`` on 8 cores
+       in a fresh clone.
    * - (R1) 50 mV of sine ripple on VIN at 1 MHz, 9 uA, moved the mean output by -23.3 mV at tt in
        eco and -26.6 mV at ff_hot in fast, against -1.3 mV with the path removed. The path
        rectifies the ripple, because its sink and source halves differ in threshold and size.

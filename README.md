@@ -512,10 +512,10 @@ in a fault's copy of the project, which inherits that PATH. A testbench run by h
 | `make yield` | installs numpy and scipy, draws the layouts, builds the model, runs the mismatch spread and the model cards of signoff/yield.toml, then trims and holds 1000 model parts at each of tt, ss_cold and ff_hot and prints the trim yield, the worst part and the code histogram (15 min 24 s on two cores in the run of the trim yield document) |
 
 `make test` is what CI runs (`.ci/run`). On 8 cores a whole `.ci/run` in a fresh clone, with an
-empty HOME and Debian's python3 first on PATH, took 16 min 10 s. The rows of signoff/torva.toml took
-412 s and its faults 43 s, signoff/torva_skew.toml 79 s, each leaf's configuration and
+empty HOME and Debian's python3 first on PATH, took 28 min 5 s. The rows of signoff/torva.toml took
+564 s and its faults 115 s, signoff/torva_skew.toml 87 s, each leaf's configuration and
 signoff/torva_core.toml, whose row simulates the flat macro, under 30 s each in their checks, and
-signoff/torva_cl.toml, the capless variant, 340 s. signoff/crossings.toml
+signoff/torva_cl.toml, the capless variant, 808 s. signoff/crossings.toml
 is not in CONFIGS, because the crossings are run outside CI, by `signoff run
 signoff/crossings.toml`, and neither is signoff/datasheet.toml, which holds only the datasheet's
 testbenches, nor signoff/yield.toml, which only `make yield` runs.
