@@ -878,7 +878,7 @@ of torva_ota, torva_clamp and torva_trim, unless it names another run.
      - serious
      - torva_cl_slope: 0.88 pF of MIM from VOUT and 2 pF from VIN into complementary
        common-gate inputs, mirrored onto the OTA output both ways behind current thresholds,
-       with a share of the source into the pass gate. Fourteen attempts of two rounds are in
+       with a share of the source into the pass gate. The attempts of both design rounds are in
        the design failures.
      - cl_undershoot_eco 143.9 mV and cl_overshoot_eco 119.1 mV (ff_hot): met.
        cl_undershoot_fast 111.9 mV, cl_overshoot_fast 91.6 mV (ff_hot): pending.
